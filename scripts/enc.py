@@ -1,0 +1,46 @@
+"""ENC at the shaper output from the noise bench: output noise over the peak gain of a 1 fC pulse."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from measure import (ELECTRON, MeasureError, enc_electrons, integrate_density, noise_contributions, printed_value,
+                     read_wrdata)
+
+PULSE_AT = 2e-6
+TEST_CHARGE = 1e-15
+SHOWN = 10
+
+folder = Path(os.environ["SIGNOFF_DIR"])
+
+try:
+    input_ua = printed_value((folder / "input.txt").read_text(), "i(vfront)") * 1e6
+    time, (shaper,) = read_wrdata(folder / "gain.dat", 1)
+    before = (time > PULSE_AT - 0.5e-6) & (time < PULSE_AT)
+    if not before.any() or time[-1] < PULSE_AT + 4e-6:
+        raise MeasureError("gain.dat does not span the gain pulse")
+    swing = shaper[time > PULSE_AT].max() - np.mean(shaper[before])
+    gain = swing / TEST_CHARGE
+    freq, (density,) = read_wrdata(folder / "spectrum.dat", 1)
+    output_rms = integrate_density(freq, density)
+    devices, printed_total = noise_contributions((folder / "devices.txt").read_text())
+    if abs(output_rms / printed_total - 1) > 0.05:
+        raise MeasureError(f"integrated noise {output_rms:.4g} V and ngspice's total {printed_total:.4g} V disagree")
+    enc = enc_electrons(output_rms, gain)
+except (MeasureError, OSError) as error:
+    sys.exit(f"enc: {error}")
+
+print(f"gain_mv_per_fc = {gain * 1e-12:.4g}")
+print(f"noise_uv = {output_rms * 1e6:.4g}")
+print(f"enc_e = {enc:.4g}")
+print(f"input_ua = {input_ua:.4g}")
+
+# largest shares, as ENC in electrons of each device alone
+ranked = sorted(devices.items(), key=lambda item: item[1], reverse=True)
+for instance, level in ranked[:SHOWN]:
+    name = instance.removeprefix("xchannel.").replace(".", "_")
+    print(f"share_{name}_e = {level / gain / ELECTRON:.4g}")
+rest = np.sqrt(sum(level ** 2 for _, level in ranked[SHOWN:]))
+print(f"share_others_e = {rest / gain / ELECTRON:.4g}")

@@ -1,0 +1,231 @@
+"""Trim search at 27 C and 1.8 V, then charge bisection of the threshold at the run's conditions.
+
+Both run in one ngspice process, so the mismatch sample stays the same throughout."""
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from measure import BracketError, MeasureError, bisect_threshold, read_wrdata, rising_edges
+
+ROOT = Path(__file__).resolve().parents[1]
+TRIM_TEMP = 27.0
+TRIM_VDD = 1.8
+SEARCH_US = 112
+PROBE_US = 6
+MATCH_FC = 0.01
+PULSE_US = 1.5
+SETTLED_US = 1.0
+RUN_US = 4.5
+RESOLUTION_FC = 0.008
+
+# the dac spans codes 0 to 31 plus the half step, about 0.27 fC each
+TARGET_RANGE_FC = (0.5, 8.0)
+
+
+class Spice:
+    """One interactive ngspice process fed through a pipe."""
+
+    def __init__(self, deck, folder, log):
+        self.log = open(log, "w")
+        self.process = subprocess.Popen(["ngspice", "-p", str(deck)], cwd=folder, stdin=subprocess.PIPE,
+                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
+        self.count = 0
+        self.send("set num_threads=1")
+
+    def send(self, *commands):
+        self.count += 1
+        marker = f"end-of-command-{self.count}"
+        for command in (*commands, f"echo {marker}"):
+            self.log.write(f"> {command}\n")
+            self.process.stdin.write(command + "\n")
+        self.process.stdin.flush()
+        lines = []
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                raise MeasureError(f"ngspice stopped during: {'; '.join(commands)}")
+            self.log.write(line)
+            if line.strip() == marker:
+                break
+            lines.append(line)
+        text = "".join(lines)
+        if re.search(r"^\s*(error|fatal)\b|simulation interrupted|timestep too small", text, re.I | re.M):
+            raise MeasureError(f"ngspice failed during: {'; '.join(commands)}")
+        return text
+
+    def close(self):
+        try:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.close()
+            self.process.wait(timeout=60)
+        finally:
+            self.log.close()
+
+
+def pin_state(columns, vdd):
+    """Code, rnd and done at the end of a run, from the columns done, rnd, c0 to c4."""
+    done, rnd, *bits = columns
+    code = sum(1 << number for number, bit in enumerate(bits) if bit[-1] > 0.5 * vdd)
+    return code, int(rnd[-1] > 0.5 * vdd), int(done[-1] > 0.5 * vdd)
+
+
+class Channel:
+    def __init__(self, spice, folder):
+        self.spice = spice
+        self.folder = folder
+        self.runs = 0
+
+    def search(self, target_fc, probe_fc=None):
+        """Run the trim logic's search and return the code, rnd and done at its end.
+
+        With probe_fc, one detector pulse of that charge follows the search, with the code
+        still held in the register, and whether it raised hit is returned as well."""
+        length = SEARCH_US + (PROBE_US if probe_fc is not None else 0)
+        self.spice.send("alterparam force=0", f"alterparam qtest={target_fc}", f"alterparam clock_cycles={10 * length}",
+                        f"alterparam qpulse={probe_fc or 0:.6f}", f"alterparam pulse_at={SEARCH_US}e-6",
+                        "alterparam ileak=10n", f"alterparam vdd={TRIM_VDD}", "reset", f"option temp={TRIM_TEMP}")
+        self.spice.send(f"tran 5n {length}u 0 20n",
+                        "wrdata search.dat v(hit) v(done) v(rnd) v(c0) v(c1) v(c2) v(c3) v(c4)")
+        time, (hit, *columns) = read_wrdata(self.folder / "search.dat", 8)
+        state = pin_state(columns, TRIM_VDD)
+        if probe_fc is None:
+            return state
+        after = [edge for edge in rising_edges(time, hit, 0.5 * TRIM_VDD) if edge > SEARCH_US * 1e-6]
+        return state, bool(after)
+
+    def fires(self, charge_fc, code, temp, vdd, leakage=10e-9):
+        """Whether one detector pulse of charge_fc raises hit with the code forced through the pins."""
+        self.runs += 1
+        self.spice.send("alterparam force=1", f"alterparam forced_code={code}", "alterparam clock_cycles=0",
+                        f"alterparam pulse_at={PULSE_US}e-6",
+                        "alterparam qtest=0", f"alterparam qpulse={charge_fc:.6f}", f"alterparam ileak={leakage:.4g}",
+                        f"alterparam vdd={vdd}", "reset",
+                        f"option temp={temp}")
+        self.spice.send(f"tran 5n {RUN_US}u 0 20n", "wrdata pulse.dat v(hit) v(done) v(rnd) v(c0) v(c1) v(c2) v(c3) v(c4)")
+        time, (hit, *columns) = read_wrdata(self.folder / "pulse.dat", 8)
+        pins = pin_state(columns, vdd)
+        if pins[:2] != (code, 1):
+            raise MeasureError(f"forced code {code} reached the dac as code {pins[0]} with rnd {pins[1]}")
+        edges = rising_edges(time, hit, 0.5 * vdd)
+        before = (time > SETTLED_US * 1e-6) & (time < PULSE_US * 1e-6)
+        if any(SETTLED_US * 1e-6 < edge < PULSE_US * 1e-6 for edge in edges) or hit[before].max() > 0.5 * vdd:
+            raise MeasureError(f"hit is high before the pulse with code {code}")
+        edges = [edge for edge in edges if edge > PULSE_US * 1e-6]
+        return bool(edges)
+
+    def threshold(self, code, temp, vdd, low=0.0, high=12.0, leakage=10e-9):
+        """Threshold in fC by bisection, in the bracket given or, when it misses, from 0 to 12 fC."""
+        def fires(charge):
+            return self.fires(charge, code, temp, vdd, leakage)
+
+        try:
+            return bisect_threshold(fires, low, high, RESOLUTION_FC)
+        except BracketError:
+            return bisect_threshold(fires, 0.0, 12.0, RESOLUTION_FC)
+
+
+def write_deck(folder, header, netlist):
+    """The channel bench with $ROOT filled in, plus the bisection's own detector pulse."""
+    channel = (ROOT / "spice" / "channel.spice").read_text().replace("$ROOT", str(ROOT))
+    (folder / "channel.spice").write_text(channel)
+    bench = (ROOT / "benches" / "channel_tb.spice").read_text().replace("$ROOT", str(ROOT))
+    bench = bench.replace(".include ../spice/channel.spice", f'.include "{folder / "channel.spice"}"')
+    if f'{folder / "channel.spice"}' not in bench:
+        raise MeasureError("the channel bench no longer includes ../spice/channel.spice")
+    (folder / "channel_tb.spice").write_text(bench)
+    start = PULSE_US * 1e-6
+    deck = folder / "thr.sp"
+    deck.write_text("\n".join([
+        "threshold search and charge bisection",
+        f'.include "{header}"',
+        f'.include "{netlist}"',
+        f'.include "{folder / "channel_tb.spice"}"',
+        f".param qpulse=0 pulse_at={start:.6g}",
+        "vqdet qdet 0 pwl(0 0 {pulse_at} 0 {pulse_at+2n} {qpulse*1e-7} {pulse_at+10n} {qpulse*1e-7} {pulse_at+12n} 0)",
+        ".end", ""]))
+    return deck
+
+
+def open_run():
+    """The run's folder and conditions, and the channel in one ngspice process."""
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    temp = float(os.environ["SIGNOFF_TEMP"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    deck = write_deck(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
+    spice = Spice(deck, folder, folder / "ngspice.log")
+    return folder, temp, vdd, spice, Channel(spice, folder)
+
+
+def parse_target(text):
+    try:
+        target = float(text)
+    except ValueError:
+        raise SystemExit(f"thr: the target {text!r} is not a number of fC") from None
+    low, high = TARGET_RANGE_FC
+    if not low <= target <= high:
+        raise SystemExit(f"thr: the target {target} fC lies outside the dac's range of {low} to {high} fC")
+    return target
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--target", default=os.environ.get("TARGET_FC", "4"))
+    parser.add_argument("--check-target", metavar="FC")
+    arguments = parser.parse_args()
+    if arguments.check_target is not None:
+        parse_target(arguments.check_target)
+        return
+    target = parse_target(arguments.target)
+    results = os.environ.get("TRIM_RESULTS")
+
+    folder, temp, vdd, spice, channel = open_run()
+    try:
+        code, rnd, done = channel.search(target)
+        if not done or rnd != 1:
+            raise MeasureError(f"the search ended with done {done} and rnd {rnd}")
+
+        # trimmed threshold, then the reset code; their distance gives the step size
+        trimmed = channel.threshold(code, temp, vdd, max(target - 2.0, 0.0), target + 2.0)
+        other = 15 if code != 15 else 23
+        guess = trimmed + (other - code) * 0.27
+        span = 0.4 + 0.1 * abs(other - code)
+        step = channel.threshold(other, temp, vdd, max(guess - span, 0.0), guess + span)
+        lsb = (step - trimmed) / (other - code)
+        untrimmed = step if other == 15 else trimmed
+        # at the trim conditions the searched code, held in the register, must give the forced threshold
+        held = None
+        if temp == TRIM_TEMP and vdd == TRIM_VDD:
+            (_, above), (_, below) = (channel.search(target, trimmed + MATCH_FC), channel.search(target, trimmed - MATCH_FC))
+            held = int(above and not below)
+    except MeasureError as error:
+        spice.close()
+        sys.exit(f"thr: {error} (log in {folder / 'ngspice.log'})")
+    spice.close()
+
+    error_fc = abs(trimmed - target)
+    figures = {
+        "err_fc": f"{error_fc:.4f}",
+        "q_fc": f"{trimmed:.4f}",
+        "code": f"{code}",
+        "q_untrimmed_fc": f"{untrimmed:.4f}",
+        "lsb_fc": f"{lsb:.4f}",
+        "bisection_runs": f"{channel.runs}",
+    }
+    if held is not None:
+        figures["held_matches_forced"] = f"{held}"
+    for name, value in figures.items():
+        print(f"{name} = {value}")
+    if results:
+        fields = [os.environ.get("SIGNOFF_CORNER", "-"), os.environ.get("SIGNOFF_SEED", "-"), f"{temp:g}", f"{vdd:g}",
+                  f"{target:g}", figures["code"], figures["q_fc"], figures["err_fc"], figures["q_untrimmed_fc"],
+                  figures["lsb_fc"], figures.get("held_matches_forced", "-")]
+        with open(results, "a") as record:
+            record.write(" ".join(fields) + "\n")
+
+
+if __name__ == "__main__":
+    main()

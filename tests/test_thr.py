@@ -1,0 +1,45 @@
+import sys
+import unittest
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+
+from thr import pin_state  # noqa: E402
+
+
+def levels(*bits):
+    return [np.array([0.0, 1.8 * bit]) for bit in bits]
+
+
+class Pins(unittest.TestCase):
+    def test_code_is_read_least_significant_first(self):
+        # done, rnd, then c0 to c4: 0b00110 and 0b01100 must not read alike
+        self.assertEqual(pin_state(levels(1, 1, 0, 1, 1, 0, 0), 1.8), (6, 1, 1))
+        self.assertEqual(pin_state(levels(0, 0, 0, 0, 1, 1, 0), 1.8), (12, 0, 0))
+
+    def test_last_sample_counts(self):
+        columns = [np.array([1.8, 0.0])] * 7
+        self.assertEqual(pin_state(columns, 1.8), (0, 0, 0))
+
+
+class Target(unittest.TestCase):
+    def run_check(self, text):
+        import subprocess
+        script = Path(__file__).resolve().parents[1] / "scripts" / "thr.py"
+        return subprocess.run([sys.executable, str(script), "--check-target", text], capture_output=True, text=True)
+
+    def test_number_in_range_accepted(self):
+        self.assertEqual(self.run_check("4").returncode, 0)
+        self.assertEqual(self.run_check("0.5").returncode, 0)
+
+    def test_refused_with_a_message(self):
+        for text in ("four", "", "nan", "12", "-4", "0.2"):
+            result = self.run_check(text)
+            self.assertNotEqual(result.returncode, 0, text)
+            self.assertIn("thr:", result.stderr)
+
+
+if __name__ == "__main__":
+    unittest.main()
