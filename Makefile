@@ -52,7 +52,8 @@ TARGET_FC ?= 4
 trim: all
 	python3 scripts/thr.py --check-target "$(TARGET_FC)"
 	@mkdir -p results
-	echo "corner seed temp vdd target_fc code q_fc err_fc q_untrimmed_fc lsb_fc held_matches_forced" > results/trim.txt
+	echo "# written by make trim" > results/trim.txt
+	echo "corner seed temp vdd target_fc code q_fc err_fc q_untrimmed_fc lsb_fc held_matches_forced" >> results/trim.txt
 	TARGET_FC="$(TARGET_FC)" TRIM_RESULTS=$(CURDIR)/results/trim.txt \
 	  signoff sim signoff/channel.toml thr --corner tt --samples 2 --seed 1 --at temp=27 --out build/signoff/trim
 	cat results/trim.txt
