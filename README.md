@@ -53,7 +53,10 @@ The worst value over corners, temperatures and mismatch samples is given.
 
 The DAC's full-scale step moves by 0.09% (tt), 0.13% (ss_cold) and 0.91% (ff_hot, at 125 C) from its
 27 C value between -40 and 125 C (`dac`, schematic). `make trim TARGET_FC=4` at tt and 27 C gave codes 17
-and 18 and thresholds of 4.090 and 4.004 fC on two mismatch samples (`results/trim.txt`, schematic).
+and 18 and thresholds of 4.090 and 4.004 fC on two mismatch samples (`results/trim.txt`, schematic). A
+detector pulse 0.01 fC below the forced-code threshold, fired right after the search with the code held in
+the register, still raised `hit` on both samples. This listed miss comes from the baseline sag left by the
+search's own test pulses and is described in `doc/failures/trim-probe-sag.rst`.
 
 ![make typ](doc/typ.png)
 
@@ -74,7 +77,7 @@ make test    # builds everything, runs the measurement tests, signoff run, and p
 |---|---|
 | `make` | netlists of the leaf cells from xschem, the trim logic for d_cosim, the detector pulse trains |
 | `make typ` | the whole channel at tt with the trim and a pulse train up to 200 fC, figures and `doc/typ.png` |
-| `make trim TARGET_FC=4` | the trim search on one mismatch sample at tt through d_cosim and Verilator, then the threshold by charge bisection, recorded in `results/trim.txt`; a target that is not a number from 0.5 to 8 fC is refused |
+| `make trim TARGET_FC=4` | the trim search at tt and 27 C through d_cosim and Verilator on two mismatch samples (signoff draws at least two), then the threshold by charge bisection and a probe of the register-held code, one line a sample in `results/trim.txt`; a target that is not a number from 0.5 to 8 fC is refused and nothing is written |
 | `make unit` | the tests of the measurement code |
 | `make test` | `make`, `make unit`, the pending list and `signoff run signoff/channel.toml` |
 
