@@ -2,7 +2,9 @@ Design review
 =============
 
 The plan was reviewed before design work by working concrete cases through it. The table keeps each fault
-that was shown, the fix, and the bench or run that covers it. "Not yet" names the part of the specification
+that was shown, the fix, and the bench or run that covers it. Figures in the failing cases are hand
+calculations from the plan and the kit's model files, not simulations. Measured figures name their bench
+and come from the schematic. "Not yet" names the part of the specification
 that will bring the cover. The second part holds cases found later by reading the plan and the specification.
 
 Plan review
@@ -31,7 +33,7 @@ Plan review
      - Risks the trimmed threshold
      - I_LSB = V_BG / R_REF, with R_REF res_high_po of the width of R_TH.
      - ``dac`` (run by ``make test`` at every corner) prints the code 31 step at -40, 27 and 125 C and its
-       largest drift from 27 C: 0.09% at tt and 0.13% at ss_cold, but 0.91% at ff_hot, which misses the
+       largest drift from 27 C on the schematic: 0.09% at tt and 0.13% at ss_cold, but 0.91% at ff_hot, which misses the
        0.3% check and is listed as open. ``thr`` at -40 and 125 C at every corner.
    * - 3
      - A forced code had no rounding bit, so a code applied through the pins was a whole LSB off.
@@ -103,7 +105,7 @@ Later cases
      - A trim started soon after power-up decides its first bit while the servo baseline is still settling,
        and ``done`` rises with a wrong code.
      - Risks the trimmed threshold
-     - The servo crossover is held between 2 and 10 Hz (6.2 to 7.9 Hz in ``loops``), and ``trim`` waits
+     - The servo crossover is held between 2 and 10 Hz (4.7 to 6.7 Hz in ``loops`` over the three corners, ``signoff run``, schematic), and ``trim`` waits
        ``WAIT_CYCLES`` (1.5 s at 10 MHz) after ``trim_start`` before its first test pulse. ``hit`` is valid
        after the same wait from power-up. Still open: the servo integrator (50 pF) slews at tens of pA from
        power-up, which can take seconds, so the wait is not yet shown to be long enough.

@@ -219,6 +219,17 @@ def flag_errors(pulses, edges, start, quiet_max, fire_min):
     return counts
 
 
+# trim logic pins
+
+def pin_state(columns, vdd):
+    """Code, rnd and done at the end of a run, from the columns done, rnd, c0 to c4."""
+    done, rnd, *bits = columns
+    if len(bits) != 5:
+        raise MeasureError(f"{len(bits)} code bits, expected 5")
+    code = sum(1 << number for number, bit in enumerate(bits) if bit[-1] > 0.5 * vdd)
+    return code, int(rnd[-1] > 0.5 * vdd), int(done[-1] > 0.5 * vdd)
+
+
 # threshold search
 
 def bisect_threshold(fires, low, high, resolution):

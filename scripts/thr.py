@@ -9,7 +9,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from measure import BracketError, MeasureError, bisect_threshold, read_wrdata, rising_edges
+from measure import BracketError, MeasureError, bisect_threshold, pin_state, read_wrdata, rising_edges
 
 ROOT = Path(__file__).resolve().parents[1]
 TRIM_TEMP = 27.0
@@ -58,19 +58,15 @@ class Spice:
         return text
 
     def close(self):
+        # ngspice may already have died, which is reported by the caller
         try:
             self.process.stdin.write("quit\n")
             self.process.stdin.close()
             self.process.wait(timeout=60)
+        except (OSError, subprocess.TimeoutExpired):
+            self.process.kill()
         finally:
             self.log.close()
-
-
-def pin_state(columns, vdd):
-    """Code, rnd and done at the end of a run, from the columns done, rnd, c0 to c4."""
-    done, rnd, *bits = columns
-    code = sum(1 << number for number, bit in enumerate(bits) if bit[-1] > 0.5 * vdd)
-    return code, int(rnd[-1] > 0.5 * vdd), int(done[-1] > 0.5 * vdd)
 
 
 class Channel:

@@ -6,7 +6,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
 
-from thr import pin_state  # noqa: E402
+from measure import MeasureError, pin_state  # noqa: E402
 
 
 def levels(*bits):
@@ -18,6 +18,10 @@ class Pins(unittest.TestCase):
         # done, rnd, then c0 to c4: 0b00110 and 0b01100 must not read alike
         self.assertEqual(pin_state(levels(1, 1, 0, 1, 1, 0, 0), 1.8), (6, 1, 1))
         self.assertEqual(pin_state(levels(0, 0, 0, 0, 1, 1, 0), 1.8), (12, 0, 0))
+
+    def test_missing_bit_refused(self):
+        with self.assertRaises(MeasureError):
+            pin_state(levels(1, 1, 0, 1, 1, 0), 1.8)
 
     def test_last_sample_counts(self):
         columns = [np.array([1.8, 0.0])] * 7

@@ -1,7 +1,8 @@
 Bias held in a low-current state
 ================================
 
-Seen in ``thr`` at tt, 125 C, one mismatch sample: the operating point settled with ``vbg`` at 0.09 V,
+Seen in ``signoff sim signoff/channel.toml thr --corner tt`` (schematic), at 125 C on mismatch sample 7:
+the operating point settled with ``vbg`` at 0.09 V,
 ``vref_sh`` at 0.05 V and the core mirror gate ``pb`` at 1.43 V. The shaper then saturated and ``hit``
 stayed high, so the charge bisection found no threshold.
 
@@ -13,6 +14,7 @@ Cause
 Fix
   The release device is now gated by ``vbg``, which is near zero in any low-current state and near
   0.71 V when the core runs. With the release on ``vbg`` the original kick device (L 0.5 um, W 1 um)
-  overshot the core to a ``vbg`` of 1.7 V and the reference current then took 66 us to come within 2%,
+  overshot the core to a ``vbg`` of 1.7 V and the reference current then took 66 us to come within 2%
+  (``startup`` at tt, schematic),
   so the kick device was made weak (L 4 um, W 0.42 um). ``startup`` then reads 14, 28 and 16 us at tt,
-  ss_cold and ff_hot.
+  ss_cold and ff_hot (``signoff run``, schematic).

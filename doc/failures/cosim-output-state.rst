@@ -1,7 +1,7 @@
 Trim logic outputs lost between runs
 ====================================
 
-In ``thr`` the first bisection run after the search applied code 0 with ``rnd`` 0 to the DAC, although
+In ``signoff sim signoff/channel.toml thr --corner tt`` (schematic) the first bisection run after the search applied code 0 with ``rnd`` 0 to the DAC, although
 ``force_en`` was high and ``force_code`` was 18.
 
 Cause

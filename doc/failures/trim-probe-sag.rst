@@ -1,7 +1,7 @@
 Searched code reads lower than the forced code
 ==============================================
 
-``make trim`` follows each search at 27 C and 1.8 V with one detector pulse, with the searched code still
+``make trim`` (schematic) follows each search at 27 C and 1.8 V with one detector pulse, with the searched code still
 held in the register, at the forced-code threshold plus and minus 0.01 fC. In both recorded samples the
 pulse 0.01 fC below the forced threshold raised ``hit`` as well, so ``held_matches_forced`` reads 0 in
 ``results/trim.txt``. This is a listed miss and is kept.

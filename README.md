@@ -79,7 +79,7 @@ make test    # builds everything, runs the measurement tests, signoff run, and p
 | `make typ` | the whole channel at tt with the trim and a pulse train up to 200 fC, figures and `doc/typ.png` |
 | `make trim TARGET_FC=4` | the trim search at tt and 27 C through d_cosim and Verilator on two mismatch samples (signoff draws at least two), then the threshold by charge bisection and a probe of the register-held code, one line a sample in `results/trim.txt`; a target that is not a number from 0.5 to 8 fC is refused and nothing is written |
 | `make unit` | the tests of the measurement code |
-| `make test` | `make`, `make unit`, the pending list and `signoff run signoff/channel.toml` |
+| `make test` | `make`, `make unit`, the pending list, the `dac` bench at each corner (no locked row reads it, so `signoff run` leaves it out) and `signoff run signoff/channel.toml` |
 
 The specification's `make corners`, `make mc`, `make layout`, `make model-check` and `make datasheet` are
 not built yet and are listed in `signoff/pending`.
@@ -130,5 +130,7 @@ Benches are in `benches/`, their measurement scripts in `scripts/`, the sign-off
 | `c0` to `c4`, `rnd`, `done` | out | code and rounding bit at the DAC, end of search |
 
 The search waits `WAIT_CYCLES` clock cycles (1.5 s at 10 MHz in silicon) after `trim_start` before its
-first test pulse, so that the shaper servo has settled from power-up. `hit` is valid after the same wait
-from power-up. Test pulses are at least `GAP_CYCLES` cycles apart (0.5 ms in silicon).
+first test pulse, so that the shaper servo has settled from power-up, and `hit` is valid after the same wait
+from power-up. No power-up transient has yet shown that 1.5 s is enough, because the servo integrator slews
+slowly, so this wait is listed as open in `signoff/pending`. Test pulses are at least `GAP_CYCLES` cycles
+apart (0.5 ms in silicon).
