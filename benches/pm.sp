@@ -20,7 +20,7 @@ imb 0 fb dc 0 ac {ai}
 
 * the sink sits on the feedback side, so that its own slow loop closes
 * through rf and not through the open amplifier
-xlcc fb out vdd 0 ib_lcc lcc
+xlcc fb out vdd 0 ib_lcc 0 lcc
 
 .control
 set num_threads=1

@@ -5,8 +5,8 @@
 * analog blocks
 xbias vdd vss vbg vref_sh ib_csa ib_lcc ib_sh ib_disc iref bias
 xcsa in in csa_out vdd vdd_fe vss ib_csa csa
-xlcc in csa_out vdd vss ib_lcc lcc
-xshaper csa_out sh_out vref_sh vdd vss ib_sh shaper
+xlcc in csa_out vdd vss ib_lcc freeze lcc
+xshaper csa_out sh_out vref_sh vdd vss ib_sh freeze shaper
 xdisc sh_out vth hit vdd vss ib_disc disc
 xtdac c0 c1 c2 c3 c4 rnd vref_sh vth iref vdd vss tdac
 
@@ -19,6 +19,7 @@ cw_sh_out sh_out vss 60f
 cw_vth vth vss 60f
 cw_vref_sh vref_sh vss 120f
 cw_hit hit vss 100f
+cw_freeze freeze vss 60f
 cw_ib_csa ib_csa vss 80f
 cw_ib_lcc ib_lcc vss 80f
 cw_ib_sh ib_sh vss 80f

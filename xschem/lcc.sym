@@ -7,23 +7,26 @@ V {}
 S {}
 E {}
 L 4 -60 -80 60 -80 {}
-L 4 60 -80 60 80 {}
-L 4 60 80 -60 80 {}
-L 4 -60 80 -60 -80 {}
-B 5 -82.5 -62.5 -77.5 -57.5 {name=in dir=in}
-B 5 -82.5 -22.5 -77.5 -17.5 {name=sense dir=in}
-B 5 77.5 -62.5 82.5 -57.5 {name=vdd dir=inout}
-B 5 77.5 -22.5 82.5 -17.5 {name=vss dir=inout}
-B 5 -82.5 17.5 -77.5 22.5 {name=ib dir=in}
-L 7 -80 -60 -60 -60 {}
-T {in} -55 -68 0 0 0.2 0.2 {}
-L 7 -80 -20 -60 -20 {}
-T {sense} -55 -28 0 0 0.2 0.2 {}
-L 7 60 -60 80 -60 {}
-T {vdd} 55 -68 0 1 0.2 0.2 {}
-L 7 60 -20 80 -20 {}
-T {vss} 55 -28 0 1 0.2 0.2 {}
-L 7 -80 20 -60 20 {}
-T {ib} -55 12 0 0 0.2 0.2 {}
-T {@symname} -30 85 0 0 0.2 0.2 {}
+L 4 60 -80 60 40 {}
+L 4 60 40 -60 40 {}
+L 4 -60 40 -60 -80 {}
+B 5 -82.5 -82.5 -77.5 -77.5 {name=in dir=in}
+L 7 -80 -80 -60 -80 {}
+T {in} -55 -88 0 0 0.2 0.2 {}
+B 5 -82.5 -42.5 -77.5 -37.5 {name=sense dir=in}
+L 7 -80 -40 -60 -40 {}
+T {sense} -55 -48 0 0 0.2 0.2 {}
+B 5 -82.5 -2.5 -77.5 2.5 {name=vdd dir=inout}
+L 7 -80 0 -60 0 {}
+T {vdd} -55 -8 0 0 0.2 0.2 {}
+B 5 77.5 -82.5 82.5 -77.5 {name=vss dir=inout}
+L 7 60 -80 80 -80 {}
+T {vss} 55 -88 0 1 0.2 0.2 {}
+B 5 77.5 -42.5 82.5 -37.5 {name=ib dir=in}
+L 7 60 -40 80 -40 {}
+T {ib} 55 -48 0 1 0.2 0.2 {}
+B 5 77.5 -2.5 82.5 2.5 {name=freeze dir=in}
+L 7 60 0 80 0 {}
+T {freeze} 55 -8 0 1 0.2 0.2 {}
+T {@symname} -30 45 0 0 0.2 0.2 {}
 T {@name} -30 -100 0 0 0.2 0.2 {}

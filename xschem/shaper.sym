@@ -19,14 +19,17 @@ T {out} -55 -48 0 0 0.2 0.2 {}
 B 5 -82.5 -2.5 -77.5 2.5 {name=vref dir=in}
 L 7 -80 0 -60 0 {}
 T {vref} -55 -8 0 0 0.2 0.2 {}
-B 5 77.5 -82.5 82.5 -77.5 {name=vdd dir=inout}
+B 5 -82.5 37.5 -77.5 42.5 {name=vdd dir=inout}
+L 7 -80 40 -60 40 {}
+T {vdd} -55 32 0 0 0.2 0.2 {}
+B 5 77.5 -82.5 82.5 -77.5 {name=vss dir=inout}
 L 7 60 -80 80 -80 {}
-T {vdd} 55 -88 0 1 0.2 0.2 {}
-B 5 77.5 -42.5 82.5 -37.5 {name=vss dir=inout}
+T {vss} 55 -88 0 1 0.2 0.2 {}
+B 5 77.5 -42.5 82.5 -37.5 {name=ib dir=in}
 L 7 60 -40 80 -40 {}
-T {vss} 55 -48 0 1 0.2 0.2 {}
-B 5 77.5 -2.5 82.5 2.5 {name=ib dir=in}
+T {ib} 55 -48 0 1 0.2 0.2 {}
+B 5 77.5 -2.5 82.5 2.5 {name=freeze dir=out}
 L 7 60 0 80 0 {}
-T {ib} 55 -8 0 1 0.2 0.2 {}
+T {freeze} 55 -8 0 1 0.2 0.2 {}
 T {@symname} -30 85 0 0 0.2 0.2 {}
 T {@name} -30 -100 0 0 0.2 0.2 {}

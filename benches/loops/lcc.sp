@@ -9,7 +9,7 @@ ib_lcc ib_lcc 0 1u
 cdet in 0 100p
 ileak 0 in {leakage}
 xcsa in in out vdd vdd 0 ib_csa csa
-xlcc in sense vdd 0 ib_lcc lcc
+xlcc in sense vdd 0 ib_lcc 0 lcc
 xcz out ground sky130_fd_pr__cap_mim_m3_1 W=44.57 L=44.57 MF=1 m=1
 xrpz out ground 0 sky130_fd_pr__res_high_po W=0.35 L=1004 mult=1 m=1
 vground ground 0 0.4

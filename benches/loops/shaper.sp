@@ -14,7 +14,8 @@ ccsa1 in1 0 1.4p
 xbias1 ib1 nbias1 sbias1 vdd 0 shaper_bias
 xnetwork1 in1 sum1 return1 0 shaper_network
 xamplifier1 servo1 sum1 drive1 nbias1 vdd 0 shaper_amplifier
-xservo1 return1 vref servo1 sbias1 vdd 0 shaper_servo
+xhold1 return1 ib1 hold1 hold_n1 freeze1 base1 vdd 0 shaper_hold
+xservo1 base1 vref servo1 sbias1 vdd 0 nbias1 hold1 hold_n1 shaper_servo
 cload1 return1 0 110f
 vmb1 return1 drive1 dc 0 ac {av}
 imb1 0 drive1 dc 0 ac {ai}
@@ -26,7 +27,8 @@ ccsa2 in2 0 1.4p
 xbias2 ib2 nbias2 sbias2 vdd 0 shaper_bias
 xnetwork2 in2 sum2 out2 0 shaper_network
 xamplifier2 return2 sum2 out2 nbias2 vdd 0 shaper_amplifier
-xservo2 out2 vref drive2 sbias2 vdd 0 shaper_servo
+xhold2 out2 ib2 hold2 hold_n2 freeze2 base2 vdd 0 shaper_hold
+xservo2 base2 vref drive2 sbias2 vdd 0 nbias2 hold2 hold_n2 shaper_servo
 cload2 out2 0 110f
 vmb2 return2 drive2 dc 0 ac {av}
 imb2 0 drive2 dc 0 ac {ai}

@@ -1,0 +1,282 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 100 0 0 {name=M1 L=2 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 70 0 1 {name=l1 lab=vdd}
+C {lab_pin.sym} 180 100 0 0 {name=l2 lab=ib}
+C {lab_pin.sym} 220 130 0 1 {name=l3 lab=ctail}
+C {lab_pin.sym} 220 100 0 1 {name=l4 lab=vdd}
+T {tail, 1 ua from the 5 ua ib diode} 240 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 620 100 0 0 {name=M2 L=1 W=8 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 640 70 0 1 {name=l5 lab=ctail}
+C {lab_pin.sym} 600 100 0 0 {name=l6 lab=sense}
+C {lab_pin.sym} 640 130 0 1 {name=l7 lab=d1}
+C {lab_pin.sym} 640 100 0 1 {name=l8 lab=vdd}
+T {signal side, four unit fingers} 660 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 100 0 0 {name=M3 L=1 W=6 nf=3 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1060 70 0 1 {name=l9 lab=ctail}
+C {lab_pin.sym} 1020 100 0 0 {name=l10 lab=base}
+C {lab_pin.sym} 1060 130 0 1 {name=l11 lab=d2}
+C {lab_pin.sym} 1060 100 0 1 {name=l12 lab=vdd}
+T {three fingers, so the level sits n.vt.ln(4/3) near 10 mv above base} 1080 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1460 100 0 0 {name=M4 L=2 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1480 70 0 1 {name=l13 lab=d1}
+C {lab_pin.sym} 1440 100 0 0 {name=l14 lab=d1}
+C {lab_pin.sym} 1480 130 0 1 {name=l15 lab=vss}
+C {lab_pin.sym} 1480 100 0 1 {name=l16 lab=vss}
+T {diode loads on both halves, so the tail never swings against the held node} 1500 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1880 100 0 0 {name=M5 L=2 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1900 70 0 1 {name=l17 lab=d2}
+C {lab_pin.sym} 1860 100 0 0 {name=l18 lab=d2}
+C {lab_pin.sym} 1900 130 0 1 {name=l19 lab=vss}
+C {lab_pin.sym} 1900 100 0 1 {name=l20 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2300 100 0 0 {name=M6 L=2 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2320 70 0 1 {name=l21 lab=copy}
+C {lab_pin.sym} 2280 100 0 0 {name=l22 lab=d1}
+C {lab_pin.sym} 2320 130 0 1 {name=l23 lab=vss}
+C {lab_pin.sym} 2320 100 0 1 {name=l24 lab=vss}
+T {signal current, turned round} 2340 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 320 0 0 {name=M7 L=2 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 290 0 1 {name=l25 lab=vdd}
+C {lab_pin.sym} 180 320 0 0 {name=l26 lab=copy}
+C {lab_pin.sym} 220 350 0 1 {name=l27 lab=copy}
+C {lab_pin.sym} 220 320 0 1 {name=l28 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 620 320 0 0 {name=M61 L=2 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 640 290 0 1 {name=l29 lab=vdd}
+C {lab_pin.sym} 600 320 0 0 {name=l30 lab=copy}
+C {lab_pin.sym} 640 350 0 1 {name=l31 lab=out2}
+C {lab_pin.sym} 640 320 0 1 {name=l32 lab=vdd}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1040 320 0 0 {name=M62 L=2 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1060 290 0 1 {name=l33 lab=out2}
+C {lab_pin.sym} 1020 320 0 0 {name=l34 lab=d2}
+C {lab_pin.sym} 1060 350 0 1 {name=l35 lab=vss}
+C {lab_pin.sym} 1060 320 0 1 {name=l36 lab=vss}
+T {compared with the baseline current, out2 falls above the level} 1080 360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1460 320 0 0 {name=M8 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1480 290 0 1 {name=l37 lab=vdd}
+C {lab_pin.sym} 1440 320 0 0 {name=l38 lab=out2}
+C {lab_pin.sym} 1480 350 0 1 {name=l39 lab=level}
+C {lab_pin.sym} 1480 320 0 1 {name=l40 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1880 320 0 0 {name=M9 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1900 290 0 1 {name=l41 lab=level}
+C {lab_pin.sym} 1860 320 0 0 {name=l42 lab=out2}
+C {lab_pin.sym} 1900 350 0 1 {name=l43 lab=vss}
+C {lab_pin.sym} 1900 320 0 1 {name=l44 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 2300 320 0 0 {name=M10 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2320 290 0 1 {name=l45 lab=vdd}
+C {lab_pin.sym} 2280 320 0 0 {name=l46 lab=level}
+C {lab_pin.sym} 2320 350 0 1 {name=l47 lab=level_n}
+C {lab_pin.sym} 2320 320 0 1 {name=l48 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 200 540 0 0 {name=M11 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 510 0 1 {name=l49 lab=level_n}
+C {lab_pin.sym} 180 540 0 0 {name=l50 lab=level}
+C {lab_pin.sym} 220 570 0 1 {name=l51 lab=vss}
+C {lab_pin.sym} 220 540 0 1 {name=l52 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 620 540 0 0 {name=R1 W=0.35 L=1004 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 620 510 0 1 {name=l53 lab=sense}
+C {lab_pin.sym} 620 570 0 1 {name=l54 lab=track}
+C {lab_pin.sym} 600 540 0 0 {name=l55 lab=vss}
+T {1 megohm, with c1 the baseline follows in 2 us} 660 580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 540 0 0 {name=M12 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1060 510 0 1 {name=l56 lab=track}
+C {lab_pin.sym} 1020 540 0 0 {name=l57 lab=hold_n}
+C {lab_pin.sym} 1060 570 0 1 {name=l58 lab=base}
+C {lab_pin.sym} 1060 540 0 1 {name=l59 lab=vss}
+T {opens while held, base keeps the held baseline} 1080 580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1460 540 0 0 {name=C1 W=32 L=32 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 1460 510 0 1 {name=l60 lab=base}
+C {lab_pin.sym} 1460 570 0 1 {name=l61 lab=vss}
+T {2 pf} 1500 580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1880 540 0 0 {name=M13 L=5 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1900 510 0 1 {name=l62 lab=vdd}
+C {lab_pin.sym} 1860 540 0 0 {name=l63 lab=ib}
+C {lab_pin.sym} 1900 570 0 1 {name=l64 lab=extension}
+C {lab_pin.sym} 1900 540 0 1 {name=l65 lab=vdd}
+T {near 0.2 ua} 1920 580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2300 540 0 0 {name=M16 L=0.5 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2320 510 0 1 {name=l66 lab=extension}
+C {lab_pin.sym} 2280 540 0 0 {name=l67 lab=level}
+C {lab_pin.sym} 2320 570 0 1 {name=l68 lab=vss}
+C {lab_pin.sym} 2320 540 0 1 {name=l69 lab=vss}
+T {restarts the extension while above the level} 2340 580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 760 0 0 {name=C2 W=22.4 L=22.4 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 200 730 0 1 {name=l70 lab=extension}
+C {lab_pin.sym} 200 790 0 1 {name=l71 lab=vss}
+T {1 pf, near 4 us to the inverter's trip} 240 800 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 620 760 0 0 {name=M17 L=2 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 640 730 0 1 {name=l72 lab=vdd}
+C {lab_pin.sym} 600 760 0 0 {name=l73 lab=extension}
+C {lab_pin.sym} 640 790 0 1 {name=l74 lab=running_a}
+C {lab_pin.sym} 640 760 0 1 {name=l75 lab=vdd}
+T {long, limits the crowbar current of the slow ramp} 660 800 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 760 0 0 {name=M18 L=2 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1060 730 0 1 {name=l76 lab=running_a}
+C {lab_pin.sym} 1020 760 0 0 {name=l77 lab=extension}
+C {lab_pin.sym} 1060 790 0 1 {name=l78 lab=vss}
+C {lab_pin.sym} 1060 760 0 1 {name=l79 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1460 760 0 0 {name=M19 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1480 730 0 1 {name=l80 lab=vdd}
+C {lab_pin.sym} 1440 760 0 0 {name=l81 lab=running_a}
+C {lab_pin.sym} 1480 790 0 1 {name=l82 lab=running_b}
+C {lab_pin.sym} 1480 760 0 1 {name=l83 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1880 760 0 0 {name=M20 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1900 730 0 1 {name=l84 lab=running_b}
+C {lab_pin.sym} 1860 760 0 0 {name=l85 lab=running_a}
+C {lab_pin.sym} 1900 790 0 1 {name=l86 lab=vss}
+C {lab_pin.sym} 1900 760 0 1 {name=l87 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 2300 760 0 0 {name=M21 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2320 730 0 1 {name=l88 lab=vdd}
+C {lab_pin.sym} 2280 760 0 0 {name=l89 lab=running_b}
+C {lab_pin.sym} 2320 790 0 1 {name=l90 lab=running}
+C {lab_pin.sym} 2320 760 0 1 {name=l91 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 200 980 0 0 {name=M22 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 950 0 1 {name=l92 lab=running}
+C {lab_pin.sym} 180 980 0 0 {name=l93 lab=running_b}
+C {lab_pin.sym} 220 1010 0 1 {name=l94 lab=vss}
+C {lab_pin.sym} 220 980 0 1 {name=l95 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 620 980 0 0 {name=M23 L=16 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 640 950 0 1 {name=l96 lab=vdd}
+C {lab_pin.sym} 600 980 0 0 {name=l97 lab=ib}
+C {lab_pin.sym} 640 1010 0 1 {name=l98 lab=timeout}
+C {lab_pin.sym} 640 980 0 1 {name=l99 lab=vdd}
+T {near 70 na} 660 1020 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 980 0 0 {name=M31 L=0.5 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1060 950 0 1 {name=l100 lab=timeout}
+C {lab_pin.sym} 1020 980 0 0 {name=l101 lab=level_n}
+C {lab_pin.sym} 1060 1010 0 1 {name=l102 lab=vss}
+C {lab_pin.sym} 1060 980 0 1 {name=l103 lab=vss}
+T {cleared whenever below the level} 1080 1020 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1460 980 0 0 {name=C3 W=31.6 L=31.6 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 1460 950 0 1 {name=l104 lab=timeout}
+C {lab_pin.sym} 1460 1010 0 1 {name=l105 lab=vss}
+T {2 pf, longest time above the level near 25 us} 1500 1020 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1880 980 0 0 {name=M32 L=2 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1900 950 0 1 {name=l106 lab=vdd}
+C {lab_pin.sym} 1860 980 0 0 {name=l107 lab=timeout}
+C {lab_pin.sym} 1900 1010 0 1 {name=l108 lab=allowed_a}
+C {lab_pin.sym} 1900 980 0 1 {name=l109 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2300 980 0 0 {name=M33 L=2 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2320 950 0 1 {name=l110 lab=allowed_a}
+C {lab_pin.sym} 2280 980 0 0 {name=l111 lab=timeout}
+C {lab_pin.sym} 2320 1010 0 1 {name=l112 lab=vss}
+C {lab_pin.sym} 2320 980 0 1 {name=l113 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 200 1200 0 0 {name=M34 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 1170 0 1 {name=l114 lab=vdd}
+C {lab_pin.sym} 180 1200 0 0 {name=l115 lab=allowed_a}
+C {lab_pin.sym} 220 1230 0 1 {name=l116 lab=allowed_b}
+C {lab_pin.sym} 220 1200 0 1 {name=l117 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 620 1200 0 0 {name=M35 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 640 1170 0 1 {name=l118 lab=allowed_b}
+C {lab_pin.sym} 600 1200 0 0 {name=l119 lab=allowed_a}
+C {lab_pin.sym} 640 1230 0 1 {name=l120 lab=vss}
+C {lab_pin.sym} 640 1200 0 1 {name=l121 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 1200 0 0 {name=M38 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1060 1170 0 1 {name=l122 lab=vdd}
+C {lab_pin.sym} 1020 1200 0 0 {name=l123 lab=running}
+C {lab_pin.sym} 1060 1230 0 1 {name=l124 lab=release1}
+C {lab_pin.sym} 1060 1200 0 1 {name=l125 lab=vdd}
+T {nor of running and level, so the hold starts without the timer's delay} 1080 1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1460 1200 0 0 {name=M39 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1480 1170 0 1 {name=l126 lab=release1}
+C {lab_pin.sym} 1440 1200 0 0 {name=l127 lab=level}
+C {lab_pin.sym} 1480 1230 0 1 {name=l128 lab=release}
+C {lab_pin.sym} 1480 1200 0 1 {name=l129 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1880 1200 0 0 {name=M40 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1900 1170 0 1 {name=l130 lab=release}
+C {lab_pin.sym} 1860 1200 0 0 {name=l131 lab=running}
+C {lab_pin.sym} 1900 1230 0 1 {name=l132 lab=vss}
+C {lab_pin.sym} 1900 1200 0 1 {name=l133 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2300 1200 0 0 {name=M41 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2320 1170 0 1 {name=l134 lab=release}
+C {lab_pin.sym} 2280 1200 0 0 {name=l135 lab=level}
+C {lab_pin.sym} 2320 1230 0 1 {name=l136 lab=vss}
+C {lab_pin.sym} 2320 1200 0 1 {name=l137 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 200 1420 0 0 {name=M42 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 1390 0 1 {name=l138 lab=vdd}
+C {lab_pin.sym} 180 1420 0 0 {name=l139 lab=release}
+C {lab_pin.sym} 220 1450 0 1 {name=l140 lab=hold1}
+C {lab_pin.sym} 220 1420 0 1 {name=l141 lab=vdd}
+T {nor of release and the timeout} 240 1460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 620 1420 0 0 {name=M43 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 640 1390 0 1 {name=l142 lab=hold1}
+C {lab_pin.sym} 600 1420 0 0 {name=l143 lab=allowed_b}
+C {lab_pin.sym} 640 1450 0 1 {name=l144 lab=hold}
+C {lab_pin.sym} 640 1420 0 1 {name=l145 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 1420 0 0 {name=M55 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1060 1390 0 1 {name=l146 lab=hold}
+C {lab_pin.sym} 1020 1420 0 0 {name=l147 lab=release}
+C {lab_pin.sym} 1060 1450 0 1 {name=l148 lab=vss}
+C {lab_pin.sym} 1060 1420 0 1 {name=l149 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1460 1420 0 0 {name=M56 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1480 1390 0 1 {name=l150 lab=hold}
+C {lab_pin.sym} 1440 1420 0 0 {name=l151 lab=allowed_b}
+C {lab_pin.sym} 1480 1450 0 1 {name=l152 lab=vss}
+C {lab_pin.sym} 1480 1420 0 1 {name=l153 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1880 1420 0 0 {name=M57 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1900 1390 0 1 {name=l154 lab=vdd}
+C {lab_pin.sym} 1860 1420 0 0 {name=l155 lab=hold}
+C {lab_pin.sym} 1900 1450 0 1 {name=l156 lab=hold_n}
+C {lab_pin.sym} 1900 1420 0 1 {name=l157 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2300 1420 0 0 {name=M58 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2320 1390 0 1 {name=l158 lab=hold_n}
+C {lab_pin.sym} 2280 1420 0 0 {name=l159 lab=hold}
+C {lab_pin.sym} 2320 1450 0 1 {name=l160 lab=vss}
+C {lab_pin.sym} 2320 1420 0 1 {name=l161 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 200 1640 0 0 {name=M44 L=9 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 1610 0 1 {name=l162 lab=vdd}
+C {lab_pin.sym} 180 1640 0 0 {name=l163 lab=ib}
+C {lab_pin.sym} 220 1670 0 1 {name=l164 lab=freeze_timer}
+C {lab_pin.sym} 220 1640 0 1 {name=l165 lab=vdd}
+T {near 0.1 ua} 240 1680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 620 1640 0 0 {name=M48 L=0.5 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 640 1610 0 1 {name=l166 lab=freeze_timer}
+C {lab_pin.sym} 600 1640 0 0 {name=l167 lab=hold}
+C {lab_pin.sym} 640 1670 0 1 {name=l168 lab=vss}
+C {lab_pin.sym} 640 1640 0 1 {name=l169 lab=vss}
+T {restarts while the shaper loop is held} 660 1680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 1640 0 0 {name=C4 W=31.6 L=31.6 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 1040 1610 0 1 {name=l170 lab=freeze_timer}
+C {lab_pin.sym} 1040 1670 0 1 {name=l171 lab=vss}
+T {2 pf, near 16 us, four rf.cf} 1080 1680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1460 1640 0 0 {name=M49 L=2 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1480 1610 0 1 {name=l172 lab=vdd}
+C {lab_pin.sym} 1440 1640 0 0 {name=l173 lab=freeze_timer}
+C {lab_pin.sym} 1480 1670 0 1 {name=l174 lab=freeze_a}
+C {lab_pin.sym} 1480 1640 0 1 {name=l175 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1880 1640 0 0 {name=M50 L=2 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1900 1610 0 1 {name=l176 lab=freeze_a}
+C {lab_pin.sym} 1860 1640 0 0 {name=l177 lab=freeze_timer}
+C {lab_pin.sym} 1900 1670 0 1 {name=l178 lab=vss}
+C {lab_pin.sym} 1900 1640 0 1 {name=l179 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 2300 1640 0 0 {name=M51 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2320 1610 0 1 {name=l180 lab=vdd}
+C {lab_pin.sym} 2280 1640 0 0 {name=l181 lab=freeze_a}
+C {lab_pin.sym} 2320 1670 0 1 {name=l182 lab=freeze_n}
+C {lab_pin.sym} 2320 1640 0 1 {name=l183 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 200 1860 0 0 {name=M52 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 1830 0 1 {name=l184 lab=freeze_n}
+C {lab_pin.sym} 180 1860 0 0 {name=l185 lab=freeze_a}
+C {lab_pin.sym} 220 1890 0 1 {name=l186 lab=vss}
+C {lab_pin.sym} 220 1860 0 1 {name=l187 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 620 1860 0 0 {name=M53 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 640 1830 0 1 {name=l188 lab=vdd}
+C {lab_pin.sym} 600 1860 0 0 {name=l189 lab=freeze_n}
+C {lab_pin.sym} 640 1890 0 1 {name=l190 lab=freeze}
+C {lab_pin.sym} 640 1860 0 1 {name=l191 lab=vdd}
+T {drives the wire to lcc} 660 1900 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 1860 0 0 {name=M54 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1060 1830 0 1 {name=l192 lab=freeze}
+C {lab_pin.sym} 1020 1860 0 0 {name=l193 lab=freeze_n}
+C {lab_pin.sym} 1060 1890 0 1 {name=l194 lab=vss}
+C {lab_pin.sym} 1060 1860 0 1 {name=l195 lab=vss}
+C {ipin.sym} -200 100 0 0 {name=p1 lab=sense}
+C {ipin.sym} -200 140 0 0 {name=p2 lab=ib}
+C {opin.sym} -200 180 0 0 {name=p3 lab=hold}
+C {opin.sym} -200 220 0 0 {name=p4 lab=hold_n}
+C {opin.sym} -200 260 0 0 {name=p5 lab=freeze}
+C {opin.sym} -200 300 0 0 {name=p6 lab=base}
+C {iopin.sym} -200 340 0 0 {name=p7 lab=vdd}
+C {iopin.sym} -200 380 0 0 {name=p8 lab=vss}
