@@ -2,7 +2,7 @@ CELLS := csa lcc shaper disc tdac bias
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists cosim trains typ trim test unit
+.PHONY: all netlists cosim trains typ trim test unit crossings corners mc
 all: netlists cosim trains
 
 netlists: $(NETLISTS)
@@ -57,6 +57,31 @@ trim: all
 	TARGET_FC="$(TARGET_FC)" TRIM_RESULTS=$(CURDIR)/results/trim.txt \
 	  signoff sim signoff/channel.toml thr --corner tt --samples 2 --seed 1 --at temp=27 --out build/signoff/trim
 	cat results/trim.txt
+
+# records too long for CI; JOBS sets the ngspice runs at once
+JOBS ?= $(shell nproc)
+
+# each block's shortest bench at the crossings of benches/crossings.toml, which lies outside signoff/
+# so that CI never runs it; CROSSINGS picks some of them, with commas between
+CROSSING_BLOCKS := csa=pm lcc=loops shaper=loops bias=startup,loops tdac=dac disc=func channel=func
+CROSSINGS ?=
+crossings: all
+	python3 scripts/crossings.py -j $(JOBS) $(if $(CROSSINGS),--corners $(CROSSINGS)) \
+	  --record results/crossings.txt --out build/crossings $(CROSSING_BLOCKS)
+
+# threshold before and after trim at every corner and at -40, 27 and 125 C, on the typical sample
+# (make corners) and over SEEDS mismatch samples (make mc); RECORD_CORNERS picks some corners
+RECORD_CORNERS ?= tt,ss_cold,ff_hot
+SEEDS ?= 40
+corners: all
+	python3 scripts/thr.py --check-target "$(TARGET_FC)"
+	python3 scripts/thr_record.py --made-by corners --corners $(RECORD_CORNERS) --target-fc $(TARGET_FC) \
+	  -j $(JOBS) --out build/corners --record results/corners.txt
+
+mc: all
+	python3 scripts/thr.py --check-target "$(TARGET_FC)"
+	python3 scripts/thr_record.py --made-by mc --corners $(RECORD_CORNERS) --samples $(SEEDS) --target-fc $(TARGET_FC) \
+	  -j $(JOBS) --out build/mc --record results/mc.txt --plot doc/mc-histogram.png
 
 unit:
 	python3 -m unittest discover -s tests -v

@@ -3,6 +3,8 @@
 Both run in one ngspice process, so the mismatch sample stays the same throughout."""
 
 import argparse
+import fcntl
+import json
 import os
 import re
 import subprocess
@@ -123,6 +125,18 @@ class Channel:
         except BracketError:
             return bisect_threshold(fires, 0.0, 12.0, RESOLUTION_FC)
 
+    def thresholds(self, code, target, temp, vdd):
+        """Threshold at the searched code and at the reset code 15, and the step size, in fC."""
+        # trimmed threshold, then the reset code; their distance gives the step size
+        trimmed = self.threshold(code, temp, vdd, max(target - 2.0, 0.0), target + 2.0)
+        other = 15 if code != 15 else 23
+        guess = trimmed + (other - code) * 0.27
+        span = 0.4 + 0.1 * abs(other - code)
+        step = self.threshold(other, temp, vdd, max(guess - span, 0.0), guess + span)
+        lsb = (step - trimmed) / (other - code)
+        untrimmed = step if other == 15 else trimmed
+        return trimmed, untrimmed, lsb
+
 
 def write_deck(folder, header, netlist):
     """The channel bench with $ROOT filled in, plus the bisection's own detector pulse."""
@@ -167,15 +181,78 @@ def parse_target(text):
     return target
 
 
+def parse_temps(text):
+    try:
+        temps = [float(word) for word in text.split(",")]
+    except ValueError:
+        raise SystemExit(f"thr: the temperatures {text!r} are not numbers between commas") from None
+    if len(set(temps)) != len(temps) or not all(-60 <= temp <= 160 for temp in temps):
+        raise SystemExit(f"thr: the temperatures {text!r} repeat or lie outside -60 to 160 C")
+    return temps
+
+
+def temperature_tag(temp):
+    return f"m{-temp:g}" if temp < 0 else f"{temp:g}"
+
+
+def append_record(path, entry):
+    # runs of one record finish in parallel, so each adds its line in a single write
+    line = (json.dumps(entry, sort_keys=True) + "\n").encode()
+    descriptor = os.open(path, os.O_WRONLY | os.O_APPEND | os.O_CREAT, 0o644)
+    try:
+        fcntl.flock(descriptor, fcntl.LOCK_EX)
+        os.write(descriptor, line)
+    finally:
+        os.close(descriptor)
+
+
+def sweep(target, temps, record):
+    """Search once at the trim conditions, then bisect the threshold at every temperature at the run's supply.
+
+    The search is the slow part of a run, so a record over temperatures shares one search a sample."""
+    folder, _, vdd, spice, channel = open_run()
+    entry = {"corner": os.environ.get("SIGNOFF_CORNER", "-"), "seed": os.environ.get("SIGNOFF_SEED") or "-",
+             "vdd": vdd, "target_fc": target, "temps": {}}
+    try:
+        code, rnd, done = channel.search(target)
+        if not done or rnd != 1:
+            raise MeasureError(f"the search ended with done {done} and rnd {rnd}")
+        entry["code"] = code
+        for temp in temps:
+            trimmed, untrimmed, lsb = channel.thresholds(code, target, temp, vdd)
+            entry["temps"][f"{temp:g}"] = {"q_fc": round(trimmed, 4), "err_fc": round(abs(trimmed - target), 4),
+                                           "q_untrimmed_fc": round(untrimmed, 4), "lsb_fc": round(lsb, 4)}
+    except MeasureError as error:
+        entry["error"] = f"{error} (log in {folder / 'ngspice.log'})"
+    spice.close()
+    if record:
+        append_record(record, entry)
+    if "error" in entry:
+        sys.exit(f"thr: {entry['error']}")
+
+    print(f"code = {code}")
+    print(f"code_margin = {min(code, 31 - code)}")
+    for temp in temps:
+        tag = temperature_tag(temp)
+        for name, value in entry["temps"][f"{temp:g}"].items():
+            print(f"{name}_{tag} = {value:.4f}")
+    print(f"err_fc_max = {max(figures['err_fc'] for figures in entry['temps'].values()):.4f}")
+    print(f"bisection_runs = {channel.runs}")
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--target", default=os.environ.get("TARGET_FC", "4"))
     parser.add_argument("--check-target", metavar="FC")
+    parser.add_argument("--temps", help="one search, then the threshold at each of these temperatures")
     arguments = parser.parse_args()
     if arguments.check_target is not None:
         parse_target(arguments.check_target)
         return
     target = parse_target(arguments.target)
+    if arguments.temps is not None:
+        sweep(target, parse_temps(arguments.temps), os.environ.get("THR_RECORD"))
+        return
     results = os.environ.get("TRIM_RESULTS")
 
     folder, temp, vdd, spice, channel = open_run()
@@ -184,14 +261,7 @@ def main():
         if not done or rnd != 1:
             raise MeasureError(f"the search ended with done {done} and rnd {rnd}")
 
-        # trimmed threshold, then the reset code; their distance gives the step size
-        trimmed = channel.threshold(code, temp, vdd, max(target - 2.0, 0.0), target + 2.0)
-        other = 15 if code != 15 else 23
-        guess = trimmed + (other - code) * 0.27
-        span = 0.4 + 0.1 * abs(other - code)
-        step = channel.threshold(other, temp, vdd, max(guess - span, 0.0), guess + span)
-        lsb = (step - trimmed) / (other - code)
-        untrimmed = step if other == 15 else trimmed
+        trimmed, untrimmed, lsb = channel.thresholds(code, target, temp, vdd)
         # at the trim conditions the searched code, held in the register, must give the forced threshold
         held = None
         if temp == TRIM_TEMP and vdd == TRIM_VDD:

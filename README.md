@@ -80,9 +80,64 @@ make test    # builds everything, runs the measurement tests, signoff run, and p
 | `make trim TARGET_FC=4` | the trim search at tt and 27 C through d_cosim and Verilator on two mismatch samples (signoff draws at least two), then the threshold by charge bisection and a probe of the register-held code, one line a sample in `results/trim.txt`; a target that is not a number from 0.5 to 8 fC is refused and nothing is written |
 | `make unit` | the tests of the measurement code |
 | `make test` | `make`, `make unit`, the pending list, the `dac` bench at each corner (no locked row reads it, so `signoff run` leaves it out) and `signoff run signoff/channel.toml` |
+| `make corners` | the threshold before and after trim at every corner and at -40, 27 and 125 C on the typical sample, in `results/corners.txt` |
+| `make mc SEEDS=40` | the same over SEEDS mismatch samples at every corner, in `results/mc.txt`, with the histogram `doc/mc-histogram.png` |
+| `make crossings` | the shortest bench of every block once at each crossing of the specification's ranges, in `results/crossings.txt` |
 
-The specification's `make corners`, `make mc`, `make layout`, `make model-check` and `make datasheet` are
-not built yet and are listed in `signoff/pending`.
+The specification's `make layout`, `make model-check` and `make datasheet` are not built yet and are
+listed in `signoff/pending`.
+
+## Recorded runs
+
+`make corners`, `make mc` and `make crossings` are too long for CI. Each writes its record with the
+command and the commit that made it, keeps every failing run in the record with its reason, and exits
+non-zero after writing when a run failed or missed. `JOBS` sets the number of ngspice runs at once (every
+core by default), and `RECORD_CORNERS` and `CROSSINGS` pick some corners for a short run. The three
+records have not been made on the current circuit yet, and the crossings stay listed in `signoff/pending`
+until they are.
+
+The threshold records use the command bench `thr_temps`, which has no row. It runs the trim search once
+a sample at 27 C and 1.8 V and then the charge bisection of `thr` at -40, 27 and 125 C at the corner's
+supply, all in one ngspice process, so that the mismatch sample stays the same. A run gives exactly the
+figures of `thr` at each temperature: on samples 10001 and 10002 at tt, the 125 C figures equal those of
+`thr` at 125 C and the 27 C figures those of `make trim`. A run takes about 3.6 CPU minutes at tt, against
+2 minutes for `thr` at one temperature, so `make mc SEEDS=40` takes near 430 CPU minutes, or about an
+hour on 8 cores. Each line of `results/mc.txt` is one sample at one temperature.
+
+| column | meaning |
+|---|---|
+| `code` | searched code at 27 C and 1.8 V |
+| `code_ok` | 1 when the code is at least 2 away from 0 and 31 |
+| `q_untrimmed_fc` | threshold at the reset code 15 with `rnd` 1 |
+| `q_fc`, `err_fc` | threshold at the searched code, and its distance from the target |
+| `lsb_fc` | step size from the two thresholds |
+| `status` | `met`, `MISSED` (over the limit of the locked row `threshold_trimmed`), or `FAILED` with the reason |
+
+The crossings are corners of `benches/crossings.toml`, which includes `signoff/channel.toml` and lies
+outside `signoff/`, so the sign-off run of CI never picks them up.
+
+| crossing | process | supply | temperature | res and cap |
+|---|---|---|---|---|
+| `ss_cold_hv` | ss | 1.98 V | -40 C | high |
+| `ff_hot_lv` | ff | 1.62 V | 125 C | low |
+| `ss_cold_rc_low` | ss | 1.62 V | -40 C | low |
+| `ff_hot_rc_high` | ff | 1.98 V | 125 C | high |
+
+The first two move the supply of the locked `ss_cold` and `ff_hot` corners to its other end, and the last
+two pair slow transistors with fast passives and fast transistors with slow ones.
+
+| block | bench |
+|---|---|
+| `csa` | `pm` |
+| `lcc`, `shaper` | `loops` |
+| `bias` | `startup` and `loops` |
+| `tdac` | `dac` |
+| `disc` and the whole channel | `func` |
+
+`func` stands for the discriminator and the whole channel because it is the only short bench in which
+every block and the trim logic must work together. It drives the discriminator on both sides of the
+threshold (1 to 3 fC must stay quiet, 5 to 200 fC must each raise exactly one flag) after a search at
+the crossing itself, so a second flag after 200 fC counts as well.
 
 ## Tools
 
