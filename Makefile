@@ -2,7 +2,7 @@ CELLS := csa lcc shaper disc tdac bias
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists cosim trains typ trim test unit crossings corners mc
+.PHONY: all netlists cosim trains typ trim test unit powerup crossings corners mc
 all: netlists cosim trains
 
 netlists: $(NETLISTS)
@@ -82,6 +82,15 @@ mc: all
 	python3 scripts/thr.py --check-target "$(TARGET_FC)"
 	python3 scripts/thr_record.py --made-by mc --corners $(RECORD_CORNERS) --samples $(SEEDS) --target-fc $(TARGET_FC) \
 	  -j $(JOBS) --out build/mc --record results/mc.txt --plot doc/mc-histogram.png
+
+# time from power-up until the baseline is ready, at every corner; WAIT_CYCLES of the trim rests on it
+powerup: all
+	@mkdir -p results
+	signoff sim signoff/channel.toml powerup --corner tt,ss_cold,ff_hot -j $(JOBS) --out build/powerup \
+	  | tee build/powerup.log
+	{ echo "# written by make powerup from signoff sim signoff/channel.toml powerup (schematic)"; \
+	  grep '^powerup ' build/powerup.log; } > results/powerup.txt
+	cat results/powerup.txt
 
 unit:
 	python3 -m unittest discover -s tests -v

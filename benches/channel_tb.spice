@@ -1,9 +1,9 @@
 * channel testbench: supply, clock, reset, detector and the tester's charge injector
 
-.param qtest=4 ileak=10n clock_cycles=2400 force=0 forced_code=15
+.param qtest=4 ileak=10n clock_cycles=2400 force=0 forced_code=15 powerup=0
 
 * supply and front-end pin
-vsupply vdd_source 0 {vdd}
+vsupply vdd_source 0 pwl(0 {vdd*(1-powerup)} 1u {vdd})
 rsupply vdd_source vdd 0.5
 cdecouple vdd 0 100p
 vfront vdd vdd_fe 0

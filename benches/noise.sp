@@ -3,8 +3,8 @@ noise of the channel at the shaper output, with 100 pF and 10 nA at the input
 .include channel_tb.spice
 .param force=1 forced_code=15 clock_cycles=0
 
-* 1 fC gain pulse
-vqdet qdet 0 pwl(0 0 2u 0 2.002u 1e-7 2.01u 1e-7 2.012u 0)
+* 3 fC gain pulse, large enough to cross the hold level
+vqdet qdet 0 pwl(0 0 2u 0 2.002u 3e-7 2.01u 3e-7 2.012u 0)
 
 * leakage shot noise: the thermal noise of rshot, held at 27 C, scaled to 2qI and copied into the input
 .param rshot=1meg
@@ -25,8 +25,8 @@ setplot noise1
 wrdata spectrum.dat onoise_spectrum
 setplot noise2
 print all > devices.txt
-save v(xchannel.sh_out)
+save v(xchannel.sh_out) v(xchannel.xshaper.hold)
 tran 5n 8u 0 20n
-wrdata gain.dat v(xchannel.sh_out)
+wrdata gain.dat v(xchannel.sh_out) v(xchannel.xshaper.hold)
 .endc
 .end

@@ -1,7 +1,7 @@
 module trim #(
     parameter int N_PULSES = 64,
     parameter int GAP_CYCLES = 5000,
-    parameter int WAIT_CYCLES = 15000000
+    parameter int WAIT_CYCLES = 1000000
 ) (
     input  logic       clk,
     input  logic       rst_n,

@@ -1,4 +1,4 @@
-"""ENC at the shaper output from the noise bench: output noise over the peak gain of a 1 fC pulse."""
+"""ENC at the shaper output from the noise bench: output noise over the peak gain of a 3 fC pulse."""
 
 import os
 import sys
@@ -6,23 +6,29 @@ from pathlib import Path
 
 import numpy as np
 
-from measure import (ELECTRON, MeasureError, enc_electrons, integrate_density, noise_contributions, printed_value,
-                     read_wrdata)
+from measure import (ELECTRON, MeasureError, crossing_time, enc_electrons, integrate_density, noise_contributions,
+                     printed_value, read_wrdata, rectified_shift)
 
 PULSE_AT = 2e-6
-TEST_CHARGE = 1e-15
+TEST_CHARGE = 3e-15
 SHOWN = 10
 
 folder = Path(os.environ["SIGNOFF_DIR"])
 
 try:
     input_ua = printed_value((folder / "input.txt").read_text(), "i(vfront)") * 1e6
-    time, (shaper,) = read_wrdata(folder / "gain.dat", 1)
+    time, (shaper, hold) = read_wrdata(folder / "gain.dat", 2)
     before = (time > PULSE_AT - 0.5e-6) & (time < PULSE_AT)
     if not before.any() or time[-1] < PULSE_AT + 4e-6:
         raise MeasureError("gain.dat does not span the gain pulse")
-    swing = shaper[time > PULSE_AT].max() - np.mean(shaper[before])
+    baseline = np.mean(shaper[before])
+    swing = shaper[time > PULSE_AT].max() - baseline
     gain = swing / TEST_CHARGE
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    held = crossing_time(time, hold, 0.5 * vdd)
+    if held is None or held < PULSE_AT:
+        raise MeasureError("the gain pulse did not raise the hold")
+    level = float(np.interp(held, time, shaper)) - baseline
     freq, (density,) = read_wrdata(folder / "spectrum.dat", 1)
     output_rms = integrate_density(freq, density)
     devices, printed_total = noise_contributions((folder / "devices.txt").read_text())
@@ -36,6 +42,10 @@ print(f"gain_mv_per_fc = {gain * 1e-12:.4g}")
 print(f"noise_uv = {output_rms * 1e6:.4g}")
 print(f"enc_e = {enc:.4g}")
 print(f"input_ua = {input_ua:.4g}")
+
+# noise above the hold level is hidden from the servo, which moves the baseline by the mean of what it sees
+print(f"hold_level_mv = {level * 1e3:.4g}")
+print(f"rectified_fc = {rectified_shift(output_rms, level) / gain * 1e15:.4g}")
 
 # largest shares, as ENC in electrons of each device alone
 ranked = sorted(devices.items(), key=lambda item: item[1], reverse=True)

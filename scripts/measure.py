@@ -161,6 +161,16 @@ def integrate_density(freq, density):
 
 # pulses and flags
 
+def rectified_shift(sigma, level):
+    """Mean of Gaussian noise of rms sigma below level: what a loop held above level sees, as a magnitude."""
+    if sigma <= 0 or not math.isfinite(sigma) or not math.isfinite(level):
+        raise MeasureError("the noise must be positive and the level finite")
+    ratio = level / sigma
+    density = math.exp(-0.5 * ratio ** 2) / math.sqrt(2 * math.pi)
+    below = 0.5 * (1 + math.erf(ratio / math.sqrt(2)))
+    return sigma * density / below
+
+
 def find_pulses(time, current, floor):
     """Start time and charge of each pulse of a current waveform, in seconds and coulombs.
 

@@ -138,8 +138,8 @@ class Channel:
         return trimmed, untrimmed, lsb
 
 
-def write_deck(folder, header, netlist):
-    """The channel bench with $ROOT filled in, plus the bisection's own detector pulse."""
+def write_deck(folder, header, netlist, extra=(), name="thr.sp"):
+    """The channel bench with $ROOT filled in, plus the bisection's own detector pulse and any extra lines."""
     channel = (ROOT / "spice" / "channel.spice").read_text().replace("$ROOT", str(ROOT))
     (folder / "channel.spice").write_text(channel)
     bench = (ROOT / "benches" / "channel_tb.spice").read_text().replace("$ROOT", str(ROOT))
@@ -148,7 +148,7 @@ def write_deck(folder, header, netlist):
         raise MeasureError("the channel bench no longer includes ../spice/channel.spice")
     (folder / "channel_tb.spice").write_text(bench)
     start = PULSE_US * 1e-6
-    deck = folder / "thr.sp"
+    deck = folder / name
     deck.write_text("\n".join([
         "threshold search and charge bisection",
         f'.include "{header}"',
@@ -156,7 +156,7 @@ def write_deck(folder, header, netlist):
         f'.include "{folder / "channel_tb.spice"}"',
         f".param qpulse=0 pulse_at={start:.6g}",
         "vqdet qdet 0 pwl(0 0 {pulse_at} 0 {pulse_at+2n} {qpulse*1e-7} {pulse_at+10n} {qpulse*1e-7} {pulse_at+12n} 0)",
-        ".end", ""]))
+        *extra, ".end", ""]))
     return deck
 
 

@@ -259,3 +259,23 @@ class Headroom(unittest.TestCase):
             smallest_headroom(self.time, [], 0, 10e-6)
         with self.assertRaises(MeasureError):
             smallest_headroom(self.time, [(self.dip, self.dip)], 20e-6, 30e-6)
+
+
+class Rectification(unittest.TestCase):
+    def test_level_at_zero_gives_half_normal_mean(self):
+        from measure import rectified_shift
+        self.assertAlmostEqual(rectified_shift(1.0, 0.0), math.sqrt(2 / math.pi), places=9)
+
+    def test_scales_with_sigma_and_falls_with_level(self):
+        from measure import rectified_shift
+        self.assertAlmostEqual(rectified_shift(2e-3, 4e-3), 2 * rectified_shift(1e-3, 2e-3), places=12)
+        # 2.5 sigma: density 0.01753 over 0.99379
+        self.assertAlmostEqual(rectified_shift(1.0, 2.5), 0.017640, places=5)
+        self.assertGreater(rectified_shift(1.0, 1.0), rectified_shift(1.0, 2.0))
+
+    def test_bad_noise_refused(self):
+        from measure import rectified_shift
+        with self.assertRaises(MeasureError):
+            rectified_shift(0.0, 1.0)
+        with self.assertRaises(MeasureError):
+            rectified_shift(1.0, float("nan"))

@@ -1,0 +1,216 @@
+"""Pulse trains from the periodic steady state of the baseline loops.
+
+The state of the slow loops is the voltage of the two integrators. A shot starts the channel from
+given integrator voltages (.ic) and runs SHOT_PERIODS periods of the train; the fixed point of the
+shot map is found by Newton steps on a jacobian measured once by perturbation."""
+
+import math
+import re
+import subprocess
+
+import numpy as np
+
+from measure import MeasureError, find_pulses, flag_errors, read_wrdata, rising_edges
+from thr import write_deck
+
+STATES = ("xchannel.xshaper.servo", "xchannel.xlcc.gate")
+PERIOD_US = 10.0
+TRAIN_AT_US = 0.02
+SHOT_PERIODS = 3
+STEP_V = 2e-4
+HELD = 1e-4
+TOLERANCE_FC = 0.005
+MAX_STEPS = 6
+PROBE_MARGIN_FC = 0.5
+CHECK_SLOTS = 7
+PROBE_SLOTS = (2, 5)
+QUIET_US = 15.0
+ACCURACY = "option reltol=1e-5 abstol=1e-15 vntol=1e-9 itl1=1000 itl2=1000"
+
+
+# shot map arithmetic
+
+def held_loops(jacobian):
+    """Loops whose integrator did not move with its own start: held through the whole shot."""
+    jacobian = np.asarray(jacobian, float)
+    return [abs(1.0 - jacobian[index, index]) < HELD for index in range(len(jacobian))]
+
+
+def newton_step(start, end, jacobian):
+    """Correction from start towards the fixed point of the shot map, with held loops left where they are.
+
+    start and end are the integrator voltages before and after one shot."""
+    start, end, jacobian = np.asarray(start, float), np.asarray(end, float), np.asarray(jacobian, float)
+    if start.shape != end.shape or jacobian.shape != (len(start), len(start)):
+        raise MeasureError("the shot states and the jacobian do not match")
+    free = [index for index, held in enumerate(held_loops(jacobian)) if not held]
+    step = np.zeros(len(start))
+    if free:
+        system = np.eye(len(free)) - jacobian[np.ix_(free, free)]
+        if abs(np.linalg.det(system)) < 1e-12:
+            raise MeasureError("the shot map has no isolated fixed point")
+        step[free] = np.linalg.solve(system, (end - start)[free])
+    return step
+
+
+def remaining_error_fc(step, sensitivity_mv_per_v, gain_mv_per_fc):
+    """Baseline distance, in fC, between a start and the fixed point the step predicts."""
+    if gain_mv_per_fc <= 0:
+        raise MeasureError("the shaper gain must be positive")
+    return abs(float(np.dot(sensitivity_mv_per_v, step))) / gain_mv_per_fc
+
+
+def per_period(factor, periods):
+    """Contraction of one period from that of a shot of several periods."""
+    if not 0 <= factor <= 1.0 + HELD:
+        raise MeasureError(f"contraction factor {factor:.6g} lies outside 0 to 1")
+    return min(factor, 1.0) ** (1.0 / periods)
+
+
+def slot_charges(train_fc, probes, slots):
+    """Charge of each slot of a check run: the train, with the probes in their own slots."""
+    charges = [train_fc] * slots
+    for slot, charge in probes.items():
+        if not 0 <= slot < slots:
+            raise MeasureError(f"probe slot {slot} lies outside the {slots} slots")
+        charges[slot] = charge
+    return charges
+
+
+# the bench
+
+class Load:
+    def __init__(self, folder, header, netlist, temp, vdd, initial):
+        extra = [".param qtrain=0 train_count=0 ic_servo=0.9 ic_lcc=0.5 qprobe2=0 probe2_at=1u",
+                 f"vtrain qtrain 0 pulse(0 {{qtrain*1e-7}} {TRAIN_AT_US}u 2n 2n 8n {PERIOD_US}u {{train_count}})",
+                 "btrain 0 in i=v(qtrain)",
+                 "vprobe qprobe 0 pwl(0 0 {probe2_at} 0 {probe2_at+2n} {qprobe2*1e-7} {probe2_at+10n} "
+                 "{qprobe2*1e-7} {probe2_at+12n} 0)",
+                 "bprobe 0 in i=v(qprobe)",
+                 f".ic v({STATES[0]})={{ic_servo}} v({STATES[1]})={{ic_lcc}}"]
+        self.deck = write_deck(folder, header, netlist, extra=extra, name="load.sp")
+        self.folder, self.temp, self.vdd = folder, temp, vdd
+        self.initial = np.asarray(initial, float)
+        self.shots = 0
+        self.runs = 0
+
+    def close(self):
+        pass
+
+    def run(self, state, code, length_us, train_fc=0.0, count=0, probes=(), step_ns=20):
+        """One transient from the integrator voltages given; returns time, sh_out, hit and the integrators."""
+        state = np.asarray(state, float)
+        probes = list(probes)
+        first = probes[0] if probes else (1e6, 0.0)
+        second = probes[1] if len(probes) > 1 else (1e6, 0.0)
+        # each run is its own batch ngspice: under .ic the operating point failed to converge in a piped session
+        self.runs += 1
+        commands = ["set num_threads=1", "alterparam force=1", f"alterparam forced_code={code}",
+                    "alterparam clock_cycles=0", "alterparam qtest=0", "alterparam ileak=10n",
+                    f"alterparam vdd={self.vdd}", f"alterparam qtrain={train_fc:.6f}",
+                    f"alterparam train_count={count}", f"alterparam ic_servo={state[0]:.9f}",
+                    f"alterparam ic_lcc={state[1]:.9f}", f"alterparam qpulse={first[1]:.6f}",
+                    f"alterparam pulse_at={first[0]:.6g}u", f"alterparam qprobe2={second[1]:.6f}",
+                    f"alterparam probe2_at={second[0]:.6g}u", "reset", f"option temp={self.temp}", ACCURACY,
+                    f"tran 5n {length_us:.6g}u 0 {step_ns}n",
+                    f"wrdata shot.dat v(xchannel.sh_out) v(hit) v(xchannel.xshaper.hold) v({STATES[0]}) "
+                    f"v({STATES[1]}) v(qdet) v(qtrain) v(qprobe)"]
+        deck = self.folder / "shot.sp"
+        body = self.deck.read_text().rstrip()
+        if not body.endswith(".end"):
+            raise MeasureError(f"{self.deck} does not end with .end")
+        deck.write_text("\n".join([body[:-len(".end")].rstrip(), ".control", *commands, ".endc", ".end", ""]))
+        result = self.folder / "shot.dat"
+        result.unlink(missing_ok=True)
+        run = subprocess.run(["ngspice", "-b", str(deck)], cwd=self.folder, capture_output=True, text=True,
+                             timeout=3600)
+        (self.folder / f"load{self.runs}.log").write_text(run.stdout + run.stderr)
+        if run.returncode or re.search(r"simulation interrupted|timestep too small|simulation\(s\) aborted",
+                                       run.stdout + run.stderr, re.I):
+            raise MeasureError(f"ngspice failed on load run {self.runs}, see load{self.runs}.log")
+        time, (shaper, hit, hold, servo, lcc, probe, train, probe2) = read_wrdata(result, 8)
+        return time, shaper, hit, hold, np.array([servo, lcc]), probe + train + probe2
+
+    def shot(self, state, code, train_fc):
+        self.shots += 1
+        time, shaper, _, hold, integrators, _ = self.run(state, code, SHOT_PERIODS * PERIOD_US, train_fc,
+                                                         SHOT_PERIODS + 1)
+        # the last period alone gives the drift of a held integrator, free of the switching at the start
+        last = np.searchsorted(time, (SHOT_PERIODS - 1) * PERIOD_US * 1e-6)
+        self.last_period = integrators[:, -1] - integrators[:, last]
+        return integrators[:, -1], shaper[0], float(np.mean(hold > 0.5 * self.vdd))
+
+    def steady(self, code, train_fc, gain_mv_per_fc, start=None):
+        """Periodic steady state of the train: state, contraction per period, predicted error and shots."""
+        state = np.array(self.initial if start is None else start, float)
+        end, baseline, duty = self.shot(state, code, train_fc)
+        jacobian = np.zeros((2, 2))
+        sensitivity = np.zeros(2)
+        for index in range(2):
+            moved = state.copy()
+            moved[index] += STEP_V
+            moved_end, moved_baseline, _ = self.shot(moved, code, train_fc)
+            jacobian[:, index] = (moved_end - end) / STEP_V
+            sensitivity[index] = (moved_baseline - baseline) * 1e3 / STEP_V
+        for _ in range(MAX_STEPS):
+            step = newton_step(state, end, jacobian)
+            error = remaining_error_fc(step, sensitivity, gain_mv_per_fc)
+            if error < TOLERANCE_FC:
+                break
+            state = state + step
+            end, baseline, duty = self.shot(state, code, train_fc)
+        else:
+            raise MeasureError(f"no steady state of the {train_fc:g} fC train after {MAX_STEPS} steps")
+        factors = [per_period(max(jacobian[index, index], 0.0), SHOT_PERIODS) for index in range(2)]
+        drift = [float(self.last_period[index]) if held else 0.0
+                 for index, held in enumerate(held_loops(jacobian))]
+        drift_fc_per_ms = abs(float(np.dot(sensitivity, drift))) / gain_mv_per_fc * 1e3 / PERIOD_US
+        return {"state": state, "lambda": factors, "error_fc": error, "duty": duty, "drift_v": drift,
+                "drift_fc_per_ms": drift_fc_per_ms, "held": held_loops(jacobian)}
+
+    def check(self, state, code, train_fc, threshold_fc):
+        """Flags and baseline of the train from its steady state, with probes either side of the threshold."""
+        high, low = threshold_fc + PROBE_MARGIN_FC, threshold_fc - PROBE_MARGIN_FC
+        slots = slot_charges(train_fc, {PROBE_SLOTS[0]: high, PROBE_SLOTS[1]: low}, CHECK_SLOTS)
+        probes = [(TRAIN_AT_US + slot * PERIOD_US, slots[slot] - train_fc) for slot in PROBE_SLOTS]
+        length = CHECK_SLOTS * PERIOD_US + QUIET_US
+        time, shaper, hit, _, _, charge = self.run(state, code, length, train_fc, CHECK_SLOTS, probes)
+        pulses = find_pulses(time, charge, 1e-9)
+        if len(pulses) != CHECK_SLOTS and train_fc > 0:
+            raise MeasureError(f"{len(pulses)} pulses found in a check run of {CHECK_SLOTS} slots")
+        edges = rising_edges(time, hit, 0.5 * self.vdd)
+        counts = flag_errors(pulses, edges, 0.0, low * 1e-15 + 1e-18, high * 1e-15 - 1e-18)
+        return counts, float(shaper[-1])
+
+    def quiet_baseline(self, state, code):
+        time, shaper, *_ = self.run(state, code, QUIET_US)
+        return float(shaper[-1])
+
+    def gain(self, state, code, charge_fc=2.0):
+        """Shaper gain in mV/fC from one small pulse on the quiet channel."""
+        at = 2.0
+        time, shaper, *_ = self.run(state, code, at + 4.0, probes=[(at, charge_fc)])
+        before = shaper[time < at * 1e-6]
+        peak = shaper[time > at * 1e-6].max()
+        if len(before) == 0:
+            raise MeasureError("no baseline before the gain pulse")
+        return (peak - before[-1]) * 1e3 / charge_fc
+
+
+def fc(volts, gain_mv_per_fc):
+    return volts * 1e3 / gain_mv_per_fc
+
+
+def operating_state(channel):
+    """Integrator voltages of the quiet channel at its operating point."""
+    text = channel.spice.send("alterparam force=1", "alterparam clock_cycles=0", "alterparam qpulse=0", "reset",
+                              "op", f"print v({STATES[0]}) v({STATES[1]})")
+    values = []
+    for node in STATES:
+        for line in text.splitlines():
+            if line.strip().startswith(f"v({node})"):
+                values.append(float(line.split("=")[1]))
+                break
+        else:
+            raise MeasureError(f"the operating point gave no value for {node}")
+    return values

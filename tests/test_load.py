@@ -1,0 +1,113 @@
+import sys
+import unittest
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+
+from load import held_loops, newton_step, per_period, remaining_error_fc, slot_charges  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+
+def shot(state, jacobian, fixed):
+    return fixed + np.asarray(jacobian) @ (np.asarray(state) - fixed)
+
+
+class Newton(unittest.TestCase):
+    def test_linear_map_lands_on_its_fixed_point(self):
+        jacobian = np.array([[0.9, 0.02], [0.01, 0.5]])
+        fixed = np.array([0.92, 0.52])
+        start = np.array([0.95, 0.40])
+        step = newton_step(start, shot(start, jacobian, fixed), jacobian)
+        np.testing.assert_allclose(start + step, fixed, atol=1e-12)
+
+    def test_slow_loop_is_not_mistaken_for_a_settled_one(self):
+        # a drift of 1 mV a shot at lambda 0.999 is still 1 V from the fixed point
+        jacobian = np.diag([0.999, 0.5])
+        fixed = np.array([0.9, 0.5])
+        start = np.array([1.9, 0.5])
+        step = newton_step(start, shot(start, jacobian, fixed), jacobian)
+        self.assertAlmostEqual(step[0], -1.0, places=9)
+
+    def test_held_loop_stays_where_it_is(self):
+        jacobian = np.diag([0.8, 1.0])
+        start = np.array([0.9, 0.5])
+        end = np.array([0.91, 0.5000004])
+        step = newton_step(start, end, jacobian)
+        self.assertEqual(step[1], 0.0)
+        self.assertAlmostEqual(step[0], 0.05, places=9)
+        self.assertEqual(held_loops(jacobian), [False, True])
+
+    def test_mismatched_sizes_refused(self):
+        with self.assertRaises(MeasureError):
+            newton_step([0.9, 0.5], [0.9], np.eye(2))
+        with self.assertRaises(MeasureError):
+            newton_step([0.9, 0.5], [0.9, 0.5], np.eye(3))
+
+
+class Errors(unittest.TestCase):
+    def test_error_in_fc_scales_with_sensitivity_and_gain(self):
+        # 1 mV of integrator times 6.3 mV/mV is 6.3 mV, 0.63 fC at 10 mV/fC
+        self.assertAlmostEqual(remaining_error_fc([1e-3, 0.0], [6300.0, 0.0], 10.0), 0.63)
+        self.assertAlmostEqual(remaining_error_fc([1e-3, 0.0], [6300.0, 0.0], 5.0), 1.26)
+        self.assertAlmostEqual(remaining_error_fc([-1e-3, 0.0], [6300.0, 0.0], 10.0), 0.63)
+
+    def test_two_loops_add_with_their_signs(self):
+        self.assertAlmostEqual(remaining_error_fc([1e-3, 1e-3], [6000.0, -2000.0], 10.0), 0.4)
+        self.assertAlmostEqual(remaining_error_fc([1e-3, -1e-3], [6000.0, -2000.0], 10.0), 0.8)
+
+    def test_gain_must_be_positive(self):
+        with self.assertRaises(MeasureError):
+            remaining_error_fc([1e-3, 0.0], [6000.0, 0.0], 0.0)
+
+    def test_contraction_per_period(self):
+        self.assertAlmostEqual(per_period(0.729, 3), 0.9)
+        self.assertAlmostEqual(per_period(0.5, 1), 0.5)
+        with self.assertRaises(MeasureError):
+            per_period(1.5, 3)
+        with self.assertRaises(MeasureError):
+            per_period(-0.1, 3)
+
+
+class Slots(unittest.TestCase):
+    def test_probes_take_their_slots(self):
+        self.assertEqual(slot_charges(200.0, {2: 4.5, 5: 3.5}, 7), [200.0, 200.0, 4.5, 200.0, 200.0, 3.5, 200.0])
+        self.assertEqual(slot_charges(3.5, {5: 3.4, 2: 4.4}, 7), [3.5, 3.5, 4.4, 3.5, 3.5, 3.4, 3.5])
+
+    def test_probe_outside_the_run_refused(self):
+        with self.assertRaises(MeasureError):
+            slot_charges(200.0, {7: 4.5}, 7)
+
+
+if __name__ == "__main__":
+    unittest.main()
+
+
+class Powerup(unittest.TestCase):
+    def test_ready_is_the_last_exit_from_the_band(self):
+        from powerup import ready_time
+        time = np.linspace(0, 0.1, 1001)
+        baseline = 0.4 - 0.4 * np.exp(-time / 0.005)
+        # 0.4 exp(-t / 5 ms) falls under 0.5 mV at 5 ms ln(800), 33.4 ms
+        self.assertAlmostEqual(ready_time(time, baseline, 0.5e-3), 0.005 * np.log(800), delta=2e-4)
+        self.assertAlmostEqual(ready_time(time, 0.4 + 0.4 * np.exp(-time / 0.005), 0.5e-3), 0.005 * np.log(800),
+                               delta=2e-4)
+
+    def test_late_excursion_counts(self):
+        from powerup import ready_time
+        time = np.linspace(0, 0.1, 1001)
+        baseline = np.full_like(time, 0.4)
+        baseline[600] = 0.41
+        self.assertAlmostEqual(ready_time(time, baseline, 0.5e-3), time[601])
+
+    def test_slope_sign(self):
+        from powerup import end_slope
+        time = np.linspace(0, 0.1, 101)
+        self.assertAlmostEqual(end_slope(time, 0.4 + 2e-3 * time, 0.01), 2e-3)
+        self.assertAlmostEqual(end_slope(time, 0.4 - 2e-3 * time, 0.01), -2e-3)
+
+    def test_falling_time_refused(self):
+        from powerup import ready_time
+        with self.assertRaises(MeasureError):
+            ready_time([0.0, 2.0, 1.0], [0.4, 0.4, 0.4], 1e-3)
