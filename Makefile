@@ -1,4 +1,4 @@
-CELLS := csa lcc shaper disc tdac bias
+CELLS := csa lcc shaper disc tdac tcore bias
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
