@@ -2,8 +2,8 @@ CELLS := csa lcc shaper disc tdac tcore bias
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists cosim trains typ trim test unit
-all: netlists cosim trains
+.PHONY: all netlists cosim trains typ trim test unit layout
+all: netlists cosim trains build/layout/tcore.gds
 
 netlists: $(NETLISTS)
 
@@ -14,6 +14,15 @@ build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym) $(wildcard xschem/*
 	  --tcl 'set undo_type memory; set top_is_subckt 1; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem' \
 	  -o $(CURDIR)/$(@D) -N $(@F) $<
 	@test -s $@
+
+# drawn core from the Magic Tcl script; stdin is closed so that a script error ends Magic
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+build/layout/tcore.gds: layout/tcore.tcl
+	@mkdir -p $(@D)
+	@rm -f $@
+	$(MAGIC) layout/tcore.tcl < /dev/null > build/layout/tcore.log 2>&1
+	@test -s $@ || { tail -20 build/layout/tcore.log; exit 1; }
 
 # trim logic for transistor benches: one test pulse a step, test pulses 20 us apart
 COSIM_PARAMS := -GN_PULSES=1 -GGAP_CYCLES=100 -GWAIT_CYCLES=100
@@ -58,6 +67,12 @@ trim: all
 	  signoff sim signoff/channel.toml thr --corner tt --samples 2 --seed 1 --at temp=27 --out build/signoff/trim
 	cat results/trim.txt
 
+# drawn core: DRC, LVS and its function row, its picture, then the threshold on the extracted core at tt
+layout: all
+	signoff run signoff/tcore.toml
+	python3 scripts/layout_png.py build/layout/tcore.gds doc/tcore-layout.png
+	signoff sim signoff/channel.toml thr --corner tt -j 2 --out build/signoff/layout-thr
+
 unit:
 	python3 -m unittest discover -s tests -v
 
@@ -67,4 +82,5 @@ test: all unit
 	for corner in tt ss_cold ff_hot; do \
 	  signoff sim signoff/channel.toml dac --corner $$corner --out build/signoff/dac-$$corner || exit 1; \
 	done
+	signoff run signoff/tcore.toml
 	signoff run signoff/channel.toml

@@ -4,13 +4,11 @@ dac step against temperature: vth - vref_sh at code 31 and rnd 1, from -40 to 12
 XLC ib_csa ib_csa vdd vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=20 nf=5
 XLL ib_lcc ib_lcc vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=28 nf=4
 XLS ib_sh ib_sh vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=20 nf=4
-XLD ib_disc ib_disc vdd vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=8 nf=2
 
 vdd vdd 0 {vdd}
 xbias vdd 0 vbg vref_sh ib_csa ib_lcc ib_sh ib_disc iref bias
-xtdac high high high high high high vref_sh vth iref vdd 0 tdac
+xcore vref_sh vref_sh iref ib_disc high high high high high high hit vth vdd 0 tcore
 vhigh high 0 {vdd}
-cload vth 0 60f
 
 .nodeset v(xbias.pb)=1.04 v(xbias.na)=0.66 v(xbias.nb)=0.66 v(xbias.nc)=0.66 v(xbias.ng)=0.65 v(xbias.nt)=0.68
 + v(vbg)=0.71

@@ -349,3 +349,74 @@ def smallest_headroom(time, pairs, begin, end):
                for vds, vdsat in pairs]
     index = int(np.argmin(margins))
     return margins[index], index
+
+
+# decisions of the drawn core
+
+def code_windows(time, rnd, bits, vdd, shortest=100e-9):
+    """Spans of constant (code, rnd) as (start, end, code, rnd), decoded at vdd / 2, in time order.
+
+    Spans shorter than shortest are the skew between bits that change together, and are dropped."""
+    if len(bits) != 5:
+        raise MeasureError(f"{len(bits)} code bits, expected 5")
+    level = 0.5 * vdd
+    value = (np.asarray(rnd) > level).astype(int)
+    for number, bit in enumerate(bits):
+        value = value + ((np.asarray(bit) > level).astype(int) << (number + 1))
+    starts = [0] + [int(index) + 1 for index in np.nonzero(np.diff(value))[0]]
+    ends = starts[1:] + [len(time) - 1]
+    return [(float(time[a]), float(time[b]), int(value[a]) >> 1, int(value[a]) & 1)
+            for a, b in zip(starts, ends) if time[b] - time[a] >= shortest]
+
+
+def core_decisions(time, inp, vref, vth, hit, windows, vdd, tolerance):
+    """Missed, extra and out-of-order decisions of the discriminator, one rising ramp on inp a window.
+
+    The dac level, vth - vref, is taken where the ramp last sits on its floor (its lowest tenth). A window whose hit
+    never rises, or rises more than tolerance above the level, is missed; one where hit is high on
+    the floor, rises more than once, or rises more than tolerance below the level is extra. Windows
+    must count up through every code with rnd 0 then 1, and each trip point must lie above the one
+    before, or the decision is out of order."""
+    time, inp, vref, vth, hit = (np.asarray(v, float) for v in (time, inp, vref, vth, hit))
+    expected = [(code, rnd) for code in range(32) for rnd in (0, 1)]
+    found = [(code, rnd) for _, _, code, rnd in windows]
+    if found != expected:
+        raise MeasureError(f"the windows run {found[:4]}..., not every code with rnd 0 and 1 in order")
+    ramp = inp - vref
+    counts = {"missed": 0, "extra": 0, "order": 0}
+    trips, levels, offsets = [], [], []
+    previous = None
+    for start, end, code, rnd in windows:
+        inside = np.nonzero((time >= start) & (time < end))[0]
+        if len(inside) < 3:
+            raise MeasureError(f"the window of code {code} rnd {rnd} holds too few points")
+        edges = [edge for edge in rising_edges(time[inside], hit[inside], 0.5 * vdd)]
+        floor = np.percentile(ramp[inside], 10)
+        first = edges[0] if edges else time[inside[-1]]
+        on_floor = inside[(ramp[inside] < floor + 1e-3) & (time[inside] <= first)]
+        if len(on_floor) == 0:
+            raise MeasureError(f"the ramp of code {code} rnd {rnd} has no floor before it fires")
+        rest = on_floor[-1]
+        level = vth[rest] - vref[rest]
+        levels.append(level)
+        if hit[rest] > 0.5 * vdd:
+            counts["extra"] += 1
+        if not edges:
+            counts["missed"] += 1
+            continue
+        counts["extra"] += len(edges) - 1
+        trip = float(np.interp(edges[0], time, ramp))
+        trips.append(trip)
+        offsets.append(trip - level)
+        if trip > level + tolerance:
+            counts["missed"] += 1
+        elif trip < level - tolerance:
+            counts["extra"] += 1
+        if previous is not None and trip <= previous:
+            counts["order"] += 1
+        previous = trip
+    counts["errors"] = counts["missed"] + counts["extra"] + counts["order"]
+    counts["windows"] = len(windows)
+    counts["lsb"] = (levels[-1] - levels[0]) / 31.5
+    counts["offset"] = float(np.median(offsets)) if offsets else math.nan
+    return counts

@@ -1,4 +1,4 @@
-* weskit-trigger channel: six analog blocks, the trim logic and the estimated wire loads
+* weskit-trigger channel: the analog blocks with the drawn core tcore, the trim logic and the estimated wire loads
 
 .subckt channel in hit vdd vdd_fe vss clk rst_n trim_start tp force_en fc0 fc1 fc2 fc3 fc4 c0 c1 c2 c3 c4 rnd done
 
@@ -7,8 +7,7 @@ xbias vdd vss vbg vref_sh ib_csa ib_lcc ib_sh ib_disc iref bias
 xcsa in in csa_out vdd vdd_fe vss ib_csa csa
 xlcc in csa_out vdd vss ib_lcc lcc
 xshaper csa_out sh_out vref_sh vdd vss ib_sh shaper
-xdisc sh_out vth hit vdd vss ib_disc disc
-xtdac c0 c1 c2 c3 c4 rnd vref_sh vth iref vdd vss tdac
+xtcore sh_out vref_sh iref ib_disc c0 c1 c2 c3 c4 rnd hit vth vdd vss tcore
 
 * trim logic
 xtrim clk rst_n trim_start hit force_en fc0 fc1 fc2 fc3 fc4 tp c0 c1 c2 c3 c4 rnd done vdd vss trim_logic
@@ -16,7 +15,6 @@ xtrim clk rst_n trim_start hit force_en fc0 fc1 fc2 fc3 fc4 tp c0 c1 c2 c3 c4 rn
 * estimated wire loads
 cw_csa_out csa_out vss 60f
 cw_sh_out sh_out vss 60f
-cw_vth vth vss 60f
 cw_vref_sh vref_sh vss 120f
 cw_hit hit vss 100f
 cw_ib_csa ib_csa vss 80f

@@ -1,5 +1,7 @@
 * three copies, each opened at one loop: bandgap ota (pb), ptat extraction (ng), tdac vref buffer (fb)
 * every copy starts from a nodeset at the started point, since the start-up is left out
+* the drawn core is extracted flat, so the buffer loop is opened on the schematic of tdac_buffer
+.include $ROOT/build/netlist/tdac.spice
 
 * the blocks' own input diodes on the sunk currents
 .subckt loop_loads vdd vss vbg vref_sh ib_csa ib_lcc ib_sh ib_disc iref
