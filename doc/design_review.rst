@@ -100,7 +100,8 @@ Later cases
      - Risks the trimmed threshold
      - ``thr`` runs on the whole channel with the extracted core in place, at the same corners,
        temperatures and samples, held to 0.5 fC.
-     - Not yet: the drawn core. Listed as open.
+     - ``thr`` at tt with the extracted core: at most 0.371 fC over 16 runs (-40 C, sample 7), against
+       0.379 fC on the schematic. Not yet: ss_cold and ff_hot. Listed as open.
    * - 12
      - A trim started soon after power-up decides its first bit while the servo baseline is still settling,
        and ``done`` rises with a wrong code.

@@ -112,8 +112,8 @@ half-LSB cell's steering pair, which LVS must refuse.
 Results
 -------
 
-From ``signoff sim signoff/tcore.toml core`` at each corner with 4 mismatch samples, on the extracted
-layout, 2026-12-22.
+From ``signoff run signoff/tcore.toml`` (SIGNOFF PASS) on the extracted layout, four mismatch samples at
+each corner, 2026-12-22. The area is 11465 um2.
 
 .. list-table::
    :header-rows: 1
@@ -126,16 +126,16 @@ layout, 2026-12-22.
      - DRC, LVS
    * - tt
      - 0
-     - 2.10 to 2.22
-     - -1.4 to 8.2
+     - 2.09 to 2.20
+     - 2.1 to 8.2
      - clean, match
    * - ss_cold
      - 0
-     - 2.08 to 2.21
-     - -0.3 to 9.4
+     - 2.05 to 2.19
+     - 2.7 to 8.8
      - clean, match
    * - ff_hot
      - 0
-     - 2.13 to 2.24
-     - -1.0 to 8.1
+     - 2.12 to 2.22
+     - 1.7 to 7.7
      - clean, match

@@ -91,7 +91,7 @@ proc place {cell orient x y} {
     box values [um [expr {$a + $dx}]] [um [expr {$b + $dy}]] [um [expr {$a + $dx}]] [um [expr {$b + $dy}]]
     getcell $cell $orient
 }
-# vertical m1 wire of width w, and a horizontal m2 wire
+# wires: vertical ones default to stub width, horizontal ones to track width
 proc vwire {layer x y1 y2 {w 0.26}} { rect $layer [expr {$x - $w / 2}] $y1 [expr {$x + $w / 2}] $y2 }
 proc hwire {layer y x1 x2 {w 0.36}} { rect $layer $x1 [expr {$y - $w / 2}] $x2 [expr {$y + $w / 2}] }
 
@@ -127,7 +127,6 @@ proc ring {kind x1 y1 x2 y2} {
 proc contact_x {l nf k} { expr {($k - $nf / 2.0) * ($l + 0.29)} }
 proc finger_x {l nf j} { expr {($j + 0.5 - $nf / 2.0) * ($l + 0.29)} }
 proc gate_y {kind w} { expr {$w / 2.0 + ($kind eq "p" ? 0.32 : 0.275)} }
-proc strip_half {w} { expr {max($w - 0.12, 0.17) / 2.0 + 0.06} }
 
 # bundles of horizontal m2 tracks; stubs register their x so that each track is drawn once, end to end
 proc bundle {name y0 step nets} {
@@ -168,7 +167,6 @@ proc draw_bundles {} {
 }
 set bundles {}
 
-# ---------------------------------------------------------------------------
 # dac array: two rows of unit columns turned by 180 degrees about a common centre
 
 set unit_cell [device pfet_01v8_lvt w $unit_w l $unit_l nf 1 guard 0 topc 1 botc 0]
@@ -286,7 +284,6 @@ foreach {row frame} $row_frames {
     # strap from the bar to the well tap between the rows
     vwire m1 $left 0 $bar_y
     mcon $left 0
-    lappend array_ends [at $left 0] [at $right 0]
 }
 set frame {0 0 1}
 
@@ -295,7 +292,6 @@ set array_right [expr {$half * $column + 1.2 + $column / 2.0}]
 tap n [expr {$array_left - 0.3}] [expr {$array_right + 0.3}] 0 0
 rect nwell [expr {$array_left - 0.5}] [expr {-$bar_y - 0.6}] [expr {$array_right + 0.5}] [expr {$bar_y + 0.6}]
 
-# ---------------------------------------------------------------------------
 # code inverters on the code tracks, in a guard ring of their own
 
 set inverter_p [device pfet_01v8 w $inverter_pw l 0.15 nf 1 guard 0 topc 0 botc 1 viagate 0]
@@ -336,7 +332,6 @@ rect m1 [expr {$first_inverter - 0.8}] [expr {$vdd_y - 0.2}] [expr {$array_left 
 ring p $ring_left $vss_y $ring_right 7.4
 tap p [expr {$ring_left - 0.2}] [expr {$ring_right + 0.2}] $vss_y
 
-# ---------------------------------------------------------------------------
 # risers at the right end of the array: vth, vb and iref of both rows
 
 set vth_x [expr {$array_right + 1.8}]
@@ -356,7 +351,6 @@ foreach y [list [expr {$switch_y - 0.3}] [expr {-$switch_y + 0.3}]] { via2 $vb_x
 foreach y [list $source_y [expr {-$source_y}]] { via2 $iref_x $y }
 vwire m3 $iref_x [expr {-$source_y - 0.2}] [expr {$source_y + 0.2}] 0.38
 
-# ---------------------------------------------------------------------------
 # r_th between two dummies in one guard ring; vth at the top end, vb at the bottom
 
 set rth_cell [device res_high_po_0p35 w $rth_w l $rth_l nx 3 guard 1]
@@ -381,7 +375,6 @@ via2 $vth_x $rth_end
 vwire m3 $vth_x [expr {-$switch_y - 0.5}] [expr {$rth_end + 0.2}] 0.38
 via2 $vb_x -$rth_end
 
-# ---------------------------------------------------------------------------
 # vb buffer below the array: pmos pair in a well of its own on t, nmos mirror and output device
 
 set buffer_p [device pfet_01v8_lvt w 4 l 8 nf 1 guard 0 topc 1 botc 0 polycov 50 viagate 50]
@@ -454,7 +447,6 @@ hwire m3 $top_via $vb_x [expr {$cap_x - 2.0}] 0.38
 via3 [expr {$cap_x - 2.0}] $top_via
 vwire m4 [expr {$cap_x - 2.0}] [expr {$cap_y + 7.0}] [expr {$top_via + 0.2}] 0.4
 
-# ---------------------------------------------------------------------------
 # discriminator above the array: pmos row (gates down, drains up), middle bundle, nmos row, and the
 # output stages in a guard ring on the left, whose gates and drains meet the middle bundle
 
@@ -490,8 +482,11 @@ row_device $mirror_cell 12.5 $dp_y disc_middle {ib vdd ib} disc_gates {ib ib} 4 
 row_device $mirror_cell 18.5 $dp_y disc_middle {tail vdd tail} disc_gates {ib ib} 4 2 2 p
 
 # input pair interdigitated as ABBA: even contacts alternate between the two drains
-set pair_x 29.0
 set nf [expr {2 * $pair_fingers}]
+set pair_half [expr {($nf * ($pair_l + 0.29) + 0.29) / 2.0}]
+set pair_x [expr {23.5 + $pair_half}]
+set load_half [expr {(2 * $load_fingers * ($load_l + 0.29) + 0.29) / 2.0}]
+set disc_right [expr {$pair_x + max($pair_half, $load_half) + 0.7}]
 set sd {}
 for {set k 0} {$k <= $nf} {incr k} {
     lappend sd [expr {$k % 2 ? "tail" : ($k / 2 % 2 ? "out1" : "d1")}]
@@ -502,11 +497,11 @@ for {set j 0} {$j < $nf} {incr j} {
 }
 row_device $pair_cell $pair_x $dp_y disc_middle $sd disc_gates $gates \
     [expr {double($pair_w) / $pair_fingers}] $pair_l $nf p
-foreach x {0 22.5 35.0} {
+foreach x [list 0 22.5 $disc_right] {
     tap n [expr {$dp_y - 4}] [expr {$dp_y + 4}] $x 1 1
     stub disc_middle vdd $x [expr {$dp_y + 3.7}]
 }
-rect nwell -0.6 [expr {$dp_y - 5.6}] 35.6 [expr {$dp_y + 5.4}]
+rect nwell -0.6 [expr {$dp_y - 5.6}] [expr {$disc_right + 0.6}] [expr {$dp_y + 5.4}]
 
 # nmos row: load interdigitated as ABBA on the pair, m7
 set nf [expr {2 * $load_fingers}]
@@ -517,14 +512,15 @@ for {set k 0} {$k <= $nf} {incr k} {
 row_device $load_cell $pair_x $dn_y disc_low $sd disc_low [lrepeat $nf d1] \
     [expr {double($load_w) / $load_fingers}] $load_l $nf n
 row_device $m7_cell 20.0 $dn_y disc_low {out2 vss out2} disc_low {out1 out1} 4 2 2 n
-foreach x {16.0 35.0} {
+foreach x [list 16.0 $disc_right] {
     tap p [expr {$dn_y - 2.5}] [expr {$dn_y + 2.5}] $x 1 1
     stub disc_low vss $x [expr {$dn_y + 2.2}]
 }
 
 # risers between the bundles
-foreach {net x b1 b2} {ib -1.2 disc_gates disc_middle d1 37.0 disc_middle disc_low
-                       out1 38.0 disc_middle disc_low out2 39.0 disc_middle disc_low} {
+set riser [expr {max($disc_right + 2.0, $vth_x + 1.5)}]
+foreach {net x b1 b2} [list ib -1.2 disc_gates disc_middle d1 $riser disc_middle disc_low \
+    out1 [expr {$riser + 1}] disc_middle disc_low out2 [expr {$riser + 2}] disc_middle disc_low] {
     vwire m3 $x [ty $b1 $net] [ty $b2 $net] 0.38
     foreach b [list $b1 $b2] {
         via2 $x [ty $b $net]
@@ -585,7 +581,6 @@ rect m1 [expr {$digital_left + 1.2}] [expr {$digital_vdd - 0.2}] [expr {$digital
 ring p $digital_left $digital_vss $digital_right [expr {$digital_vdd + 1.4}]
 tap p [expr {$digital_left - 0.2}] [expr {$digital_right + 0.2}] $digital_vss
 
-# ---------------------------------------------------------------------------
 # supplies: every rail runs left to an m4 strap (vss inside, vdd outside)
 
 set vss_x -50.0
@@ -618,7 +613,6 @@ set high [expr {[ty disc_low vss] + 1.0}]
 rect m4 [expr {$vss_x - 0.5}] $low [expr {$vss_x + 0.5}] $high
 rect m4 [expr {$vdd_x - 0.5}] $low [expr {$vdd_x + 0.5}] $high
 
-# ---------------------------------------------------------------------------
 # ports, labelled on metal of this cell
 
 proc pin {name layer x y} {

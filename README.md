@@ -29,7 +29,7 @@ trim.
 
 Figures from `signoff run signoff/channel.toml` (all rows) and `signoff sim signoff/channel.toml dac`
 at the three corners of the specification, on 2026-12-22, on the schematic of every block with estimated
-wire loads. Nothing here comes from an extracted layout or from the model, neither of which exists yet.
+wire loads. They predate the drawn core, and none comes from the model, which does not exist yet.
 The worst value over corners, temperatures and mismatch samples is given.
 
 | row | limit | worst | where | status |
@@ -58,6 +58,13 @@ detector pulse 0.01 fC below the forced-code threshold, fired right after the se
 the register, still raised `hit` on both samples. This listed miss comes from the baseline sag left by the
 search's own test pulses and is described in `doc/failures/trim-probe-sag.rst`.
 
+The channel now simulates the extracted netlist of the drawn core `tcore` (discriminator, DAC and R_TH,
+`doc/tcore.rst`). `signoff sim signoff/channel.toml thr --corner tt` on it gave at most 0.371 fC after
+trim over 16 runs (-40 C, sample 7, against 0.379 fC on the schematic), above the 0.3 fC stretch row in
+that run only, with searched codes from 12 to 25, 2026-12-22, with the other blocks as schematics. `signoff run signoff/tcore.toml` finds the core clean in DRC, matched in LVS and without a
+missed, extra or out-of-order decision over every code with `rnd` 0 and 1 at the three corners with four
+mismatch samples (extracted layout).
+
 ![make typ](doc/typ.png)
 
 ## Set-up
@@ -75,13 +82,14 @@ make test    # builds everything, runs the measurement tests, signoff run, and p
 
 | target | what it does |
 |---|---|
-| `make` | netlists of the leaf cells from xschem, the trim logic for d_cosim, the detector pulse trains |
+| `make` | netlists of the leaf cells from xschem, the drawn core, the trim logic for d_cosim, the detector pulse trains |
 | `make typ` | the whole channel at tt with the trim and a pulse train up to 200 fC, figures and `doc/typ.png` |
 | `make trim TARGET_FC=4` | the trim search at tt and 27 C through d_cosim and Verilator on two mismatch samples (signoff draws at least two), then the threshold by charge bisection and a probe of the register-held code, one line a sample in `results/trim.txt`; a target that is not a number from 0.5 to 8 fC is refused and nothing is written |
+| `make layout` | the drawn core from `layout/tcore.tcl`, `signoff run signoff/tcore.toml`, `doc/tcore-layout.png`, and `thr` at tt on the channel with the extracted core |
 | `make unit` | the tests of the measurement code |
-| `make test` | `make`, `make unit`, the pending list, the `dac` bench at each corner (no locked row reads it, so `signoff run` leaves it out) and `signoff run signoff/channel.toml` |
+| `make test` | `make`, `make unit`, the pending list, the `dac` bench at each corner (no locked row reads it, so `signoff run` leaves it out), `signoff run signoff/tcore.toml` and `signoff run signoff/channel.toml` |
 
-The specification's `make corners`, `make mc`, `make layout`, `make model-check` and `make datasheet` are
+The specification's `make corners`, `make mc`, `make model-check` and `make datasheet` are
 not built yet and are listed in `signoff/pending`.
 
 ## Tools
@@ -90,6 +98,8 @@ not built yet and are listed in `signoff/pending`.
 |---|---|
 | ngspice 45 with XSPICE | every bench |
 | xschem | netlists of the leaf cells |
+| Magic | the drawn core from the PDK's device generators |
+| KLayout (Python module) | the picture of the drawn core |
 | Verilator (through `ngspice vlnggen`) | the trim logic inside ngspice through d_cosim |
 | Python 3 with NumPy, Matplotlib | measurement scripts, the plot of `make typ` |
 | signoff | the project's sign-off: runs every bench at every corner and holds each figure to the specification |
@@ -108,7 +118,8 @@ failing item is on the pending list in `signoff/pending`.
 | `disc` | `xschem/disc.sch` | preamplifier, hysteretic comparator and output buffer |
 | `tdac` | `xschem/tdac*.sch` | 5-bit current-steering threshold DAC with the half-LSB cell and R_TH |
 | `bias` | `xschem/bias*.sch` | Banba bandgap with start-up, PTAT currents, V_BG, `vref_sh` and I_REF |
-| `channel` | `spice/channel.spice` | the six blocks, the trim logic and the estimated wire loads |
+| `tcore` | `xschem/tcore.sch`, `layout/tcore.tcl` | `disc` and `tdac` drawn as one cell, simulated extracted in the channel |
+| `channel` | `spice/channel.spice` | the blocks with `tcore`, the trim logic and the estimated wire loads |
 | `trim` | `rtl/trim.sv` | binary search, rounding bit, pin override; `rtl/trim_cosim.sv` wraps it for d_cosim |
 
 Benches are in `benches/`, their measurement scripts in `scripts/`, the sign-off configuration in
