@@ -61,9 +61,10 @@ search's own test pulses and is described in `doc/failures/trim-probe-sag.rst`.
 The channel now simulates the extracted netlist of the drawn core `tcore` (discriminator, DAC and R_TH,
 `doc/tcore.rst`). `signoff sim signoff/channel.toml thr --corner tt` on it gave at most 0.371 fC after
 trim over 16 runs (-40 C, sample 7, against 0.379 fC on the schematic), above the 0.3 fC stretch row in
-that run only, with searched codes from 12 to 25, 2026-12-22, with the other blocks as schematics. `signoff run signoff/tcore.toml` finds the core clean in DRC, matched in LVS and without a
-missed, extra or out-of-order decision over every code with `rnd` 0 and 1 at the three corners with four
-mismatch samples (extracted layout).
+that run only, with searched codes from 12 to 25, 2026-12-22, with the other blocks as schematics.
+`signoff run signoff/tcore.toml` finds the core clean in DRC, matched in LVS and without a missed, extra
+or out-of-order decision over every code with `rnd` 0 and 1 at the three corners with four mismatch
+samples (extracted layout).
 
 ![make typ](doc/typ.png)
 
