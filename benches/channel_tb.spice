@@ -2,6 +2,9 @@
 
 .param qtest=4 ileak=10n clock_cycles=2400 force=0 forced_code=15 powerup=0
 
+* the hold logic of the shaper needs more operating-point iterations than the default 100
+.option itl1=1000 itl2=1000
+
 * supply and front-end pin
 vsupply vdd_source 0 pwl(0 {vdd*(1-powerup)} 1u {vdd})
 rsupply vdd_source vdd 0.5

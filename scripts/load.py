@@ -25,7 +25,7 @@ PROBE_MARGIN_FC = 0.5
 CHECK_SLOTS = 7
 PROBE_SLOTS = (2, 5)
 QUIET_US = 15.0
-ACCURACY = "option reltol=1e-5 abstol=1e-15 vntol=1e-9 itl1=1000 itl2=1000"
+ACCURACY = "option reltol=1e-5 abstol=1e-15 vntol=1e-9"
 
 
 # shot map arithmetic
@@ -129,6 +129,8 @@ class Load:
                                        run.stdout + run.stderr, re.I):
             raise MeasureError(f"ngspice failed on load run {self.runs}, see load{self.runs}.log")
         time, (shaper, hit, hold, servo, lcc, probe, train, probe2) = read_wrdata(result, 8)
+        if hold[0] > 0.5 * self.vdd:
+            raise MeasureError(f"load run {self.runs} started with the loops held")
         return time, shaper, hit, hold, np.array([servo, lcc]), probe + train + probe2
 
     def shot(self, state, code, train_fc):
