@@ -2,7 +2,7 @@ CELLS := csa lcc shaper disc tdac tcore bias
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists cosim trains typ trim test unit powerup crossings corners mc layout
+.PHONY: all netlists cosim trains typ trim test unit powerup spacing crossings corners mc layout
 all: netlists cosim trains build/layout/tcore.gds
 
 netlists: $(NETLISTS)
@@ -106,6 +106,14 @@ layout: all
 	signoff run signoff/tcore.toml
 	python3 scripts/layout_png.py build/layout/tcore.gds doc/tcore-layout.png
 	signoff sim signoff/channel.toml thr --corner tt -j 2 --out build/signoff/layout-thr
+
+# baseline under the trim's test pulses at the silicon spacing of 0.5 ms, at typical
+spacing: all
+	@mkdir -p results
+	signoff sim signoff/channel.toml spacing --corner tt -j 1 --out build/spacing | tee build/spacing.log
+	{ echo "# written by make spacing from signoff sim signoff/channel.toml spacing (schematic loops, extracted core)"; \
+	  grep '^spacing ' build/spacing.log; } > results/spacing.txt
+	cat results/spacing.txt
 
 unit:
 	python3 -m unittest discover -s tests -v

@@ -56,8 +56,9 @@ def main():
         spice = None
         figures["threshold_fc"] = f"{threshold:.4f}"
 
+        # with no pulses the loops never hold, so the operating point is the quiet steady state
         load = Load(folder, header, netlist, temp, vdd, initial)
-        quiet = load.steady(code, 0.0, 10.0)
+        quiet = {"state": np.array(initial)}
         gain = load.gain(quiet["state"], code)
         quiet_baseline = load.quiet_baseline(quiet["state"], code)
         figures["gain_mv_per_fc"] = f"{gain:.4g}"

@@ -18,7 +18,7 @@ PERIOD_US = 10.0
 TRAIN_AT_US = 0.02
 SHOT_PERIODS = 3
 STEP_V = 2e-4
-HELD = 1e-4
+HELD = 1e-3
 TOLERANCE_FC = 0.005
 MAX_STEPS = 6
 PROBE_MARGIN_FC = 0.5
@@ -67,6 +67,24 @@ def per_period(factor, periods):
     return min(factor, 1.0) ** (1.0 / periods)
 
 
+def map_jacobian(begin, end, moved_begin, moved_end):
+    """Jacobian of the map from begin to end, from one shot and one perturbed shot a column."""
+    begin, end = np.asarray(begin, float), np.asarray(end, float)
+    starts = np.asarray(moved_begin, float) - begin[:, None]
+    ends = np.asarray(moved_end, float) - end[:, None]
+    if abs(np.linalg.det(starts)) < 1e-30:
+        raise MeasureError("the perturbed shots did not move the integrators apart")
+    return ends @ np.linalg.inv(starts)
+
+
+def duty(time, state):
+    """Share of the run's time in which a logic state is true, on a time axis with uneven steps."""
+    time, state = np.asarray(time, float), np.asarray(state, bool)
+    if len(time) < 2 or len(time) != len(state) or np.any(np.diff(time) < 0):
+        raise MeasureError("duty needs a rising time axis and one state a point")
+    return float(np.sum(np.diff(time) * state[:-1]) / (time[-1] - time[0]))
+
+
 def slot_charges(train_fc, probes, slots):
     """Charge of each slot of a check run: the train, with the probes in their own slots."""
     charges = [train_fc] * slots
@@ -80,9 +98,9 @@ def slot_charges(train_fc, probes, slots):
 # the bench
 
 class Load:
-    def __init__(self, folder, header, netlist, temp, vdd, initial):
+    def __init__(self, folder, header, netlist, temp, vdd, initial, period_us=PERIOD_US):
         extra = [".param qtrain=0 train_count=0 ic_servo=0.9 ic_lcc=0.5 qprobe2=0 probe2_at=1u",
-                 f"vtrain qtrain 0 pulse(0 {{qtrain*1e-7}} {TRAIN_AT_US}u 2n 2n 8n {PERIOD_US}u {{train_count}})",
+                 f"vtrain qtrain 0 pulse(0 {{qtrain*1e-7}} {TRAIN_AT_US}u 2n 2n 8n {period_us}u {{train_count}})",
                  "btrain 0 in i=v(qtrain)",
                  "vprobe qprobe 0 pwl(0 0 {probe2_at} 0 {probe2_at+2n} {qprobe2*1e-7} {probe2_at+10n} "
                  "{qprobe2*1e-7} {probe2_at+12n} 0)",
@@ -91,6 +109,8 @@ class Load:
         self.deck = write_deck(folder, header, netlist, extra=extra, name="load.sp")
         self.folder, self.temp, self.vdd = folder, temp, vdd
         self.initial = np.asarray(initial, float)
+        self.period_us = period_us
+        self.step_ns = 20 if period_us <= 20 else 200
         self.shots = 0
         self.runs = 0
 
@@ -134,49 +154,57 @@ class Load:
         return time, shaper, hit, hold, np.array([servo, lcc]), probe + train + probe2
 
     def shot(self, state, code, train_fc):
+        """Integrators after the first period and at the end, the baseline after the first period, and the duty.
+
+        The first period starts unheld from the operating point, which no period of the steady state does,
+        so the map is taken from the end of the first period to the end of the shot."""
         self.shots += 1
-        time, shaper, _, hold, integrators, _ = self.run(state, code, SHOT_PERIODS * PERIOD_US, train_fc,
-                                                         SHOT_PERIODS + 1)
-        # the last period alone gives the drift of a held integrator, free of the switching at the start
-        last = np.searchsorted(time, (SHOT_PERIODS - 1) * PERIOD_US * 1e-6)
+        time, shaper, _, hold, integrators, _ = self.run(state, code, SHOT_PERIODS * self.period_us, train_fc,
+                                                         SHOT_PERIODS + 1, step_ns=self.step_ns)
+        first = np.searchsorted(time, self.period_us * 1e-6)
+        last = np.searchsorted(time, (SHOT_PERIODS - 1) * self.period_us * 1e-6)
+        # the last period alone gives the drift of a held integrator
         self.last_period = integrators[:, -1] - integrators[:, last]
-        return integrators[:, -1], shaper[0], float(np.mean(hold > 0.5 * self.vdd))
+        held = hold[first:] > 0.5 * self.vdd
+        return integrators[:, first], integrators[:, -1], shaper[first], duty(time[first:], held)
 
     def steady(self, code, train_fc, gain_mv_per_fc, start=None):
         """Periodic steady state of the train: state, contraction per period, predicted error and shots."""
         state = np.array(self.initial if start is None else start, float)
-        end, baseline, duty = self.shot(state, code, train_fc)
-        jacobian = np.zeros((2, 2))
+        begin, end, baseline, held_share = self.shot(state, code, train_fc)
+        moved_begin, moved_end = np.zeros((2, 2)), np.zeros((2, 2))
         sensitivity = np.zeros(2)
         for index in range(2):
             moved = state.copy()
             moved[index] += STEP_V
-            moved_end, moved_baseline, _ = self.shot(moved, code, train_fc)
-            jacobian[:, index] = (moved_end - end) / STEP_V
+            moved_begin[:, index], moved_end[:, index], moved_baseline, _ = self.shot(moved, code, train_fc)
             sensitivity[index] = (moved_baseline - baseline) * 1e3 / STEP_V
+        jacobian = map_jacobian(begin, end, moved_begin, moved_end)
         for _ in range(MAX_STEPS):
-            step = newton_step(state, end, jacobian)
+            step = newton_step(begin, end, jacobian)
             error = remaining_error_fc(step, sensitivity, gain_mv_per_fc)
             if error < TOLERANCE_FC:
                 break
+            # the first period moves the integrators by about the same amount from any nearby start
             state = state + step
-            end, baseline, duty = self.shot(state, code, train_fc)
+            begin, end, baseline, held_share = self.shot(state, code, train_fc)
         else:
             raise MeasureError(f"no steady state of the {train_fc:g} fC train after {MAX_STEPS} steps")
-        factors = [per_period(max(jacobian[index, index], 0.0), SHOT_PERIODS) for index in range(2)]
+        periods = SHOT_PERIODS - 1
+        factors = [per_period(min(max(jacobian[index, index], 0.0), 1.0), periods) for index in range(2)]
         drift = [float(self.last_period[index]) if held else 0.0
                  for index, held in enumerate(held_loops(jacobian))]
-        drift_fc_per_ms = abs(float(np.dot(sensitivity, drift))) / gain_mv_per_fc * 1e3 / PERIOD_US
-        return {"state": state, "lambda": factors, "error_fc": error, "duty": duty, "drift_v": drift,
+        drift_fc_per_ms = abs(float(np.dot(sensitivity, drift))) / gain_mv_per_fc * 1e3 / self.period_us
+        return {"state": state, "lambda": factors, "error_fc": error, "duty": held_share, "drift_v": drift,
                 "drift_fc_per_ms": drift_fc_per_ms, "held": held_loops(jacobian)}
 
     def check(self, state, code, train_fc, threshold_fc):
         """Flags and baseline of the train from its steady state, with probes either side of the threshold."""
         high, low = threshold_fc + PROBE_MARGIN_FC, threshold_fc - PROBE_MARGIN_FC
         slots = slot_charges(train_fc, {PROBE_SLOTS[0]: high, PROBE_SLOTS[1]: low}, CHECK_SLOTS)
-        probes = [(TRAIN_AT_US + slot * PERIOD_US, slots[slot] - train_fc) for slot in PROBE_SLOTS]
-        length = CHECK_SLOTS * PERIOD_US + QUIET_US
-        time, shaper, hit, _, _, charge = self.run(state, code, length, train_fc, CHECK_SLOTS, probes)
+        probes = [(TRAIN_AT_US + slot * self.period_us, slots[slot] - train_fc) for slot in PROBE_SLOTS]
+        length = CHECK_SLOTS * self.period_us + QUIET_US
+        time, shaper, hit, _, _, charge = self.run(state, code, length, train_fc, CHECK_SLOTS, probes, self.step_ns)
         pulses = find_pulses(time, charge, 1e-9)
         if len(pulses) != CHECK_SLOTS and train_fc > 0:
             raise MeasureError(f"{len(pulses)} pulses found in a check run of {CHECK_SLOTS} slots")

@@ -111,3 +111,34 @@ class Powerup(unittest.TestCase):
         from powerup import ready_time
         with self.assertRaises(MeasureError):
             ready_time([0.0, 2.0, 1.0], [0.4, 0.4, 0.4], 1e-3)
+
+
+class Duty(unittest.TestCase):
+    def test_uneven_steps_are_weighted_by_time(self):
+        from load import duty
+        # high for the first 1 us of 10, sampled finely while high
+        time = np.concatenate([np.linspace(0, 1e-6, 101), [5e-6, 10e-6]])
+        state = np.concatenate([np.ones(100, bool), [False, False, False]])
+        self.assertAlmostEqual(duty(time, state), 0.1, places=6)
+        self.assertAlmostEqual(duty(time, ~state), 0.9, places=6)
+
+    def test_mismatched_lengths_refused(self):
+        from load import duty
+        with self.assertRaises(MeasureError):
+            duty([0.0, 1.0, 2.0], [True, False])
+
+
+class Jacobian(unittest.TestCase):
+    def test_recovers_a_linear_map(self):
+        from load import map_jacobian
+        jacobian = np.array([[0.95, 0.01], [0.002, 0.999]])
+        begin = np.array([0.92, 0.52])
+        end = jacobian @ begin
+        moved_begin = begin[:, None] + np.array([[2e-4, 1e-5], [0.0, 2e-4]])
+        moved_end = jacobian @ moved_begin
+        np.testing.assert_allclose(map_jacobian(begin, end, moved_begin, moved_end), jacobian, atol=1e-9)
+
+    def test_unmoved_shots_refused(self):
+        from load import map_jacobian
+        with self.assertRaises(MeasureError):
+            map_jacobian([0.9, 0.5], [0.9, 0.5], np.zeros((2, 2)) + [[0.9], [0.5]], np.zeros((2, 2)))
