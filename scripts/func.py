@@ -16,8 +16,8 @@ ROOT = Path(__file__).resolve().parents[1]
 TRAINS_FC = {"200fc": 200.0, "3p5fc": 3.5}
 BURST_US = 1000.0
 BURST_FROM_US = 50.0
-# pulse trains whose hold duty spans the range, for the leakage of the held integrators when hot
-DUTY_TRAINS_FC = {"duty_low": 1.5, "duty_high": 12.0}
+# 3.5 fC trains whose hold duty is near 37 and 92%, as charge in fC and spacing in us
+DUTY_TRAINS = {"duty_37": (3.5, 30.0), "duty_92": (3.5, 12.5)}
 
 
 def train_run(folder, header, netlist, vdd):
@@ -65,9 +65,9 @@ def main():
         load_errors = 0
         for name, charge in TRAINS_FC.items():
             steady = load.steady(code, charge, gain, quiet["state"])
-            counts, baseline = load.check(steady["state"], code, charge, threshold)
+            counts, _ = load.check(steady["state"], code, charge, threshold)
             load_errors += counts["errors"]
-            figures[f"shift_{name}_fc"] = f"{fc(baseline - quiet_baseline, gain):.4f}"
+            figures[f"shift_{name}_fc"] = f"{steady['shift_fc']:.4f}"
             figures[f"errors_{name}"] = counts["errors"]
             figures[f"lambda_servo_{name}"] = f"{steady['lambda'][0]:.6f}"
             figures[f"lambda_lcc_{name}"] = f"{steady['lambda'][1]:.6f}"
@@ -85,14 +85,17 @@ def main():
         figures["burst_return_fc"] = f"{fc(np.abs(shaper[late] - quiet_baseline).max(), gain):.4f}"
         figures["burst_end_fc"] = f"{fc(shaper[-1] - quiet_baseline, gain):.4f}"
 
+        # leakage of the held integrators when hot, at three hold duties
         if hot:
-            levels = {"duty_none": quiet_baseline}
-            for name, charge in DUTY_TRAINS_FC.items():
-                steady = load.steady(code, charge, gain, quiet["state"])
-                _, levels[name] = load.check(steady["state"], code, charge, threshold)
+            shifts = {"duty_0": 0.0}
+            for name, (charge, period) in DUTY_TRAINS.items():
+                spaced = Load(folder, header, netlist, temp, vdd, initial, period_us=period)
+                steady = spaced.steady(code, charge, gain, quiet["state"])
+                shifts[name] = steady["shift_fc"]
                 figures[f"{name}_duty"] = f"{steady['duty']:.3f}"
-            spread = max(levels.values()) - min(levels.values())
-            figures["duty_spread_fc"] = f"{fc(spread, gain):.4f}"
+                figures[f"{name}_shift_fc"] = f"{steady['shift_fc']:.4f}"
+                load.shots += spaced.shots
+            figures["duty_spread_fc"] = f"{max(shifts.values()) - min(shifts.values()):.4f}"
         figures["shots"] = load.shots
     except MeasureError as error:
         sys.exit(f"func: {error} (logs in {folder})")

@@ -195,8 +195,10 @@ class Load:
         drift = [float(self.last_period[index]) if held else 0.0
                  for index, held in enumerate(held_loops(jacobian))]
         drift_fc_per_ms = abs(float(np.dot(sensitivity, drift))) / gain_mv_per_fc * 1e3 / self.period_us
+        # the loops' share of the baseline, from the integrators one period into the steady state
+        shift_fc = float(np.dot(sensitivity, begin - self.initial)) / gain_mv_per_fc
         return {"state": state, "lambda": factors, "error_fc": error, "duty": held_share, "drift_v": drift,
-                "drift_fc_per_ms": drift_fc_per_ms, "held": held_loops(jacobian)}
+                "drift_fc_per_ms": drift_fc_per_ms, "held": held_loops(jacobian), "shift_fc": shift_fc}
 
     def check(self, state, code, train_fc, threshold_fc):
         """Flags and baseline of the train from its steady state, with probes either side of the threshold."""
@@ -216,9 +218,11 @@ class Load:
         time, shaper, *_ = self.run(state, code, QUIET_US)
         return float(shaper[-1])
 
-    def gain(self, state, code, charge_fc=2.0):
-        """Shaper gain in mV/fC from one small pulse on the quiet channel."""
-        at = 2.0
+    def gain(self, state, code, charge_fc=4.0):
+        """Shaper gain in mV/fC at the threshold's charge, from one pulse on the quiet channel.
+
+        The pulse comes late, because the d_cosim start-up moves the baseline for the first microseconds."""
+        at = 8.0
         time, shaper, *_ = self.run(state, code, at + 4.0, probes=[(at, charge_fc)])
         before = shaper[time < at * 1e-6]
         peak = shaper[time > at * 1e-6].max()
