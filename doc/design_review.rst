@@ -75,6 +75,82 @@ Plan review
      - A stated linear range and a designed recovery from clipping.
      - ``recov`` with 50, 100 and 200 fC at every corner.
 
+Review of the first channel
+---------------------------
+
+The first channel was read as a design review, with its netlists and the figures of a clean-clone CI
+run. The faults below changed the plan (the baseline holder, the centred DAC and the drift split).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 24 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 10
+     - Both slow loops held the mean of the signal. A train of 200 fC pulses every 10 us, which the
+       specification allows, moved the threshold by up to 30 fC once the loops settled, and 5 fC pulses
+       by 1 fC. Benches that start from the operating point never showed it.
+     - Blocks the function and threshold rows in normal use
+     - The shaper servo and the leakage loop are held while a pulse is present
+       (``doc/baseline_holder.rst``).
+     - ``func`` at every corner: 200 fC and 3.5 fC trains every 10 us from the loops' periodic steady
+       state, with probes 0.5 fC either side of the threshold counted in ``func.errors``, and the loops'
+       share of the baseline printed for each train.
+   * - 11
+     - The untrimmed threshold at code 15 averaged 2.7 fC, and the searched codes ran from 15 to 27, so a
+       3-sigma sample ran out of codes.
+     - Risks the trimmed threshold in ``make mc``
+     - Four always-on pedestal units centre code 15 with ``rnd`` near 4 fC. The vref buffer and the
+       discriminator pair were enlarged to cut the spread.
+     - ``make mc SEEDS=40``, codes recorded with ``code_ok``.
+   * - 12
+     - A hold released by ``sh_out`` alone let the leakage loop integrate the CSA tail, and the overshoot
+       on release could hold both loops for good.
+     - Blocks the threshold rows after bursts
+     - ``freeze`` holds the leakage loop for near 16 us after the shaper's hold, the longest time above the
+       level is near 25 us, and the level follows the held baseline ``base``.
+     - ``func``: the baseline over the first millisecond after a 200 fC burst (``burst_return_fc``). The
+       rest of the return is left for the model.
+   * - 13
+     - A level of 1 fC alone left the tail of a 3.5 fC pulse visible to the servo.
+     - Risks the trimmed threshold in use
+     - An extension after the tail falls under the level. It is near 10.5 us rather than 4 us, because a
+       200 fC pulse clips and leaves a tail near 0.5 fC for about 10 us.
+     - ``func``: the 3.5 fC train.
+   * - 14
+     - The rule "drift per period below 0.01 fC" accepts a start far from the steady state of a slow loop.
+     - False pass of the load rows
+     - The shots measure the Jacobian of the map over two periods by perturbing each integrator, and stop
+       on the predicted remaining error, with abstol 1e-15, vntol 1e-9 and reltol 1e-5. A loop held
+       through the whole train has no fixed point, so its drift per millisecond is printed instead.
+     - ``func`` prints the contraction of each loop per period and the predicted error. The check
+       against a long model run is left for the model.
+   * - 15
+     - The temperature term of the trimmed threshold was at least 0.27 fC against a budget line of 0.15 fC.
+     - Risks the trimmed threshold
+     - ``drift`` splits the change from 27 C into the shares of the CSA and shaper gains, the DAC voltage,
+       the servo offset and the discriminator's trip point. A third of the CSA bias now follows the
+       bandgap over R_REF, which holds the charge gain.
+     - ``drift`` at every corner in ``make test``, and ``make mc SEEDS=40``.
+   * - 16
+     - A switch on a 50 pF integrator leaks near 46 pA at ff and 125 C, which rails a held servo when hot.
+     - Blocks the load rows at 125 C if built that way
+     - No switch sits on an integrator with voltage across it. Each held transconductor drives a dummy
+       node kept at the integrator's voltage by a follower.
+     - ``func`` at ff_hot: the loops' share of the baseline with 3.5 fC trains whose hold duty is near 37
+       and 92%, against none (``duty_spread_fc``).
+   * - 17
+     - The CSA gave 0.776 mV/fC against 1 mV/fC, so the charge gain rested on its open-loop gain and rise
+       time, and the ENC breakdown showed secondary sources near 1900 e in quadrature.
+     - Risks the temperature term, holds the stretch ENC out of reach
+     - The CSA's gain and rise time are reported at each corner. The secondary noise sources are left
+       until the stretch rows are taken up.
+     - ``drift`` and ``noise``.
+
 Later cases
 -----------
 
@@ -87,14 +163,7 @@ Later cases
      - Severity
      - Fix
      - Covered by
-   * - 10
-     - A train of 200 fC pulses every 10 us, which the specification allows, sags the baseline by tens of fC
-       once the slow loops reach their steady state, so a 10 fC pulse in the train raises no flag.
-       Transients that start from the operating point never show it.
-     - Blocks the trimmed threshold under load
-     - Still open: the servo and the leakage loop must follow the baseline only between pulses.
-     - Not yet. Listed as open.
-   * - 11
+   * - 18
      - The trimmed threshold is judged on schematics only, so layout coupling into ``vth`` could move it
        unseen.
      - Risks the trimmed threshold
@@ -102,13 +171,19 @@ Later cases
        temperatures and samples, held to 0.5 fC.
      - ``thr`` at tt with the extracted core: at most 0.371 fC over 16 runs (-40 C, sample 7), against
        0.379 fC on the schematic. Not yet: ss_cold and ff_hot. Listed as open.
-   * - 12
-     - A trim started soon after power-up decides its first bit while the servo baseline is still settling,
-       and ``done`` rises with a wrong code.
+   * - 19
+     - A trim started soon after power-up decides its first bit while the baseline is still settling, and
+       ``done`` rises with a wrong code.
      - Risks the trimmed threshold
-     - The servo crossover is held between 2 and 10 Hz (4.7 to 6.7 Hz in ``loops`` over the three corners, ``signoff run``, schematic), and ``trim`` waits
-       ``WAIT_CYCLES`` (1.5 s at 10 MHz) after ``trim_start`` before its first test pulse. ``hit`` is valid
-       after the same wait from power-up. Still open: the servo integrator (50 pF) slews at tens of pA from
-       power-up, which can take seconds, so the wait is not yet shown to be long enough.
-     - ``WAIT_CYCLES`` of ``trim``, shortened in ``typ`` and ``thr``, and ``loops``. Not yet: a transient
-       from power-up. Listed as open.
+     - With the loops held during pulses the servo runs near 1 kHz, and the baseline is ready 12.5 to 34.9 ms
+       after a 1 us supply ramp (``make powerup``, schematic). ``trim`` waits ``WAIT_CYCLES`` of 1,000,000
+       cycles (100 ms at 10 MHz) after ``trim_start``, and ``hit`` is valid after the same time from
+       power-up.
+     - ``make powerup`` at every corner, recorded in ``results/powerup.txt``.
+   * - 20
+     - The operating point of the channel with the hold logic failed its direct Newton iterations after
+       small changes of the hold cell, and a run started from ``.ic`` failed in a piped ngspice session.
+     - Voids runs
+     - The channel bench allows 1000 operating-point iterations, and each shooting run is its own batch
+       ngspice. Every load run checks that it starts with the loops tracking.
+     - ``func`` at every corner (``doc/failures/ic-piped-session.rst``).

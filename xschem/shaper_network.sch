@@ -48,12 +48,12 @@ C {sky130_fd_pr/res_high_po.sym} 1460 320 0 0 {name=R8 W=0.35 L=1004 model=res_h
 C {lab_pin.sym} 1460 290 0 1 {name=l26 lab=feedback5}
 C {lab_pin.sym} 1460 350 0 1 {name=l27 lab=out}
 C {lab_pin.sym} 1440 320 0 0 {name=l28 lab=out}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1880 320 0 0 {name=M1 L=1 W=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1880 320 0 0 {name=M1 L=0.5 W=8 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1900 290 0 1 {name=l29 lab=out}
 C {lab_pin.sym} 1860 320 0 0 {name=l30 lab=out}
 C {lab_pin.sym} 1900 350 0 1 {name=l31 lab=sum}
 C {lab_pin.sym} 1900 320 0 1 {name=l32 lab=vss}
-T {clamp, holds the virtual ground on overload} 1920 360 0 0 0.2 0.2 {}
+T {clamp, wide so it holds the virtual ground before the amplifier clips at 1.62 v} 1920 360 0 0 0.2 0.2 {}
 C {ipin.sym} -200 100 0 0 {name=p1 lab=in}
 C {iopin.sym} -200 140 0 0 {name=p2 lab=sum}
 C {iopin.sym} -200 180 0 0 {name=p3 lab=out}
