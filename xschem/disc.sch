@@ -4,25 +4,25 @@ K {}
 V {}
 S {}
 E {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 100 0 0 {name=M1 L=1 W=40 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 100 0 0 {name=M1 L=1 W=160 nf=16 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 220 70 0 1 {name=l1 lab=tail}
 C {lab_pin.sym} 180 100 0 0 {name=l2 lab=inp}
 C {lab_pin.sym} 220 130 0 1 {name=l3 lab=d1}
 C {lab_pin.sym} 220 100 0 1 {name=l4 lab=vdd}
-T {input pair, weak inversion for gm, lvt with bulk on vdd so 0.4 v inputs leave the tail headroom} 240 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 620 100 0 0 {name=M2 L=1 W=40 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {input pair, weak inversion for gm, lvt with bulk on vdd so 0.4 v inputs leave the tail headroom; 160 um2 each, the pair's mismatch is most of the offset} 240 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 620 100 0 0 {name=M2 L=1 W=160 nf=16 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 640 70 0 1 {name=l5 lab=tail}
 C {lab_pin.sym} 600 100 0 0 {name=l6 lab=inn}
 C {lab_pin.sym} 640 130 0 1 {name=l7 lab=out1}
 C {lab_pin.sym} 640 100 0 1 {name=l8 lab=vdd}
 T {matches m1} 660 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1040 100 0 0 {name=M3 L=2 W=8 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1040 100 0 0 {name=M3 L=4 W=8 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1060 70 0 1 {name=l9 lab=d1}
 C {lab_pin.sym} 1020 100 0 0 {name=l10 lab=d1}
 C {lab_pin.sym} 1060 130 0 1 {name=l11 lab=vss}
 C {lab_pin.sym} 1060 100 0 1 {name=l12 lab=vss}
-T {lvt, wide and long, so d1 sits 0.35 v under the tail} 1080 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1460 100 0 0 {name=M4 L=2 W=8 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {lvt, long for matching and a low gm against the pair's, d1 sits 0.35 v under the tail} 1080 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1460 100 0 0 {name=M4 L=4 W=8 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1480 70 0 1 {name=l13 lab=out1}
 C {lab_pin.sym} 1440 100 0 0 {name=l14 lab=d1}
 C {lab_pin.sym} 1480 130 0 1 {name=l15 lab=vss}
@@ -46,7 +46,7 @@ C {lab_pin.sym} 600 320 0 0 {name=l26 lab=ib}
 C {lab_pin.sym} 640 350 0 1 {name=l27 lab=out2}
 C {lab_pin.sym} 640 320 0 1 {name=l28 lab=vdd}
 T {second stage load, ib / 2} 660 360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1040 320 0 0 {name=M7 L=2 W=8 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1040 320 0 0 {name=M7 L=4 W=8 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1060 290 0 1 {name=l29 lab=out2}
 C {lab_pin.sym} 1020 320 0 0 {name=l30 lab=out1}
 C {lab_pin.sym} 1060 350 0 1 {name=l31 lab=vss}

@@ -333,6 +333,35 @@ C {lab_pin.sym} 920 2460 0 0 {name=l267 lab=iref}
 C {lab_pin.sym} 920 2480 0 0 {name=l268 lab=vdd}
 C {lab_pin.sym} 920 2500 0 0 {name=l269 lab=vss}
 T {copy of vref, sinks the dumped current too} 1020 2340 0 0 0.2 0.2 {}
+T {pedestal, four units always on: code 15 with rnd near 4 fc on the typical sample} 1360 2340 0 0 0.2 0.2 {}
+C {tdac_unit.sym} 1320 2400 0 0 {name=xped1}
+C {lab_pin.sym} 1260 2400 0 0 {name=lped0a lab=iref}
+C {lab_pin.sym} 1260 2420 0 0 {name=lped0b lab=vdd}
+C {lab_pin.sym} 1260 2440 0 0 {name=lped0c lab=vss}
+C {lab_pin.sym} 1260 2460 0 0 {name=lped0d lab=vth}
+C {lab_pin.sym} 1260 2480 0 0 {name=lped0e lab=vb}
+C {lab_pin.sym} 1260 2500 0 0 {name=lped0f lab=vdd}
+C {tdac_unit.sym} 1660 2400 0 0 {name=xped2}
+C {lab_pin.sym} 1600 2400 0 0 {name=lped1a lab=iref}
+C {lab_pin.sym} 1600 2420 0 0 {name=lped1b lab=vdd}
+C {lab_pin.sym} 1600 2440 0 0 {name=lped1c lab=vss}
+C {lab_pin.sym} 1600 2460 0 0 {name=lped1d lab=vth}
+C {lab_pin.sym} 1600 2480 0 0 {name=lped1e lab=vb}
+C {lab_pin.sym} 1600 2500 0 0 {name=lped1f lab=vdd}
+C {tdac_unit.sym} 2000 2400 0 0 {name=xped3}
+C {lab_pin.sym} 1940 2400 0 0 {name=lped2a lab=iref}
+C {lab_pin.sym} 1940 2420 0 0 {name=lped2b lab=vdd}
+C {lab_pin.sym} 1940 2440 0 0 {name=lped2c lab=vss}
+C {lab_pin.sym} 1940 2460 0 0 {name=lped2d lab=vth}
+C {lab_pin.sym} 1940 2480 0 0 {name=lped2e lab=vb}
+C {lab_pin.sym} 1940 2500 0 0 {name=lped2f lab=vdd}
+C {tdac_unit.sym} 2340 2400 0 0 {name=xped4}
+C {lab_pin.sym} 2280 2400 0 0 {name=lped3a lab=iref}
+C {lab_pin.sym} 2280 2420 0 0 {name=lped3b lab=vdd}
+C {lab_pin.sym} 2280 2440 0 0 {name=lped3c lab=vss}
+C {lab_pin.sym} 2280 2460 0 0 {name=lped3d lab=vth}
+C {lab_pin.sym} 2280 2480 0 0 {name=lped3e lab=vb}
+C {lab_pin.sym} 2280 2500 0 0 {name=lped3f lab=vdd}
 C {ipin.sym} 0 0 0 0 {name=p1 lab=c0}
 C {ipin.sym} 0 40 0 0 {name=p2 lab=c1}
 C {ipin.sym} 0 80 0 0 {name=p3 lab=c2}

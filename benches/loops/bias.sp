@@ -32,7 +32,7 @@ xl2 vdd 0 vbg2 vrs2 c2 l2 s2 d2 i2 loop_loads
 vmb2 ngr ngf dc 0 ac 1
 imb2 0 ngf dc 0 ac 0
 
-* vref buffer, opened between its output and its input, with the units of code 15 and rnd on
+* vref buffer, opened between its output and its input, with the units of code 15, rnd and the pedestal on
 vref3 vref3 0 0.4
 iref3 iref3 0 0.97u
 xbuf3 vref3 fbr vb3 iref3 vdd 0 tdac_buffer
@@ -71,6 +71,10 @@ xu29 iref3 0 vdd vth3 vb3 vdd tdac_unit
 xu30 iref3 0 vdd vth3 vb3 vdd tdac_unit
 xu31 iref3 0 vdd vth3 vb3 vdd tdac_unit
 xhalf3 iref3 vdd 0 vth3 vb3 vdd tdac_half
+xp1 iref3 vdd 0 vth3 vb3 vdd tdac_unit
+xp2 iref3 vdd 0 vth3 vb3 vdd tdac_unit
+xp3 iref3 vdd 0 vth3 vb3 vdd tdac_unit
+xp4 iref3 vdd 0 vth3 vb3 vdd tdac_unit
 XRTH vb3 vth3 0 sky130_fd_pr__res_high_po W=0.35 L=23.5
 cw3 vth3 0 60f
 
