@@ -61,10 +61,12 @@ trim: all
 unit:
 	python3 -m unittest discover -s tests -v
 
-# the dac bench has no locked row, so signoff run leaves it out; it is run here at each corner
+# the dac and drift benches have no locked row, so signoff run leaves them out; they are run here
+# at each corner
 test: all unit
 	@echo "signoff/pending:" && cat signoff/pending
 	for corner in tt ss_cold ff_hot; do \
 	  signoff sim signoff/channel.toml dac --corner $$corner --out build/signoff/dac-$$corner || exit 1; \
+	  signoff sim signoff/channel.toml drift --corner $$corner --out build/signoff/drift-$$corner || exit 1; \
 	done
 	signoff run signoff/channel.toml

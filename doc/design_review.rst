@@ -33,8 +33,10 @@ Plan review
      - Risks the trimmed threshold
      - I_LSB = V_BG / R_REF, with R_REF res_high_po of the width of R_TH.
      - ``dac`` (run by ``make test`` at every corner) prints the code 31 step at -40, 27 and 125 C and its
-       largest drift from 27 C on the schematic: 0.09% at tt and 0.13% at ss_cold, but 0.91% at ff_hot, which misses the
-       0.3% check and is listed as open. ``thr`` at -40 and 125 C at every corner.
+       largest drift from 27 C on the schematic: 0.26% at tt, 0.16% at ss_cold and 0.25% at ff_hot, after
+       the vref buffer was mended (failure note "DAC step drift at ff_hot"). ``drift`` (run by ``make test``
+       at every corner) splits the trimmed threshold's change with temperature into its shares.
+       ``thr`` at -40 and 125 C at every corner.
    * - 3
      - A forced code had no rounding bit, so a code applied through the pins was a whole LSB off.
      - Risks the trimmed threshold

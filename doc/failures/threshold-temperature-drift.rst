@@ -1,0 +1,134 @@
+Temperature drift of the trimmed threshold
+==========================================
+
+The trimmed threshold at tt read up to 0.38 fC high at -40 C in ``thr`` (schematic, 8 samples), and the
+architecture's budget leaves 0.15 fC for the change from 27 C to either end of the range.
+
+The drift bench
+---------------
+
+``drift`` searches the code at 27 C and 1.8 V as ``thr`` does, then at -40, 27 and 125 C, with that code
+forced, fires a 2 fC pulse that does not trip and finds the threshold by charge bisection. The threshold
+is ``(dac - servo + trip) / gain``, so the change from 27 C splits exactly into five shares:
+
+.. list-table::
+   :header-rows: 1
+
+   * - share
+     - figures behind it
+   * - ``csa``
+     - CSA step at ``csa_out`` per fC (``csa_gain``), with its open-loop gain at 1 kHz, unity-gain
+       frequency and 10-90% fall time
+   * - ``shaper``
+     - peak of ``sh_out`` over the CSA step (``shaper_ratio``); the product of the two is ``shaper_gain``
+   * - ``dac``
+     - ``vth - vref_sh`` before the pulse, with the buffer's own share ``vb - vref_sh``
+   * - ``servo``
+     - ``sh_out`` baseline minus ``vref_sh``
+   * - ``trip``
+     - peak of ``sh_out`` at the threshold charge above ``vth``
+
+The gain shares are taken at the other temperature's level and the voltage shares over the 27 C gain,
+so the five add up to the measured change. The ``shaper`` share also holds the ballistic deficit that the
+CSA's rise time leaves in the shaper's peak.
+
+First cut
+---------
+
+``drift`` on the typical sample (``signoff sim``, schematic), with the centred DAC, in fC:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - change to -40 C
+     - csa, shaper, servo at -40 C
+     - change to 125 C
+   * - tt
+     - +0.109
+     - +0.066, +0.086, -0.037
+     - -0.063
+   * - ss_cold
+     - +0.125
+     - +0.082, +0.105, -0.056
+     - -0.070
+   * - ff_hot
+     - +0.117
+     - +0.053, +0.085, -0.026
+     - -0.039
+
+The chain's gain at tt fell by 3.7% from 27 to -40 C. Feeding the CSA output recorded at 27 C into the
+shaper at -40 C moved the shaper's peak by -1.7%, so the shaper accounts for a little under half of the
+fall and the CSA for the rest.
+
+Attempts
+--------
+
+Each attempt was judged by the chain's gain at -40 and 125 C against 27 C at tt, from the 2 fC pulse of
+``drift`` (schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - change
+     - gain at -40 C, 125 C
+     - result
+   * - none (first cut)
+     - -3.72%, +1.10%
+     -
+   * - CSA compensation load (1.4 pF) removed, rise time 349 to 254 ns
+     - -3.58%, +0.60%
+     - speed alone does not hold the gain, reverted
+   * - CSA load 160/8 um instead of 40/2 um, gain at 27 C up 3.4%
+     - -3.82%, +2.97%
+     - a higher open-loop gain does not hold it either, reverted
+   * - CSA bias current held at its 27 C value (an ideal source, as an experiment)
+     - -1.29%, -0.74%
+     - the PTAT bias moves the input device's gm and with it the CSA's loop gain in the shaper's band
+   * - half of ``ib_csa`` from vbg over R_REF, same total
+     - -2.16%, +0.15%
+     - ENC 2443 e at ff_hot (``noise``), too close to 2500 e
+   * - the same share, total 15% higher
+     - -2.14%, -0.22%
+     - ENC 2359 e, but the CSA cascode keeps only 6 mV during 200 fC at ss_cold (``recov``)
+   * - a third of ``ib_csa`` from vbg over R_REF (``MOK`` in ``bias_core``), two thirds PTAT
+     - -2.46%, +0.27%
+     - kept
+
+The CSA's open-loop gain (57.8 dB at tt) is set mostly by the shaper's pole-zero resistor, about 1 MOhm
+at DC, which loads the CSA output, so a higher output resistance in the CSA alone could at most double
+it.
+
+With the kept change the CSA takes 100 uA at ss_cold and 174.5 uA at ff_hot (``noise``), its ENC at
+ff_hot is 2399 e, and the cascode keeps 68 mV during 200 fC at ss_cold, where the baseline 10 us after
+200 fC reads 0.65 fC (``recov``). ``pm`` feeds the CSA from a fixed 10 uA source and so does not follow
+the bias. With that source raised to 14.8 uA, the CSA's bias at ff_hot, its deck reads 84.4 degrees at
+0 pF and 96.3 degrees at 100 pF.
+
+Result
+------
+
+``drift`` on the typical sample (``signoff sim``, schematic), in fC:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - change to -40 C
+     - change to 125 C
+     - largest share
+   * - tt
+     - +0.055
+     - -0.023
+     - shaper, +0.097 at -40 C
+   * - ss_cold
+     - +0.070
+     - -0.039
+     - shaper, +0.124 at -40 C
+   * - ff_hot
+     - +0.055
+     - +0.008
+     - shaper, +0.093 at -40 C, and csa, +0.084 at 125 C
+
+The largest share left is the shaper's own gain at -40 C, which lies outside the CSA, the DAC and the
+bias. At ff_hot and 125 C the CSA's open-loop gain falls by 2 dB, which the ``csa`` share shows.

@@ -51,9 +51,14 @@ The worst value over corners, temperatures and mismatch samples is given.
 | other loops (`loops.min_pm_deg`) | at least 45 deg | 79.0 deg | ff_hot | met |
 | model, logic bench, flow | | | | not built |
 
-The DAC's full-scale step moves by 0.09% (tt), 0.13% (ss_cold) and 0.91% (ff_hot, at 125 C) from its
-27 C value between -40 and 125 C (`dac`, schematic). `make trim TARGET_FC=4` at tt and 27 C gave codes 17
-and 18 and thresholds of 4.090 and 4.004 fC on two mismatch samples (`results/trim.txt`, schematic). A
+The table predates the centred DAC and the CSA bias with a third of its current from the bandgap voltage.
+With them, the DAC's full-scale step moves by at most 0.26% (tt), 0.16% (ss_cold) and 0.25% (ff_hot) from
+its 27 C value between -40 and 125 C (`signoff sim signoff/channel.toml dac`, schematic), and the trimmed
+threshold of the typical sample moves by at most 0.055 fC (tt), 0.070 fC (ss_cold) and 0.055 fC (ff_hot)
+between 27 C and either end of the range (`signoff sim signoff/channel.toml drift`, schematic). The
+shares of that change are given in the failure note "Temperature drift of the trimmed threshold".
+
+`make trim TARGET_FC=4` at tt and 27 C gave codes 17 and 18 and thresholds of 4.090 and 4.004 fC on two mismatch samples (`results/trim.txt`, schematic). A
 detector pulse 0.01 fC below the forced-code threshold, fired right after the search with the code held in
 the register, still raised `hit` on both samples. This listed miss comes from the baseline sag left by the
 search's own test pulses and is described in `doc/failures/trim-probe-sag.rst`.
@@ -79,7 +84,7 @@ make test    # builds everything, runs the measurement tests, signoff run, and p
 | `make typ` | the whole channel at tt with the trim and a pulse train up to 200 fC, figures and `doc/typ.png` |
 | `make trim TARGET_FC=4` | the trim search at tt and 27 C through d_cosim and Verilator on two mismatch samples (signoff draws at least two), then the threshold by charge bisection and a probe of the register-held code, one line a sample in `results/trim.txt`; a target that is not a number from 0.5 to 8 fC is refused and nothing is written |
 | `make unit` | the tests of the measurement code |
-| `make test` | `make`, `make unit`, the pending list, the `dac` bench at each corner (no locked row reads it, so `signoff run` leaves it out) and `signoff run signoff/channel.toml` |
+| `make test` | `make`, `make unit`, the pending list, the `dac` and `drift` benches at each corner (no locked row reads them, so `signoff run` leaves them out) and `signoff run signoff/channel.toml` |
 
 The specification's `make corners`, `make mc`, `make layout`, `make model-check` and `make datasheet` are
 not built yet and are listed in `signoff/pending`.
