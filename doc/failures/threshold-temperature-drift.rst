@@ -132,3 +132,39 @@ Result
 
 The largest share left is the shaper's own gain at -40 C, which lies outside the CSA, the DAC and the
 bias. At ff_hot and 125 C the CSA's open-loop gain falls by 2 dB, which the ``csa`` share shows.
+
+``thr`` (``signoff sim``, 8 samples at -40 and 125 C, schematic) now reads a trimmed error of at most
+0.223 fC at tt (0.379 fC before) and 0.199 fC at ff_hot, both at -40 C on sample 3.
+
+Mismatch samples
+----------------
+
+``drift`` on 8 mismatch samples at tt (``signoff sim --samples 8``, schematic) reads a temperature term of
+0.008 to 0.227 fC, and two samples exceed 0.15 fC:
+
+.. list-table::
+   :header-rows: 1
+
+   * - sample
+     - servo offset at 27 C (mV)
+     - change to -40 C
+     - shaper, servo, trip, csa at -40 C
+     - change to 125 C
+   * - 3
+     - -3.7
+     - +0.227
+     - +0.186, +0.054, +0.043, +0.044
+     - -0.148
+   * - 6
+     - -1.8
+     - +0.188
+     - +0.080, +0.073, +0.031, -0.003
+     - -0.172
+
+The servo share follows the drift of the servo's own offset, which comes from mismatch inside the servo
+and on most samples shrinks toward 125 C, by up to three quarters of its size. The share spans -0.133 to
++0.073 fC at -40 C and -0.125 to +0.103 fC at 125 C over the 8 samples. The ``csa`` share stays within
+0.044 fC. Sample 3 also shows the largest shaper share, +0.186 fC. Holding the term within 0.15 fC on
+every sample therefore needs a smaller servo offset, or a smaller one in the baseline holder that
+replaces the servo, and a look at the shaper's gain against temperature under mismatch. Both are still
+open.
