@@ -65,8 +65,9 @@ def main():
         load_errors = 0
         for name, charge in TRAINS_FC.items():
             steady = load.steady(code, charge, gain, quiet["state"])
-            counts, _ = load.check(steady["state"], code, charge, threshold)
+            counts, after_pulse = load.check(steady["state"], code, charge, threshold)
             load_errors += counts["errors"]
+            figures[f"probe_after_pulse_errors_{name}"] = after_pulse
             figures[f"shift_{name}_fc"] = f"{steady['shift_fc']:.4f}"
             figures[f"errors_{name}"] = counts["errors"]
             figures[f"lambda_servo_{name}"] = f"{steady['lambda'][0]:.6f}"

@@ -10,7 +10,7 @@ import subprocess
 
 import numpy as np
 
-from measure import MeasureError, find_pulses, flag_errors, read_wrdata, rising_edges
+from measure import MeasureError, find_pulses, read_wrdata, rising_edges
 from thr import write_deck
 
 STATES = ("xchannel.xshaper.servo", "xchannel.xlcc.gate")
@@ -22,8 +22,6 @@ HELD = 1e-3
 TOLERANCE_FC = 0.005
 MAX_STEPS = 6
 PROBE_MARGIN_FC = 0.5
-CHECK_SLOTS = 7
-PROBE_SLOTS = (2, 5)
 QUIET_US = 15.0
 ACCURACY = "option reltol=1e-5 abstol=1e-15 vntol=1e-9"
 
@@ -77,22 +75,42 @@ def map_jacobian(begin, end, moved_begin, moved_end):
     return ends @ np.linalg.inv(starts)
 
 
+def check_plan(train_fc, high, low):
+    """Slots of a check run as (charge, kind): train pulses, probes right after a pulse, spaced probes."""
+    return [(train_fc, "train"), (train_fc, "train"), (high, "after_pulse"), (train_fc, "train"),
+            (low, "after_pulse"), (train_fc, "train"), (0.0, "empty"), (low, "spaced"), (train_fc, "train"),
+            (0.0, "empty"), (high, "spaced"), (train_fc, "train")]
+
+
+def slot_flags(starts, edges):
+    """Flags owned by each pulse: those from its start to the next pulse's start."""
+    starts = sorted(starts)
+    if not starts:
+        raise MeasureError("no pulse to own the flags")
+    bounds = starts[1:] + [math.inf]
+    return [sum(1 for edge in edges if begin <= edge < end) for begin, end in zip(starts, bounds)]
+
+
+def flag_count_errors(flags, charge, low, high):
+    """Wrong, missed and extra flags of one pulse: none at or below low, exactly one at or above high."""
+    if flags < 0:
+        raise MeasureError("a negative count of flags")
+    errors = {"wrong": 0, "missed": 0, "extra": 0}
+    if charge <= low:
+        errors["wrong"] = flags
+    else:
+        errors["extra"] = max(flags - 1, 0)
+        if charge >= high and flags == 0:
+            errors["missed"] = 1
+    return errors
+
+
 def duty(time, state):
     """Share of the run's time in which a logic state is true, on a time axis with uneven steps."""
     time, state = np.asarray(time, float), np.asarray(state, bool)
     if len(time) < 2 or len(time) != len(state) or np.any(np.diff(time) < 0):
         raise MeasureError("duty needs a rising time axis and one state a point")
     return float(np.sum(np.diff(time) * state[:-1]) / (time[-1] - time[0]))
-
-
-def slot_charges(train_fc, probes, slots):
-    """Charge of each slot of a check run: the train, with the probes in their own slots."""
-    charges = [train_fc] * slots
-    for slot, charge in probes.items():
-        if not 0 <= slot < slots:
-            raise MeasureError(f"probe slot {slot} lies outside the {slots} slots")
-        charges[slot] = charge
-    return charges
 
 
 # the bench
@@ -113,6 +131,8 @@ class Load:
         self.step_ns = 20 if period_us <= 20 else 200
         self.shots = 0
         self.runs = 0
+        self.extra_include = None
+        self.charge = None
 
     def close(self):
         pass
@@ -139,7 +159,11 @@ class Load:
         body = self.deck.read_text().rstrip()
         if not body.endswith(".end"):
             raise MeasureError(f"{self.deck} does not end with .end")
-        deck.write_text("\n".join([body[:-len(".end")].rstrip(), ".control", *commands, ".endc", ".end", ""]))
+        extra = [f'.include "{self.extra_include}"'] if self.extra_include else []
+        if extra:
+            commands[-1] += " v(qcheck)"
+        deck.write_text("\n".join([body[:-len(".end")].rstrip(), *extra, ".control", *commands, ".endc", ".end",
+                                   ""]))
         result = self.folder / "shot.dat"
         result.unlink(missing_ok=True)
         run = subprocess.run(["ngspice", "-b", str(deck)], cwd=self.folder, capture_output=True, text=True,
@@ -148,7 +172,10 @@ class Load:
         if run.returncode or re.search(r"simulation interrupted|timestep too small|simulation\(s\) aborted",
                                        run.stdout + run.stderr, re.I):
             raise MeasureError(f"ngspice failed on load run {self.runs}, see load{self.runs}.log")
-        time, (shaper, hit, hold, servo, lcc, probe, train, probe2) = read_wrdata(result, 8)
+        columns = read_wrdata(result, 9 if extra else 8)[1]
+        time = read_wrdata(result, 9 if extra else 8)[0]
+        shaper, hit, hold, servo, lcc, probe, train, probe2 = columns[:8]
+        self.charge = columns[8] if extra else probe + train + probe2
         if hold[0] > 0.5 * self.vdd:
             raise MeasureError(f"load run {self.runs} started with the loops held")
         return time, shaper, hit, hold, np.array([servo, lcc]), probe + train + probe2
@@ -201,18 +228,56 @@ class Load:
                 "drift_fc_per_ms": drift_fc_per_ms, "held": held_loops(jacobian), "shift_fc": shift_fc}
 
     def check(self, state, code, train_fc, threshold_fc):
-        """Flags and baseline of the train from its steady state, with probes either side of the threshold."""
+        """Flags of the train from its steady state, with probes 0.5 fC either side of the threshold.
+
+        Each probe is fired twice: once in a slot right after a train pulse, where the tail of that
+        pulse adds to it, and once after an empty slot, where only the loops' baseline does. The spaced
+        probes and the train pulses are judged; the tail that a 200 fC pulse leaves 10 us on is bounded
+        by the recovery row instead, so the probes right after a pulse are only counted and printed."""
         high, low = threshold_fc + PROBE_MARGIN_FC, threshold_fc - PROBE_MARGIN_FC
-        slots = slot_charges(train_fc, {PROBE_SLOTS[0]: high, PROBE_SLOTS[1]: low}, CHECK_SLOTS)
-        probes = [(TRAIN_AT_US + slot * self.period_us, slots[slot] - train_fc) for slot in PROBE_SLOTS]
-        length = CHECK_SLOTS * self.period_us + QUIET_US
-        time, shaper, hit, _, _, charge = self.run(state, code, length, train_fc, CHECK_SLOTS, probes, self.step_ns)
-        pulses = find_pulses(time, charge, 1e-9)
-        if len(pulses) != CHECK_SLOTS and train_fc > 0:
-            raise MeasureError(f"{len(pulses)} pulses found in a check run of {CHECK_SLOTS} slots")
+        plan = check_plan(train_fc, high, low)
+        pulses = [(TRAIN_AT_US + slot * self.period_us, charge) for slot, (charge, _) in enumerate(plan)]
+        length = len(plan) * self.period_us + QUIET_US
+        time, shaper, hit, *_ = self.run_pulses(state, code, length, pulses)
+        found = find_pulses(time, self.charge, 1e-9)
+        wanted = [pulse for pulse in pulses if pulse[1] > 0]
+        if len(found) != len(wanted):
+            raise MeasureError(f"{len(found)} pulses found in a check run of {len(wanted)}")
         edges = rising_edges(time, hit, 0.5 * self.vdd)
-        counts = flag_errors(pulses, edges, 0.0, low * 1e-15 + 1e-18, high * 1e-15 - 1e-18)
-        return counts, float(shaper[-1])
+        counts = slot_flags([start for start, _ in found], edges)
+        judged = {"wrong": 0, "missed": 0, "extra": 0}
+        after_pulse = 0
+        fired = iter(counts)
+        for charge, kind in plan:
+            if charge <= 0:
+                continue
+            flags = next(fired)
+            errors = flag_count_errors(flags, charge, low, high)
+            if kind == "after_pulse":
+                after_pulse += sum(errors.values())
+            else:
+                for name, value in errors.items():
+                    judged[name] += value
+        judged["errors"] = judged["wrong"] + judged["missed"] + judged["extra"]
+        return judged, after_pulse
+
+    def run_pulses(self, state, code, length_us, pulses):
+        """A run with its detector pulses given as (time in us, charge in fC), on a PWL of their own."""
+        points = ["0 0"]
+        for start, charge in pulses:
+            if charge <= 0:
+                continue
+            amplitude = charge * 1e-7
+            points += [f"{start:.6g}u 0", f"{start + 0.002:.6g}u {amplitude:.6g}",
+                       f"{start + 0.010:.6g}u {amplitude:.6g}", f"{start + 0.012:.6g}u 0"]
+        (self.folder / "check_pulses.spice").write_text("vcheck qcheck 0 pwl(" + " ".join(points) + ")\n"
+                                                         "bcheck 0 in i=v(qcheck)\n")
+        self.extra_include = self.folder / "check_pulses.spice"
+        try:
+            time, shaper, hit, hold, integrators, _ = self.run(state, code, length_us, step_ns=self.step_ns)
+        finally:
+            self.extra_include = None
+        return time, shaper, hit, hold, integrators
 
     def quiet_baseline(self, state, code):
         time, shaper, *_ = self.run(state, code, QUIET_US)

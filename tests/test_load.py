@@ -6,7 +6,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
 
-from load import held_loops, newton_step, per_period, remaining_error_fc, slot_charges  # noqa: E402
+from load import held_loops, newton_step, per_period, remaining_error_fc  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 
@@ -70,14 +70,35 @@ class Errors(unittest.TestCase):
             per_period(-0.1, 3)
 
 
-class Slots(unittest.TestCase):
-    def test_probes_take_their_slots(self):
-        self.assertEqual(slot_charges(200.0, {2: 4.5, 5: 3.5}, 7), [200.0, 200.0, 4.5, 200.0, 200.0, 3.5, 200.0])
-        self.assertEqual(slot_charges(3.5, {5: 3.4, 2: 4.4}, 7), [3.5, 3.5, 4.4, 3.5, 3.5, 3.4, 3.5])
+class Checks(unittest.TestCase):
+    def test_plan_has_both_probes_both_ways(self):
+        from load import check_plan
+        plan = check_plan(200.0, 4.5, 3.5)
+        kinds = [(charge, kind) for charge, kind in plan if kind in ("after_pulse", "spaced")]
+        self.assertEqual(sorted(kinds), [(3.5, "after_pulse"), (3.5, "spaced"), (4.5, "after_pulse"),
+                                         (4.5, "spaced")])
+        for index, (charge, kind) in enumerate(plan):
+            if kind == "spaced":
+                self.assertEqual(plan[index - 1][1], "empty")
+            if kind == "after_pulse":
+                self.assertEqual(plan[index - 1][1], "train")
 
-    def test_probe_outside_the_run_refused(self):
+    def test_flags_belong_to_the_pulse_before_them(self):
+        from load import slot_flags
+        self.assertEqual(slot_flags([10.0, 0.0, 20.0], [0.5, 10.5, 10.7, 25.0]), [1, 2, 1])
+        self.assertEqual(slot_flags([0.0, 10.0], [-1.0, 5.0]), [1, 0])
         with self.assertRaises(MeasureError):
-            slot_charges(200.0, {7: 4.5}, 7)
+            slot_flags([], [1.0])
+
+    def test_errors_of_one_pulse(self):
+        from load import flag_count_errors
+        self.assertEqual(flag_count_errors(1, 3.5, 3.5, 4.5), {"wrong": 1, "missed": 0, "extra": 0})
+        self.assertEqual(flag_count_errors(0, 4.5, 3.5, 4.5), {"wrong": 0, "missed": 1, "extra": 0})
+        self.assertEqual(flag_count_errors(2, 200.0, 3.5, 4.5), {"wrong": 0, "missed": 0, "extra": 1})
+        self.assertEqual(flag_count_errors(0, 4.0, 3.5, 4.5), {"wrong": 0, "missed": 0, "extra": 0})
+        self.assertEqual(flag_count_errors(1, 4.0, 3.5, 4.5), {"wrong": 0, "missed": 0, "extra": 0})
+        with self.assertRaises(MeasureError):
+            flag_count_errors(-1, 4.0, 3.5, 4.5)
 
 
 if __name__ == "__main__":

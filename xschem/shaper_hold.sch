@@ -90,12 +90,12 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1460 540 0 0 {name=C1 W=32 L=32 MF=1 model=cap
 C {lab_pin.sym} 1460 510 0 1 {name=l60 lab=base}
 C {lab_pin.sym} 1460 570 0 1 {name=l61 lab=vss}
 T {2 pf} 1500 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1880 540 0 0 {name=M13 L=14 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1880 540 0 0 {name=M13 L=18 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1900 510 0 1 {name=l62 lab=vdd}
 C {lab_pin.sym} 1860 540 0 0 {name=l63 lab=ib}
 C {lab_pin.sym} 1900 570 0 1 {name=l64 lab=extension}
 C {lab_pin.sym} 1900 540 0 1 {name=l65 lab=vdd}
-T {near 0.1 ua: the extension lasts near 10 us, as long as the tail that clipping leaves after a 200 fc pulse} 1920 580 0 0 0.2 0.2 {}
+T {near 80 na: the extension lasts near 13 us at tt and 10 us when hot, longer than the tail that clipping leaves after a 200 fc pulse} 1920 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2300 540 0 0 {name=M16 L=0.5 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2320 510 0 1 {name=l66 lab=extension}
 C {lab_pin.sym} 2280 540 0 0 {name=l67 lab=level}
