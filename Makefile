@@ -104,7 +104,7 @@ powerup: all
 # drawn core: DRC, LVS and its function row, its picture, then the threshold on the extracted core at tt
 layout: all
 	signoff run signoff/tcore.toml
-	python3 scripts/layout_png.py build/layout/tcore.gds doc/tcore-layout.png
+	$(or $(PYTHON_EXE),python3) scripts/layout_png.py build/layout/tcore.gds doc/tcore-layout.png
 	signoff sim signoff/channel.toml thr --corner tt -j 2 --out build/signoff/layout-thr
 
 # baseline under the trim's test pulses at the silicon spacing of 0.5 ms, at typical

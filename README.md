@@ -92,6 +92,8 @@ make test    # builds everything, runs the measurement tests, signoff run, and p
 | `make typ` | the whole channel at tt with the trim and a pulse train up to 200 fC, figures and `doc/typ.png` |
 | `make trim TARGET_FC=4` | the trim search at tt and 27 C through d_cosim and Verilator on two mismatch samples (signoff draws at least two), then the threshold by charge bisection and a probe of the register-held code, one line a sample in `results/trim.txt`; a target that is not a number from 0.5 to 8 fC is refused and nothing is written |
 | `make layout` | the drawn core from `layout/tcore.tcl`, `signoff run signoff/tcore.toml`, `doc/tcore-layout.png`, and `thr` at tt on the channel with the extracted core |
+| `make powerup` | the whole channel from a 1 us supply ramp for 100 ms at every corner, the time until the baseline is ready, in `results/powerup.txt` |
+| `make spacing` | the loops' periodic steady state under 4 fC test pulses 0.5 ms apart at tt, the baseline shift in `results/spacing.txt` |
 | `make unit` | the tests of the measurement code |
 | `make test` | `make`, `make unit`, the pending list, the `dac` and `drift` benches at each corner (no locked row reads them, so `signoff run` leaves them out), `signoff run signoff/tcore.toml` and `signoff run signoff/channel.toml` |
 | `make corners` | the threshold before and after trim at every corner and at -40, 27 and 125 C on the typical sample, in `results/corners.txt` |
@@ -174,8 +176,8 @@ failing item is on the pending list in `signoff/pending`.
 | block | source | function |
 |---|---|---|
 | `csa` | `xschem/csa.sch` | folded-cascode charge amplifier, PMOS input in weak inversion, Cf 1 pF, Rf 4 MOhm |
-| `lcc` | `xschem/lcc.sch` | leakage compensation loop sinking the detector's DC current |
-| `shaper` | `xschem/shaper*.sch` | CR-RC shaper with pole-zero cancellation, clamp and baseline servo |
+| `lcc` | `xschem/lcc.sch` | leakage compensation loop sinking the detector's DC current, frozen by `freeze` |
+| `shaper` | `xschem/shaper*.sch` | CR-RC shaper with pole-zero cancellation, clamp, baseline servo and the hold cell `shaper_hold` (`doc/baseline_holder.rst`) |
 | `disc` | `xschem/disc.sch` | preamplifier, hysteretic comparator and output buffer |
 | `tdac` | `xschem/tdac*.sch` | 5-bit current-steering threshold DAC with the half-LSB cell and R_TH |
 | `bias` | `xschem/bias*.sch` | Banba bandgap with start-up, PTAT currents, V_BG, `vref_sh` and I_REF |
@@ -201,8 +203,7 @@ Benches are in `benches/`, their measurement scripts in `scripts/`, the sign-off
 | `force_en`, `fc0` to `fc4` | in | override of the trim register by pins |
 | `c0` to `c4`, `rnd`, `done` | out | code and rounding bit at the DAC, end of search |
 
-The search waits `WAIT_CYCLES` clock cycles (1.5 s at 10 MHz in silicon) after `trim_start` before its
-first test pulse, so that the shaper servo has settled from power-up, and `hit` is valid after the same wait
-from power-up. No power-up transient has yet shown that 1.5 s is enough, because the servo integrator slews
-slowly, so this wait is listed as open in `signoff/pending`. Test pulses are at least `GAP_CYCLES` cycles
-apart (0.5 ms in silicon).
+The search waits `WAIT_CYCLES` clock cycles (1,000,000, 100 ms at 10 MHz) after `trim_start` before its
+first test pulse, and `hit` is valid after the same time from power-up. The baseline is ready 12.5 to 34.9
+ms after a 1 us supply ramp over the three corners (`make powerup`, `results/powerup.txt`, schematic).
+Test pulses are at least `GAP_CYCLES` cycles apart (0.5 ms in silicon).
