@@ -1,6 +1,6 @@
-drawn core alone: slow ramps on inp against the dac threshold at every code, rnd 0 and 1
+drawn core alone: ramps on inp against the dac threshold at every code, rnd 0 and 1, then a slower one at code 0
 
-.param window=7u settle=1.5u rise=5u low=-30m high=90m
+.param window=12u settle=1.5u rise=5u low=-30m high=90m rest=0 codes=1
 
 * supply
 vsupply vdd_source 0 {vdd}
@@ -53,12 +53,12 @@ ciref iref 0 80f
 cib ib 0 80f
 
 * codes counting up through (code, rnd) one window each, through 2 kOhm drivers with 2 ns edges
-vrnd rnd_d 0 pulse(0 {vdd} {window} 2n 2n {window-2n} {2*window})
-vc0 c0_d 0 pulse(0 {vdd} {2*window} 2n 2n {2*window-2n} {4*window})
-vc1 c1_d 0 pulse(0 {vdd} {4*window} 2n 2n {4*window-2n} {8*window})
-vc2 c2_d 0 pulse(0 {vdd} {8*window} 2n 2n {8*window-2n} {16*window})
-vc3 c3_d 0 pulse(0 {vdd} {16*window} 2n 2n {16*window-2n} {32*window})
-vc4 c4_d 0 pulse(0 {vdd} {32*window} 2n 2n {32*window-2n} {64*window})
+vrnd rnd_d 0 pulse(0 {vdd*codes} {window} 2n 2n {window-2n} {2*window})
+vc0 c0_d 0 pulse(0 {vdd*codes} {2*window} 2n 2n {2*window-2n} {4*window})
+vc1 c1_d 0 pulse(0 {vdd*codes} {4*window} 2n 2n {4*window-2n} {8*window})
+vc2 c2_d 0 pulse(0 {vdd*codes} {8*window} 2n 2n {8*window-2n} {16*window})
+vc3 c3_d 0 pulse(0 {vdd*codes} {16*window} 2n 2n {16*window-2n} {32*window})
+vc4 c4_d 0 pulse(0 {vdd*codes} {32*window} 2n 2n {32*window-2n} {64*window})
 rrnd rnd_d rnd 2k
 rc0 c0_d c0 2k
 rc1 c1_d c1 2k
@@ -72,10 +72,12 @@ cc2 c2 0 20f
 cc3 c3 0 20f
 cc4 c4 0 20f
 
-* shaper output: a ramp on vref each window from below the falling trip point of code 0, through
-* the shaper's closed-loop output resistance
+* shaper output: a ramp on vref each window from below the falling trip point of code 0 up through
+* the trip point and back down to rest on the baseline, where hit must fall, through the shaper's
+* closed-loop output resistance
 * (1.75 kOhm at 1 kHz, 16 to 20 kOhm from 300 kHz to 20 MHz, ac at sh_out of the channel at tt)
-vramp ramp 0 pulse({low} {high} {settle} {rise} 0.3u 1n {window})
+vramp ramp 0 pwl(0 {low} {settle} {low} {settle+rise} {high} {settle+rise*(2*high-low-rest)/(high-low)} {rest}
++ {window-10n} {rest} {window} {low}) r=0
 bshaper drive 0 v=v(vref)+v(ramp)
 rshaper drive inp 18k
 cinp inp 0 60f
@@ -91,7 +93,20 @@ xcore inp vref iref ib c0 c1 c2 c3 c4 rnd hit vth vdd 0 tcore
 .control
 set num_threads=1
 save v(inp) v(vref) v(vth) v(hit) v(rnd) v(c0) v(c1) v(c2) v(c3) v(c4)
-tran 10n 448u 0 10n
+tran 10n 768u 0 10n
 wrdata core.dat v(inp) v(vref) v(vth) v(hit) v(rnd) v(c0) v(c1) v(c2) v(c3) v(c4)
+
+* hysteresis at code 0 with rnd 0: at 0.5 mV/us the comparator's delay moves each trip point by
+* about 0.15 mV, against 4 mV at the 24 mV/us of the windows above
+alterparam codes=0
+alterparam window=160u
+alterparam settle=5u
+alterparam rise=70u
+alterparam low=-10m
+alterparam high=25m
+alterparam rest=-10m
+reset
+tran 10n 155u 0 10n
+wrdata core_slow.dat v(inp) v(vref) v(hit)
 .endc
 .end

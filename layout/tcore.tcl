@@ -7,18 +7,36 @@ set unit_l 15
 set switch_w 1
 set switch_l 0.5
 set bit_units {1 2 4 8 16}
+set pedestal_units 4
 set reference_units 11
 set dummy_columns 1
 set inverter_pw 0.84
 set inverter_nw 0.42
 set rth_w 0.35
 set rth_l 23.5
-set pair_w 40
+set pair_w 160
 set pair_l 1
-set pair_fingers 4
+set pair_fingers 16
 set load_w 8
-set load_l 2
+set load_l 4
 set load_fingers 2
+set second_w 8
+set second_l 4
+set hysteresis_w 0.6
+set hysteresis_l 4
+set buffer_pair_w 16
+set buffer_pair_l 16
+set buffer_mirror_w 4
+set buffer_mirror_l 8
+set buffer_out_w 178
+set buffer_out_l 5
+set miller_side 32
+
+# layout choices (lvs merges fingers): the buffer's pair fingers a side, its output fingers, and the
+# parts of the discriminator pair, each with a well tap beside it to keep p-diffusion near a tap
+set buffer_pair_fingers 2
+set buffer_out_fingers 10
+set pair_parts 2
 
 # pitches
 set column 2.6
@@ -172,13 +190,15 @@ set bundles {}
 set unit_cell [device pfet_01v8_lvt w $unit_w l $unit_l nf 1 guard 0 topc 1 botc 0]
 set switch_cell [device pfet_01v8_lvt w $switch_w l $switch_l nf 2 guard 0 topc 0 botc 1]
 
-# code tracks between the rows, in global y
+# code tracks between the rows, in global y, with vdd and vss for the pedestal's steering gates
 set codes {c0 c1 c2 c3 c4 rnd}
 set code_nets {}
 foreach c $codes { lappend code_nets $c ${c}_n }
-bundle code [expr {5.5 * $track}] [expr {-$track}] $code_nets
+set code_nets [linsert $code_nets 0 vdd vss]
+set code_top [expr {([llength $code_nets] - 1) / 2.0 * $track}]
+bundle code $code_top [expr {-$track}] $code_nets
 
-set switch_y [expr {5.5 * $track + 0.18 + 0.2 + 0.43 + 0.6}]
+set switch_y [expr {$code_top + 0.18 + 0.2 + 0.43 + 0.6}]
 set source_y [expr {$switch_y + $switch_w / 2.0 + 0.6 + $unit_l / 2.0 + 0.29}]
 set unit_end [expr {$unit_l / 2.0 + 0.145}]
 set bar_y [expr {$source_y + $unit_l / 2.0 + 0.29 + 0.62}]
@@ -189,6 +209,8 @@ set pairs {}
 foreach units [lrange $bit_units 1 end] bit {1 2 3 4} {
     for {set i 0} {$i < $units / 2} {incr i} { lappend pairs "unit c$bit" }
 }
+if {$pedestal_units % 2} { error "the pedestal needs an even number of units" }
+for {set i 0} {$i < $pedestal_units / 2} {incr i} { lappend pairs pedestal }
 for {set i 0} {$i < $reference_units / 2} {incr i} { lappend pairs reference }
 set offsets {-1 -2}
 for {set k 3} {[llength $offsets] < [llength $pairs]} {incr k} { lappend offsets $k -$k }
@@ -231,15 +253,20 @@ proc column {o what} {
         rect m1 [expr {$x - 0.25}] [expr {$bottom_pad - 0.115}] [expr {$x + 0.9}] [expr {$bottom_pad + 0.115}]
     }
 
-    # steering pair, or a dummy pair tied to vdd
+    # steering pair, or a dummy pair tied to vdd; the pedestal steers to vth for good
     place $switch_cell 0 $x $switch_y
     set pad_y [expr {$switch_y - [gate_y p $::switch_w]}]
-    if {$role in {unit second_half}} {
+    if {$role in {unit second_half pedestal}} {
         vwire m1 $x [expr {$switch_y + 0.4}] [expr {$bottom_pad + 0.1}] 0.23
         via1 [expr {$x - 0.79}] [expr {$switch_y + 0.25}]
         via1 [expr {$x + 0.79}] [expr {$switch_y - 0.25}]
-        stub code ${bit}_n [expr {$x - 0.395}] $pad_y
-        stub code $bit [expr {$x + 0.395}] $pad_y
+        if {$role eq "pedestal"} {
+            stub code vss [expr {$x - 0.395}] $pad_y
+            stub code vdd [expr {$x + 0.395}] $pad_y
+        } else {
+            stub code ${bit}_n [expr {$x - 0.395}] $pad_y
+            stub code $bit [expr {$x + 0.395}] $pad_y
+        }
     } else {
         rect m1 [expr {$x - 0.905}] [expr {$switch_y + 0.4}] [expr {$x + 0.9}] [expr {$switch_y + 0.65}]
         rect m1 [expr {$x - 0.905}] [expr {$pad_y - 0.115}] [expr {$x + 0.905}] [expr {$pad_y + 0.115}]
@@ -375,49 +402,82 @@ via2 $vth_x $rth_end
 vwire m3 $vth_x [expr {-$switch_y - 0.5}] [expr {$rth_end + 0.2}] 0.38
 via2 $vb_x -$rth_end
 
-# vb buffer below the array: pmos pair in a well of its own on t, nmos mirror and output device
+# vb buffer below the array: pmos pair in abba order in a well of its own on t, nmos mirror and output device
 
-set buffer_p [device pfet_01v8_lvt w 4 l 8 nf 1 guard 0 topc 1 botc 0 polycov 50 viagate 50]
-set buffer_mirror [device nfet_01v8 w 1 l 4 nf 1 guard 0 topc 0 botc 1 polycov 50 viagate 50]
-set buffer_out [device nfet_01v8 w 8 l 4 nf 5 guard 0 topc 0 botc 1 polycov 50 viagate 50]
-set bp_y -28.0
-set bn_y -37.5
-bundle buffer_gates -24.0 -$track {vb vref}
-bundle buffer_middle -31.0 -$track {t bd1 g}
-bundle buffer_low -42.8 -$track {bd1 g vb vss}
+set pair_finger_w [expr {double($buffer_pair_w) / $buffer_pair_fingers}]
+set out_finger_w [expr {double($buffer_out_w) / $buffer_out_fingers}]
+set buffer_p [device pfet_01v8_lvt w $pair_finger_w l $buffer_pair_l nf [expr {2 * $buffer_pair_fingers}] \
+    guard 0 topc 1 botc 0 polycov 50 viagate 50]
+set buffer_mirror [device nfet_01v8 w $buffer_mirror_w l $buffer_mirror_l nf 1 guard 0 topc 0 botc 1 polycov 50 viagate 50]
+set buffer_out [device nfet_01v8 w $out_finger_w l $buffer_out_l nf $buffer_out_fingers guard 0 topc 0 botc 1 \
+    polycov 50 viagate 50]
 
-place $buffer_p 0 0 $bp_y
-place $buffer_p 0 10 $bp_y
-set pad [expr {$bp_y + [gate_y p 4]}]
-stub buffer_gates vb 0 $pad
-stub buffer_gates vref 10 $pad
-foreach {x net} {-4.145 bd1 4.145 t 5.855 t 14.145 g} { stub buffer_middle $net $x $bp_y }
-rect nwell -8.0 [expr {$bp_y - 2.4}] 16.0 [expr {$bp_y + 2.6}]
-tap n [expr {$bp_y - 1.5}] [expr {$bp_y + 1.5}] -6.5 1 1
-stub buffer_middle t -6.5 [expr {$bp_y - 1.2}]
-tap n [expr {$bp_y - 1.5}] [expr {$bp_y + 1.5}] 15.3 1 1
-stub buffer_middle t 15.3 [expr {$bp_y - 1.2}]
+# rows below the array well, from the gate bundle down
+set array_well [expr {-$bar_y - 0.6}]
+bundle buffer_gates [expr {$array_well - 1.0}] -$track {vb vref}
+set bp_y [expr {$array_well - 2.6 - $pair_finger_w / 2.0}]
+set ntap_y [expr {$bp_y - $pair_finger_w / 2.0 - 0.8}]
+bundle buffer_middle [expr {$bp_y - $pair_finger_w / 2.0 - 1.9}] -$track {t bd1 g}
+set ptap_y [expr {[ty buffer_middle g] - 1.0}]
+set nmos_top [expr {$ptap_y - 0.8}]
+set bm_y [expr {$nmos_top - $buffer_mirror_w / 2.0}]
+set bo_y [expr {$nmos_top - $out_finger_w / 2.0}]
+bundle buffer_low [expr {$bo_y - [gate_y n $out_finger_w] - 1.03}] -$track {bd1 g vb vss}
 
-place $buffer_mirror 0 -4.5 $bn_y
-place $buffer_mirror 0 1.0 $bn_y
-place $buffer_out 0 17.0 $bn_y
-set pad [expr {$bn_y - [gate_y n 1]}]
-stub buffer_low bd1 -4.5 $pad
-stub buffer_low bd1 1.0 $pad
-foreach {x net} {-6.645 bd1 -2.355 vss -1.145 g 3.145 vss} { stub buffer_low $net $x $bn_y }
-set pad [expr {$bn_y - [gate_y n 8]}]
-for {set j 0} {$j < 5} {incr j} { stub buffer_low g [expr {17.0 + [finger_x 4 5 $j]}] $pad }
-for {set k 0} {$k <= 5} {incr k} {
-    stub buffer_low [expr {$k % 2 ? "vss" : "vb"}] [expr {17.0 + [contact_x 4 5 $k]}] $bn_y
+# pair: even contacts alternate between the two drains, fingers run fb in in fb
+set nf [expr {2 * $buffer_pair_fingers}]
+set bp_x [expr {$column / 4.0}]
+place $buffer_p 0 $bp_x $bp_y
+set pad [expr {$bp_y + [gate_y p $pair_finger_w]}]
+for {set j 0} {$j < $nf} {incr j} {
+    set net [expr {(($j + $j % 2) / 2) % 2 ? "vref" : "vb"}]
+    stub buffer_gates $net [expr {$bp_x + [finger_x $buffer_pair_l $nf $j]}] $pad
 }
-tap p -8.0 30.0 [ty buffer_low vss]
+for {set k 0} {$k <= $nf} {incr k} {
+    set net [expr {$k % 2 ? "t" : ($k / 2 % 2 ? "g" : "bd1")}]
+    stub buffer_middle $net [expr {$bp_x + [contact_x $buffer_pair_l $nf $k]}] $bp_y
+}
+set outer [expr {[contact_x $buffer_pair_l $nf $nf]}]
+rect nwell [expr {$bp_x - $outer - 3.85}] [expr {$ntap_y - 0.6}] \
+    [expr {$bp_x + $outer + 3.85}] [expr {$bp_y + $pair_finger_w / 2.0 + 0.6}]
+set tap_left [expr {$bp_x - $outer - 2.355}]
+set tap_right [expr {$bp_x + $outer + 2.355}]
+foreach x [list $tap_left $tap_right] {
+    tap n [expr {$ntap_y - 0.25}] [expr {$bp_y + $pair_finger_w / 2.0 - 0.5}] $x 1 1
+    stub buffer_middle t $x [expr {$bp_y - $pair_finger_w / 2.0 + 0.8}]
+}
+tap n [expr {$tap_left - 0.2}] [expr {$tap_right + 0.2}] $ntap_y 0
+
+# mirror and output device, gates and contacts down to the low bundle
+set mirror_half [expr {($buffer_mirror_l + 0.29) / 2.0}]
+set xa [expr {$bp_x - $outer + $mirror_half}]
+set xb [expr {$xa + 2 * $mirror_half + 2.0}]
+set out_half [expr {($buffer_out_fingers * ($buffer_out_l + 0.29)) / 2.0}]
+set xo [expr {$xb + $mirror_half + 2.5 + $out_half}]
+place $buffer_mirror 0 $xa $bm_y
+place $buffer_mirror 0 $xb $bm_y
+place $buffer_out 0 $xo $bo_y
+set pad [expr {$bm_y - [gate_y n $buffer_mirror_w]}]
+stub buffer_low bd1 $xa $pad
+stub buffer_low bd1 $xb $pad
+foreach {x net} [list [expr {$xa - $mirror_half}] bd1 [expr {$xa + $mirror_half}] vss \
+    [expr {$xb - $mirror_half}] g [expr {$xb + $mirror_half}] vss] { stub buffer_low $net $x $bm_y }
+set pad [expr {$bo_y - [gate_y n $out_finger_w]}]
+for {set j 0} {$j < $buffer_out_fingers} {incr j} {
+    stub buffer_low g [expr {$xo + [finger_x $buffer_out_l $buffer_out_fingers $j]}] $pad
+}
+for {set k 0} {$k <= $buffer_out_fingers} {incr k} {
+    stub buffer_low [expr {$k % 2 ? "vss" : "vb"}] [expr {$xo + [contact_x $buffer_out_l $buffer_out_fingers $k]}] $bo_y
+}
+tap p [expr {$xa - $mirror_half - 2.0}] [expr {$xo + $out_half + 2.0}] [ty buffer_low vss]
+tap p [expr {$xa - $mirror_half - 2.0}] [expr {$xo + $out_half + 2.0}] $ptap_y
 
 # t from the tail column, bd1 and g between the bundles
 lassign $tail_exit tx ty_exit
 vwire m3 $tx [ty buffer_middle t] $ty_exit 0.38
 via2 $tx [ty buffer_middle t]
 reach buffer_middle t $tx
-foreach net {bd1 g} x {-9.0 -10.0} {
+foreach net {bd1 g} x [list [expr {$xa - $mirror_half - 3.0}] [expr {$xa - $mirror_half - 4.0}]] {
     vwire m3 $x [ty buffer_low $net] [ty buffer_middle $net] 0.38
     via2 $x [ty buffer_low $net]
     via2 $x [ty buffer_middle $net]
@@ -433,19 +493,20 @@ foreach b {buffer_gates buffer_low} {
 }
 
 # miller capacitor: bottom plate (m3) on g, top plate (m4) on vb
-set cap_cell [device cap_mim_m3_1 w 16 l 16]
-set cap_x [expr {$rth_x + 7.0 + 8.93}]
-set cap_y -36.0
+set cap_cell [device cap_mim_m3_1 w $miller_side l $miller_side]
+set plate_half [expr {$miller_side / 2.0 + 0.93}]
+set cap_x [expr {$rth_x + 7.0 + $plate_half}]
+set cap_y [ty buffer_middle g]
 place $cap_cell 0 $cap_x $cap_y
-set plate_left [expr {$cap_x - 8.93}]
+set plate_left [expr {$cap_x - $plate_half}]
 rect m3 [expr {$plate_left - 1.6}] [expr {[ty buffer_middle g] - 0.3}] [expr {$plate_left + 0.05}] [expr {[ty buffer_middle g] + 0.3}]
 via2 [expr {$plate_left - 1.3}] [ty buffer_middle g]
 reach buffer_middle g [expr {$plate_left - 1.3}]
-set top_via [expr {$cap_y + 10.0}]
+set top_via [expr {$cap_y + $plate_half + 1.1}]
 vwire m3 $vb_x $top_via [ty buffer_gates vb] 0.38
 hwire m3 $top_via $vb_x [expr {$cap_x - 2.0}] 0.38
 via3 [expr {$cap_x - 2.0}] $top_via
-vwire m4 [expr {$cap_x - 2.0}] [expr {$cap_y + 7.0}] [expr {$top_via + 0.2}] 0.4
+vwire m4 [expr {$cap_x - 2.0}] [expr {$cap_y + $miller_side / 2.0 - 1.0}] [expr {$top_via + 0.2}] 0.4
 
 # discriminator above the array: pmos row (gates down, drains up), middle bundle, nmos row, and the
 # output stages in a guard ring on the left, whose gates and drains meet the middle bundle
@@ -457,13 +518,13 @@ bundle disc_middle 37.3 $track {vdd tail d1 out1 out2 hsrc ib a b hit}
 bundle disc_low 48.3 $track {d1 out1 out2 vss}
 
 set pair_cell [device pfet_01v8_lvt w [expr {double($pair_w) / $pair_fingers}] l $pair_l \
-    nf [expr {2 * $pair_fingers}] guard 0 topc 0 botc 1]
+    nf [expr {2 * $pair_fingers / $pair_parts}] guard 0 topc 0 botc 1]
 set load_cell [device nfet_01v8_lvt w [expr {double($load_w) / $load_fingers}] l $load_l \
     nf [expr {2 * $load_fingers}] guard 0 topc 1 botc 0 polycov 50 viagate 50]
-set m8_cell [device pfet_01v8_lvt w 0.9 l 4 nf 1 guard 0 topc 0 botc 1 polycov 50 viagate 50]
+set m8_cell [device pfet_01v8_lvt w $hysteresis_w l $hysteresis_l nf 1 guard 0 topc 0 botc 1 polycov 50 viagate 50]
 set m6_cell [device pfet_01v8_lvt w 4 l 2 nf 1 guard 0 topc 0 botc 1 polycov 50 viagate 50]
 set mirror_cell [device pfet_01v8_lvt w 4 l 2 nf 2 guard 0 topc 0 botc 1 polycov 50 viagate 50]
-set m7_cell [device nfet_01v8_lvt w 4 l 2 nf 2 guard 0 topc 1 botc 0 polycov 50 viagate 50]
+set m7_cell [device nfet_01v8_lvt w [expr {$second_w / 2.0}] l $second_l nf 2 guard 0 topc 1 botc 0 polycov 50 viagate 50]
 
 # pmos row: m8, m6, m0 (ib diode), m5 (tail) and the input pair
 proc row_device {cell x y bundle_sd sd_nets bundle_g g_nets w l nf kind} {
@@ -476,17 +537,14 @@ proc row_device {cell x y bundle_sd sd_nets bundle_g g_nets w l nf kind} {
         stub $bundle_g $net [expr {$x + [finger_x $l $nf $j]}] $pad
     }
 }
-row_device $m8_cell 3.0 $dp_y disc_middle {hsrc vdd} disc_gates {ib} 0.9 4 1 p
+row_device $m8_cell 3.0 $dp_y disc_middle {hsrc vdd} disc_gates {ib} $hysteresis_w $hysteresis_l 1 p
 row_device $m6_cell 7.5 $dp_y disc_middle {out2 vdd} disc_gates {ib} 4 2 1 p
 row_device $mirror_cell 12.5 $dp_y disc_middle {ib vdd ib} disc_gates {ib ib} 4 2 2 p
 row_device $mirror_cell 18.5 $dp_y disc_middle {tail vdd tail} disc_gates {ib ib} 4 2 2 p
 
-# input pair interdigitated as ABBA: even contacts alternate between the two drains
-set nf [expr {2 * $pair_fingers}]
-set pair_half [expr {($nf * ($pair_l + 0.29) + 0.29) / 2.0}]
-set pair_x [expr {23.5 + $pair_half}]
-set load_half [expr {(2 * $load_fingers * ($load_l + 0.29) + 0.29) / 2.0}]
-set disc_right [expr {$pair_x + max($pair_half, $load_half) + 0.7}]
+# input pair interdigitated as ABBA in each part: even contacts alternate between the two drains
+set nf [expr {2 * $pair_fingers / $pair_parts}]
+set part_half [expr {($nf * ($pair_l + 0.29) + 0.29) / 2.0}]
 set sd {}
 for {set k 0} {$k <= $nf} {incr k} {
     lappend sd [expr {$k % 2 ? "tail" : ($k / 2 % 2 ? "out1" : "d1")}]
@@ -495,24 +553,35 @@ set gates {}
 for {set j 0} {$j < $nf} {incr j} {
     lappend gates [expr {(($j + $j % 2) / 2) % 2 ? "vth" : "inp"}]
 }
-row_device $pair_cell $pair_x $dp_y disc_middle $sd disc_gates $gates \
-    [expr {double($pair_w) / $pair_fingers}] $pair_l $nf p
-foreach x [list 0 22.5 $disc_right] {
+set well_taps {0 22.5}
+set pair_xs {}
+for {set i 0} {$i < $pair_parts} {incr i} {
+    set x [expr {[lindex $well_taps end] + 1.0 + $part_half}]
+    lappend pair_xs $x
+    row_device $pair_cell $x $dp_y disc_middle $sd disc_gates $gates \
+        [expr {double($pair_w) / $pair_fingers}] $pair_l $nf p
+    lappend well_taps [expr {$x + $part_half + 1.0}]
+}
+set disc_right [lindex $well_taps end]
+set pair_x [expr {([lindex $pair_xs 0] + [lindex $pair_xs end]) / 2.0}]
+foreach x $well_taps {
     tap n [expr {$dp_y - 4}] [expr {$dp_y + 4}] $x 1 1
     stub disc_middle vdd $x [expr {$dp_y + 3.7}]
 }
 rect nwell -0.6 [expr {$dp_y - 5.6}] [expr {$disc_right + 0.6}] [expr {$dp_y + 5.4}]
 
-# nmos row: load interdigitated as ABBA on the pair, m7
+# nmos row: load interdigitated as ABBA under the centre of the pair, m7
 set nf [expr {2 * $load_fingers}]
+set load_half [expr {($nf * ($load_l + 0.29) + 0.29) / 2.0}]
 set sd {}
 for {set k 0} {$k <= $nf} {incr k} {
     lappend sd [expr {$k % 2 ? "vss" : ($k / 2 % 2 ? "out1" : "d1")}]
 }
 row_device $load_cell $pair_x $dn_y disc_low $sd disc_low [lrepeat $nf d1] \
     [expr {double($load_w) / $load_fingers}] $load_l $nf n
-row_device $m7_cell 20.0 $dn_y disc_low {out2 vss out2} disc_low {out1 out1} 4 2 2 n
-foreach x [list 16.0 $disc_right] {
+set m7_x [expr {17.7 + $second_l + 0.29}]
+row_device $m7_cell $m7_x $dn_y disc_low {out2 vss out2} disc_low {out1 out1} [expr {$second_w / 2.0}] $second_l 2 n
+foreach x [list 16.0 [expr {$pair_x - $load_half - 1.0}] [expr {$pair_x + $load_half + 1.0}]] {
     tap p [expr {$dn_y - 2.5}] [expr {$dn_y + 2.5}] $x 1 1
     stub disc_low vss $x [expr {$dn_y + 2.2}]
 }
@@ -595,12 +664,17 @@ rect m1 $vdd_x [expr {$bar_y - 0.2}] $array_left [expr {$bar_y + 0.2}]
 rect m1 $vdd_x [expr {-$bar_y - 0.2}] [expr {$column / 2.0 + $array_left}] [expr {-$bar_y + 0.2}]
 rect m1 $vdd_x [expr {$digital_vdd - 0.2}] [expr {$digital_left + 1.3}] [expr {$digital_vdd + 0.2}]
 foreach y [list $bar_y -$bar_y $digital_vdd] { stack $vdd_x $y }
+foreach net {vdd vss} x [list $vdd_x $vss_x] {
+    reach code $net $x
+    stack $x [ty code $net] 2
+}
 reach disc_middle vdd $vdd_x
 stack $vdd_x [ty disc_middle vdd] 2
 
 rect m1 $vss_x [expr {$vss_y - 0.2}] $ring_left [expr {$vss_y + 0.2}]
 rect m1 $vss_x [expr {$digital_vss - 0.2}] $digital_left [expr {$digital_vss + 0.2}]
-foreach y [list $vss_y $digital_vss] { stack $vss_x $y }
+rect m1 $vss_x [expr {$ptap_y - 0.2}] [expr {$xa - $mirror_half - 1.8}] [expr {$ptap_y + 0.2}]
+foreach y [list $vss_y $digital_vss $ptap_y] { stack $vss_x $y }
 foreach b {disc_low buffer_low} {
     reach $b vss $vss_x
     stack $vss_x [ty $b vss] 2

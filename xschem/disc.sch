@@ -52,12 +52,12 @@ C {lab_pin.sym} 1020 320 0 0 {name=l30 lab=out1}
 C {lab_pin.sym} 1060 350 0 1 {name=l31 lab=vss}
 C {lab_pin.sym} 1060 320 0 1 {name=l32 lab=vss}
 T {same size as m4 at ib / 2, no systematic offset} 1080 360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1460 320 0 0 {name=M8 L=4 W=0.9 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1460 320 0 0 {name=M8 L=4 W=0.6 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1480 290 0 1 {name=l33 lab=vdd}
 C {lab_pin.sym} 1440 320 0 0 {name=l34 lab=ib}
 C {lab_pin.sym} 1480 350 0 1 {name=l35 lab=hsrc}
 C {lab_pin.sym} 1480 320 0 1 {name=l36 lab=vdd}
-T {hysteresis, 8 mv times gm of m2, long for a small ratio} 1500 360 0 0 0.2 0.2 {}
+T {hysteresis, 5 mv static at tt: it must stay below the 4-unit pedestal at code 0 or hit stays high on the baseline; long for a small ratio} 1500 360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1880 320 0 0 {name=M9 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1900 290 0 1 {name=l37 lab=hsrc}
 C {lab_pin.sym} 1860 320 0 0 {name=l38 lab=b}
