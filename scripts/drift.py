@@ -4,6 +4,7 @@ The code is searched at 27 C and 1.8 V as in thr, then held through the pins at 
 
 import math
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -21,7 +22,7 @@ GAIN_FC = 2.0
 BASELINE_US = 0.5
 OPEN_LOOP_HZ = 1e3
 PARTS = ("csa", "shaper", "dac", "servo", "trip")
-PROBES = ("xchannel.csa_out", "xchannel.sh_out", "xchannel.vth", "xchannel.vref_sh", "xchannel.xtdac.vb", "hit")
+PROBES = ("xchannel.csa_out", "xchannel.sh_out", "xchannel.vth", "xchannel.vref_sh", "hit")
 
 
 def tag(celsius):
@@ -106,13 +107,27 @@ def drift_shares(rows, reference=REFERENCE):
     return shares
 
 
-def pulse_run(spice, folder, code, celsius, vdd):
+def buffer_probe(netlist):
+    """Name of the dac buffer's output vb in the channel: flattened into an extracted tcore, or one level
+    down in the tdac schematic."""
+    text = netlist.lower()
+    if re.search(r"^\s*\.subckt\s+tcore\b", text, re.M) is None:
+        raise MeasureError("the netlist holds no tcore")
+    if re.search(r"\bxtdac_vb\b", text):
+        return "xchannel.xtcore.xtdac_vb"
+    if re.search(r"^\s*\.subckt\s+tdac\b", text, re.M):
+        return "xchannel.xtcore.xtdac.vb"
+    raise MeasureError("the netlist holds neither an extracted tcore nor the tdac schematic")
+
+
+def pulse_run(spice, folder, code, celsius, vdd, buffer):
     """Levels before a GAIN_FC pulse and the gains after it, with the code forced through the pins."""
+    probes = PROBES[:4] + (buffer,) + PROBES[4:]
     spice.send("alterparam force=1", f"alterparam forced_code={code}", "alterparam clock_cycles=0",
                f"alterparam pulse_at={thr.PULSE_US}e-6", "alterparam qtest=0", f"alterparam qpulse={GAIN_FC:.6f}",
                "alterparam ileak=10n", f"alterparam vdd={vdd}", "reset", f"option temp={celsius}")
-    spice.send(f"tran 1n {thr.RUN_US}u 0 2n", "wrdata gain.dat " + " ".join(f"v({probe})" for probe in PROBES))
-    time, (csa, shaper, vth, vref, vb, hit) = read_wrdata(folder / "gain.dat", len(PROBES))
+    spice.send(f"tran 1n {thr.RUN_US}u 0 2n", "wrdata gain.dat " + " ".join(f"v({probe})" for probe in probes))
+    time, (csa, shaper, vth, vref, vb, hit) = read_wrdata(folder / "gain.dat", len(probes))
     start = thr.PULSE_US * 1e-6
     if rising_edges(time, hit, 0.5 * vdd):
         raise MeasureError(f"the {GAIN_FC:g} fC gain pulse raised hit at {celsius:g} C")
@@ -145,6 +160,10 @@ def open_loop_runs(folder, header, netlist):
 
 
 def main():
+    try:
+        buffer = buffer_probe(Path(os.environ["SIGNOFF_NETLIST"]).read_text())
+    except (MeasureError, OSError) as error:
+        sys.exit(f"drift: {error}")
     folder, _, vdd, spice, channel = thr.open_run()
     rows = {}
     try:
@@ -152,7 +171,7 @@ def main():
         if not done or rnd != 1:
             raise MeasureError(f"the search ended with done {done} and rnd {rnd}")
         for celsius in TEMPS:
-            rows[celsius] = pulse_run(spice, folder, code, celsius, vdd)
+            rows[celsius] = pulse_run(spice, folder, code, celsius, vdd, buffer)
             rows[celsius]["q"] = channel.threshold(code, celsius, vdd, TARGET_FC - 2.0, TARGET_FC + 2.0)
     except MeasureError as error:
         spice.close()

@@ -7,7 +7,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
 
-from drift import drift_shares, open_loop, step_response, trip_mv  # noqa: E402
+from drift import buffer_probe, drift_shares, open_loop, step_response, trip_mv  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 START = 1.5e-6
@@ -126,6 +126,34 @@ class Shares(unittest.TestCase):
             drift_shares({27.0: row(), -40.0: broken})
         with self.assertRaises(MeasureError):
             drift_shares({27.0: row(), -40.0: row(csa=-0.8)})
+
+
+EXTRACTED = """.subckt tcore inp vref iref ib c0 c1 c2 c3 c4 rnd hit vth vdd vss
+X0 xtdac_vb xtdac_g vss vss sky130_fd_pr__nfet_01v8 w=17.8 l=5
+.ends tcore
+"""
+SCHEMATIC = """.subckt tcore inp vref iref ib c0 c1 c2 c3 c4 rnd hit vth vdd vss
+xtdac c0 c1 c2 c3 c4 rnd vref vth iref vdd vss tdac
+.ends
+.subckt tdac c0 c1 c2 c3 c4 rnd vref vth iref vdd vss
+.ends
+"""
+
+
+class BufferProbe(unittest.TestCase):
+    def test_extracted(self):
+        self.assertEqual(buffer_probe(EXTRACTED), "xchannel.xtcore.xtdac_vb")
+
+    def test_schematic(self):
+        self.assertEqual(buffer_probe(SCHEMATIC), "xchannel.xtcore.xtdac.vb")
+
+    def test_neither_refused(self):
+        with self.assertRaises(MeasureError):
+            buffer_probe(EXTRACTED.replace("xtdac_vb", "net12"))
+
+    def test_no_tcore_refused(self):
+        with self.assertRaises(MeasureError):
+            buffer_probe(SCHEMATIC.replace("tcore", "core"))
 
 
 if __name__ == "__main__":
