@@ -183,9 +183,10 @@ Later cases
        power-up.
      - ``make powerup`` at every corner, recorded in ``results/powerup.txt``.
    * - 20
-     - The operating point of the channel with the hold logic failed its direct Newton iterations after
-       small changes of the hold cell, and a run started from ``.ic`` failed in a piped ngspice session.
-     - Voids runs
-     - The channel bench allows 1000 operating-point iterations, and each shooting run is its own batch
-       ngspice. Every load run checks that it starts with the loops tracking.
+     - The operating point of the channel with the hold logic failed its direct Newton iterations, because
+       an expired timer node was defined only by leakage, and a run started from ``.ic`` failed in a piped
+       ngspice session.
+     - Voids runs, and made each ``thr`` run six times slower
+     - Keepers tie the expired timers to the supply. Each shooting run is its own batch ngspice, and every
+       load run checks that it starts with the loops tracking.
      - ``func`` at every corner (``doc/failures/ic-piped-session.rst``).

@@ -117,161 +117,173 @@ C {lab_pin.sym} 1060 730 0 1 {name=l76 lab=running_a}
 C {lab_pin.sym} 1020 760 0 0 {name=l77 lab=extension}
 C {lab_pin.sym} 1060 790 0 1 {name=l78 lab=vss}
 C {lab_pin.sym} 1060 760 0 1 {name=l79 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1460 760 0 0 {name=M19 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1460 760 0 0 {name=M63 L=2 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1480 730 0 1 {name=l80 lab=vdd}
 C {lab_pin.sym} 1440 760 0 0 {name=l81 lab=running_a}
-C {lab_pin.sym} 1480 790 0 1 {name=l82 lab=running_b}
+C {lab_pin.sym} 1480 790 0 1 {name=l82 lab=extension}
 C {lab_pin.sym} 1480 760 0 1 {name=l83 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1880 760 0 0 {name=M20 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1900 730 0 1 {name=l84 lab=running_b}
+T {keeper: ties the expired timer to vdd, so its node is never left to leakage} 1500 800 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1880 760 0 0 {name=M19 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1900 730 0 1 {name=l84 lab=vdd}
 C {lab_pin.sym} 1860 760 0 0 {name=l85 lab=running_a}
-C {lab_pin.sym} 1900 790 0 1 {name=l86 lab=vss}
-C {lab_pin.sym} 1900 760 0 1 {name=l87 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 2300 760 0 0 {name=M21 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2320 730 0 1 {name=l88 lab=vdd}
-C {lab_pin.sym} 2280 760 0 0 {name=l89 lab=running_b}
-C {lab_pin.sym} 2320 790 0 1 {name=l90 lab=running}
-C {lab_pin.sym} 2320 760 0 1 {name=l91 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 200 980 0 0 {name=M22 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220 950 0 1 {name=l92 lab=running}
+C {lab_pin.sym} 1900 790 0 1 {name=l86 lab=running_b}
+C {lab_pin.sym} 1900 760 0 1 {name=l87 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2300 760 0 0 {name=M20 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2320 730 0 1 {name=l88 lab=running_b}
+C {lab_pin.sym} 2280 760 0 0 {name=l89 lab=running_a}
+C {lab_pin.sym} 2320 790 0 1 {name=l90 lab=vss}
+C {lab_pin.sym} 2320 760 0 1 {name=l91 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 200 980 0 0 {name=M21 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 950 0 1 {name=l92 lab=vdd}
 C {lab_pin.sym} 180 980 0 0 {name=l93 lab=running_b}
-C {lab_pin.sym} 220 1010 0 1 {name=l94 lab=vss}
-C {lab_pin.sym} 220 980 0 1 {name=l95 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 620 980 0 0 {name=M23 L=16 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 640 950 0 1 {name=l96 lab=vdd}
-C {lab_pin.sym} 600 980 0 0 {name=l97 lab=ib}
-C {lab_pin.sym} 640 1010 0 1 {name=l98 lab=timeout}
-C {lab_pin.sym} 640 980 0 1 {name=l99 lab=vdd}
-T {near 70 na} 660 1020 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 980 0 0 {name=M31 L=0.5 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1060 950 0 1 {name=l100 lab=timeout}
-C {lab_pin.sym} 1020 980 0 0 {name=l101 lab=level_n}
-C {lab_pin.sym} 1060 1010 0 1 {name=l102 lab=vss}
-C {lab_pin.sym} 1060 980 0 1 {name=l103 lab=vss}
-T {cleared whenever below the level} 1080 1020 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1460 980 0 0 {name=C3 W=31.6 L=31.6 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 1460 950 0 1 {name=l104 lab=timeout}
-C {lab_pin.sym} 1460 1010 0 1 {name=l105 lab=vss}
-T {2 pf, longest time above the level near 25 us} 1500 1020 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1880 980 0 0 {name=M32 L=2 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1900 950 0 1 {name=l106 lab=vdd}
-C {lab_pin.sym} 1860 980 0 0 {name=l107 lab=timeout}
-C {lab_pin.sym} 1900 1010 0 1 {name=l108 lab=allowed_a}
-C {lab_pin.sym} 1900 980 0 1 {name=l109 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 2300 980 0 0 {name=M33 L=2 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2320 950 0 1 {name=l110 lab=allowed_a}
+C {lab_pin.sym} 220 1010 0 1 {name=l94 lab=running}
+C {lab_pin.sym} 220 980 0 1 {name=l95 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 620 980 0 0 {name=M22 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 640 950 0 1 {name=l96 lab=running}
+C {lab_pin.sym} 600 980 0 0 {name=l97 lab=running_b}
+C {lab_pin.sym} 640 1010 0 1 {name=l98 lab=vss}
+C {lab_pin.sym} 640 980 0 1 {name=l99 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 980 0 0 {name=M23 L=16 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1060 950 0 1 {name=l100 lab=vdd}
+C {lab_pin.sym} 1020 980 0 0 {name=l101 lab=ib}
+C {lab_pin.sym} 1060 1010 0 1 {name=l102 lab=timeout}
+C {lab_pin.sym} 1060 980 0 1 {name=l103 lab=vdd}
+T {near 70 na} 1080 1020 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1460 980 0 0 {name=M31 L=0.5 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1480 950 0 1 {name=l104 lab=timeout}
+C {lab_pin.sym} 1440 980 0 0 {name=l105 lab=level_n}
+C {lab_pin.sym} 1480 1010 0 1 {name=l106 lab=vss}
+C {lab_pin.sym} 1480 980 0 1 {name=l107 lab=vss}
+T {cleared whenever below the level} 1500 1020 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1880 980 0 0 {name=C3 W=31.6 L=31.6 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 1880 950 0 1 {name=l108 lab=timeout}
+C {lab_pin.sym} 1880 1010 0 1 {name=l109 lab=vss}
+T {2 pf, longest time above the level near 25 us} 1920 1020 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2300 980 0 0 {name=M32 L=2 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2320 950 0 1 {name=l110 lab=vdd}
 C {lab_pin.sym} 2280 980 0 0 {name=l111 lab=timeout}
-C {lab_pin.sym} 2320 1010 0 1 {name=l112 lab=vss}
-C {lab_pin.sym} 2320 980 0 1 {name=l113 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 200 1200 0 0 {name=M34 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220 1170 0 1 {name=l114 lab=vdd}
-C {lab_pin.sym} 180 1200 0 0 {name=l115 lab=allowed_a}
-C {lab_pin.sym} 220 1230 0 1 {name=l116 lab=allowed_b}
-C {lab_pin.sym} 220 1200 0 1 {name=l117 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 620 1200 0 0 {name=M35 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 640 1170 0 1 {name=l118 lab=allowed_b}
+C {lab_pin.sym} 2320 1010 0 1 {name=l112 lab=allowed_a}
+C {lab_pin.sym} 2320 980 0 1 {name=l113 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 200 1200 0 0 {name=M33 L=2 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 1170 0 1 {name=l114 lab=allowed_a}
+C {lab_pin.sym} 180 1200 0 0 {name=l115 lab=timeout}
+C {lab_pin.sym} 220 1230 0 1 {name=l116 lab=vss}
+C {lab_pin.sym} 220 1200 0 1 {name=l117 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 620 1200 0 0 {name=M34 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 640 1170 0 1 {name=l118 lab=vdd}
 C {lab_pin.sym} 600 1200 0 0 {name=l119 lab=allowed_a}
-C {lab_pin.sym} 640 1230 0 1 {name=l120 lab=vss}
-C {lab_pin.sym} 640 1200 0 1 {name=l121 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1040 1200 0 0 {name=M38 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1060 1170 0 1 {name=l122 lab=vdd}
-C {lab_pin.sym} 1020 1200 0 0 {name=l123 lab=running}
-C {lab_pin.sym} 1060 1230 0 1 {name=l124 lab=release1}
-C {lab_pin.sym} 1060 1200 0 1 {name=l125 lab=vdd}
-T {nor of running and level, so the hold starts without the timer's delay} 1080 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1460 1200 0 0 {name=M39 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1480 1170 0 1 {name=l126 lab=release1}
-C {lab_pin.sym} 1440 1200 0 0 {name=l127 lab=level}
-C {lab_pin.sym} 1480 1230 0 1 {name=l128 lab=release}
+C {lab_pin.sym} 640 1230 0 1 {name=l120 lab=allowed_b}
+C {lab_pin.sym} 640 1200 0 1 {name=l121 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 1200 0 0 {name=M35 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1060 1170 0 1 {name=l122 lab=allowed_b}
+C {lab_pin.sym} 1020 1200 0 0 {name=l123 lab=allowed_a}
+C {lab_pin.sym} 1060 1230 0 1 {name=l124 lab=vss}
+C {lab_pin.sym} 1060 1200 0 1 {name=l125 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1460 1200 0 0 {name=M38 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1480 1170 0 1 {name=l126 lab=vdd}
+C {lab_pin.sym} 1440 1200 0 0 {name=l127 lab=running}
+C {lab_pin.sym} 1480 1230 0 1 {name=l128 lab=release1}
 C {lab_pin.sym} 1480 1200 0 1 {name=l129 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1880 1200 0 0 {name=M40 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1900 1170 0 1 {name=l130 lab=release}
-C {lab_pin.sym} 1860 1200 0 0 {name=l131 lab=running}
-C {lab_pin.sym} 1900 1230 0 1 {name=l132 lab=vss}
-C {lab_pin.sym} 1900 1200 0 1 {name=l133 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2300 1200 0 0 {name=M41 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {nor of running and level, so the hold starts without the timer's delay} 1500 1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1880 1200 0 0 {name=M39 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1900 1170 0 1 {name=l130 lab=release1}
+C {lab_pin.sym} 1860 1200 0 0 {name=l131 lab=level}
+C {lab_pin.sym} 1900 1230 0 1 {name=l132 lab=release}
+C {lab_pin.sym} 1900 1200 0 1 {name=l133 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2300 1200 0 0 {name=M40 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2320 1170 0 1 {name=l134 lab=release}
-C {lab_pin.sym} 2280 1200 0 0 {name=l135 lab=level}
+C {lab_pin.sym} 2280 1200 0 0 {name=l135 lab=running}
 C {lab_pin.sym} 2320 1230 0 1 {name=l136 lab=vss}
 C {lab_pin.sym} 2320 1200 0 1 {name=l137 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 200 1420 0 0 {name=M42 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220 1390 0 1 {name=l138 lab=vdd}
-C {lab_pin.sym} 180 1420 0 0 {name=l139 lab=release}
-C {lab_pin.sym} 220 1450 0 1 {name=l140 lab=hold1}
-C {lab_pin.sym} 220 1420 0 1 {name=l141 lab=vdd}
-T {nor of release and the timeout} 240 1460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 620 1420 0 0 {name=M43 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 640 1390 0 1 {name=l142 lab=hold1}
-C {lab_pin.sym} 600 1420 0 0 {name=l143 lab=allowed_b}
-C {lab_pin.sym} 640 1450 0 1 {name=l144 lab=hold}
+C {sky130_fd_pr/nfet_01v8.sym} 200 1420 0 0 {name=M41 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 1390 0 1 {name=l138 lab=release}
+C {lab_pin.sym} 180 1420 0 0 {name=l139 lab=level}
+C {lab_pin.sym} 220 1450 0 1 {name=l140 lab=vss}
+C {lab_pin.sym} 220 1420 0 1 {name=l141 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 620 1420 0 0 {name=M42 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 640 1390 0 1 {name=l142 lab=vdd}
+C {lab_pin.sym} 600 1420 0 0 {name=l143 lab=release}
+C {lab_pin.sym} 640 1450 0 1 {name=l144 lab=hold1}
 C {lab_pin.sym} 640 1420 0 1 {name=l145 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 1420 0 0 {name=M55 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1060 1390 0 1 {name=l146 lab=hold}
-C {lab_pin.sym} 1020 1420 0 0 {name=l147 lab=release}
-C {lab_pin.sym} 1060 1450 0 1 {name=l148 lab=vss}
-C {lab_pin.sym} 1060 1420 0 1 {name=l149 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1460 1420 0 0 {name=M56 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {nor of release and the timeout} 660 1460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 1420 0 0 {name=M43 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1060 1390 0 1 {name=l146 lab=hold1}
+C {lab_pin.sym} 1020 1420 0 0 {name=l147 lab=allowed_b}
+C {lab_pin.sym} 1060 1450 0 1 {name=l148 lab=hold}
+C {lab_pin.sym} 1060 1420 0 1 {name=l149 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1460 1420 0 0 {name=M55 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1480 1390 0 1 {name=l150 lab=hold}
-C {lab_pin.sym} 1440 1420 0 0 {name=l151 lab=allowed_b}
+C {lab_pin.sym} 1440 1420 0 0 {name=l151 lab=release}
 C {lab_pin.sym} 1480 1450 0 1 {name=l152 lab=vss}
 C {lab_pin.sym} 1480 1420 0 1 {name=l153 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1880 1420 0 0 {name=M57 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1900 1390 0 1 {name=l154 lab=vdd}
-C {lab_pin.sym} 1860 1420 0 0 {name=l155 lab=hold}
-C {lab_pin.sym} 1900 1450 0 1 {name=l156 lab=hold_n}
-C {lab_pin.sym} 1900 1420 0 1 {name=l157 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 2300 1420 0 0 {name=M58 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2320 1390 0 1 {name=l158 lab=hold_n}
+C {sky130_fd_pr/nfet_01v8.sym} 1880 1420 0 0 {name=M56 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1900 1390 0 1 {name=l154 lab=hold}
+C {lab_pin.sym} 1860 1420 0 0 {name=l155 lab=allowed_b}
+C {lab_pin.sym} 1900 1450 0 1 {name=l156 lab=vss}
+C {lab_pin.sym} 1900 1420 0 1 {name=l157 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 2300 1420 0 0 {name=M57 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2320 1390 0 1 {name=l158 lab=vdd}
 C {lab_pin.sym} 2280 1420 0 0 {name=l159 lab=hold}
-C {lab_pin.sym} 2320 1450 0 1 {name=l160 lab=vss}
-C {lab_pin.sym} 2320 1420 0 1 {name=l161 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 200 1640 0 0 {name=M44 L=9 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220 1610 0 1 {name=l162 lab=vdd}
-C {lab_pin.sym} 180 1640 0 0 {name=l163 lab=ib}
-C {lab_pin.sym} 220 1670 0 1 {name=l164 lab=freeze_timer}
-C {lab_pin.sym} 220 1640 0 1 {name=l165 lab=vdd}
-T {near 0.1 ua} 240 1680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 620 1640 0 0 {name=M48 L=0.5 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 640 1610 0 1 {name=l166 lab=freeze_timer}
-C {lab_pin.sym} 600 1640 0 0 {name=l167 lab=hold}
-C {lab_pin.sym} 640 1670 0 1 {name=l168 lab=vss}
-C {lab_pin.sym} 640 1640 0 1 {name=l169 lab=vss}
-T {restarts while the shaper loop is held} 660 1680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 1640 0 0 {name=C4 W=31.6 L=31.6 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 1040 1610 0 1 {name=l170 lab=freeze_timer}
-C {lab_pin.sym} 1040 1670 0 1 {name=l171 lab=vss}
-T {2 pf, near 16 us, four rf.cf} 1080 1680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1460 1640 0 0 {name=M49 L=2 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1480 1610 0 1 {name=l172 lab=vdd}
-C {lab_pin.sym} 1440 1640 0 0 {name=l173 lab=freeze_timer}
-C {lab_pin.sym} 1480 1670 0 1 {name=l174 lab=freeze_a}
-C {lab_pin.sym} 1480 1640 0 1 {name=l175 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1880 1640 0 0 {name=M50 L=2 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1900 1610 0 1 {name=l176 lab=freeze_a}
+C {lab_pin.sym} 2320 1450 0 1 {name=l160 lab=hold_n}
+C {lab_pin.sym} 2320 1420 0 1 {name=l161 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 200 1640 0 0 {name=M58 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 1610 0 1 {name=l162 lab=hold_n}
+C {lab_pin.sym} 180 1640 0 0 {name=l163 lab=hold}
+C {lab_pin.sym} 220 1670 0 1 {name=l164 lab=vss}
+C {lab_pin.sym} 220 1640 0 1 {name=l165 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 620 1640 0 0 {name=M44 L=9 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 640 1610 0 1 {name=l166 lab=vdd}
+C {lab_pin.sym} 600 1640 0 0 {name=l167 lab=ib}
+C {lab_pin.sym} 640 1670 0 1 {name=l168 lab=freeze_timer}
+C {lab_pin.sym} 640 1640 0 1 {name=l169 lab=vdd}
+T {near 0.1 ua} 660 1680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 1640 0 0 {name=M48 L=0.5 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1060 1610 0 1 {name=l170 lab=freeze_timer}
+C {lab_pin.sym} 1020 1640 0 0 {name=l171 lab=hold}
+C {lab_pin.sym} 1060 1670 0 1 {name=l172 lab=vss}
+C {lab_pin.sym} 1060 1640 0 1 {name=l173 lab=vss}
+T {restarts while the shaper loop is held} 1080 1680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1460 1640 0 0 {name=C4 W=31.6 L=31.6 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 1460 1610 0 1 {name=l174 lab=freeze_timer}
+C {lab_pin.sym} 1460 1670 0 1 {name=l175 lab=vss}
+T {2 pf, near 16 us, four rf.cf} 1500 1680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1880 1640 0 0 {name=M49 L=2 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1900 1610 0 1 {name=l176 lab=vdd}
 C {lab_pin.sym} 1860 1640 0 0 {name=l177 lab=freeze_timer}
-C {lab_pin.sym} 1900 1670 0 1 {name=l178 lab=vss}
-C {lab_pin.sym} 1900 1640 0 1 {name=l179 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 2300 1640 0 0 {name=M51 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2320 1610 0 1 {name=l180 lab=vdd}
-C {lab_pin.sym} 2280 1640 0 0 {name=l181 lab=freeze_a}
-C {lab_pin.sym} 2320 1670 0 1 {name=l182 lab=freeze_n}
-C {lab_pin.sym} 2320 1640 0 1 {name=l183 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 200 1860 0 0 {name=M52 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220 1830 0 1 {name=l184 lab=freeze_n}
+C {lab_pin.sym} 1900 1670 0 1 {name=l178 lab=freeze_a}
+C {lab_pin.sym} 1900 1640 0 1 {name=l179 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2300 1640 0 0 {name=M50 L=2 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2320 1610 0 1 {name=l180 lab=freeze_a}
+C {lab_pin.sym} 2280 1640 0 0 {name=l181 lab=freeze_timer}
+C {lab_pin.sym} 2320 1670 0 1 {name=l182 lab=vss}
+C {lab_pin.sym} 2320 1640 0 1 {name=l183 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 200 1860 0 0 {name=M64 L=2 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 1830 0 1 {name=l184 lab=vdd}
 C {lab_pin.sym} 180 1860 0 0 {name=l185 lab=freeze_a}
-C {lab_pin.sym} 220 1890 0 1 {name=l186 lab=vss}
-C {lab_pin.sym} 220 1860 0 1 {name=l187 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 620 1860 0 0 {name=M53 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 1890 0 1 {name=l186 lab=freeze_timer}
+C {lab_pin.sym} 220 1860 0 1 {name=l187 lab=vdd}
+T {keeper} 240 1900 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 620 1860 0 0 {name=M51 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 640 1830 0 1 {name=l188 lab=vdd}
-C {lab_pin.sym} 600 1860 0 0 {name=l189 lab=freeze_n}
-C {lab_pin.sym} 640 1890 0 1 {name=l190 lab=freeze}
+C {lab_pin.sym} 600 1860 0 0 {name=l189 lab=freeze_a}
+C {lab_pin.sym} 640 1890 0 1 {name=l190 lab=freeze_n}
 C {lab_pin.sym} 640 1860 0 1 {name=l191 lab=vdd}
-T {drives the wire to lcc} 660 1900 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 1860 0 0 {name=M54 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1060 1830 0 1 {name=l192 lab=freeze}
-C {lab_pin.sym} 1020 1860 0 0 {name=l193 lab=freeze_n}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 1860 0 0 {name=M52 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1060 1830 0 1 {name=l192 lab=freeze_n}
+C {lab_pin.sym} 1020 1860 0 0 {name=l193 lab=freeze_a}
 C {lab_pin.sym} 1060 1890 0 1 {name=l194 lab=vss}
 C {lab_pin.sym} 1060 1860 0 1 {name=l195 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1460 1860 0 0 {name=M53 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1480 1830 0 1 {name=l196 lab=vdd}
+C {lab_pin.sym} 1440 1860 0 0 {name=l197 lab=freeze_n}
+C {lab_pin.sym} 1480 1890 0 1 {name=l198 lab=freeze}
+C {lab_pin.sym} 1480 1860 0 1 {name=l199 lab=vdd}
+T {drives the wire to lcc} 1500 1900 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1880 1860 0 0 {name=M54 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1900 1830 0 1 {name=l200 lab=freeze}
+C {lab_pin.sym} 1860 1860 0 0 {name=l201 lab=freeze_n}
+C {lab_pin.sym} 1900 1890 0 1 {name=l202 lab=vss}
+C {lab_pin.sym} 1900 1860 0 1 {name=l203 lab=vss}
 C {ipin.sym} -200 100 0 0 {name=p1 lab=sense}
 C {ipin.sym} -200 140 0 0 {name=p2 lab=ib}
 C {opin.sym} -200 180 0 0 {name=p3 lab=hold}

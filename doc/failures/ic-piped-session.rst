@@ -14,6 +14,9 @@ Fix
   second of parsing a run. The bisection, without ``.ic``, still runs in one piped session.
 
 The operating point of the whole channel also failed its direct Newton iterations after small changes of
-the hold cell (a longer extension timer), and the run went on from a transient operating point. The
-hold logic's latches and timers take more than the default 100 iterations to settle, so the channel
-bench sets ``itl1`` and ``itl2`` to 1000, with which the same runs converge.
+the hold cell, and each run went on from a transient operating point, which took near a minute a run
+instead of ten seconds (``thr`` at tt, schematic loops, extracted core). The cause was the hold cell's
+expired timers: a current source charges each timer capacitor to the supply, where nothing but the off
+reset switch defines the node, so the Jacobian is nearly singular there. A weak keeper now ties an
+expired timer to the supply through its own detector, and the direct operating point converges at -40,
+27 and 125 C. The channel bench still allows 1000 iterations as a margin.
