@@ -21,7 +21,7 @@ vground ground 0 0.4
 xcsa in fb out vdd vdd 0 ib_csa csa
 vbreak in fb dc 0 ac 1
 cground fb 0 10u
-xlcc fb out vdd 0 ib_lcc lcc
+xlcc fb out vdd 0 ib_lcc 0 lcc
 
 .nodeset v(xbias.pb)=1.04 v(xbias.na)=0.66 v(xbias.nb)=0.66 v(xbias.nc)=0.66 v(xbias.ng)=0.65 v(xbias.nt)=0.68
 + v(vbg)=0.71

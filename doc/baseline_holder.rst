@@ -24,10 +24,11 @@ the decision is taken on copies of the two currents, so that the tail never swin
      - length at tt
      - behaviour
    * - extension
-     - near 10.5 us
+     - near 13 us
      - restarted while ``sh_out`` is above the level, so the hold lasts until the tail is back under the
-       level plus this time. It is longer than the plan's 4 us because a 200 fC pulse clips and leaves a
-       tail near 5 mV (0.5 fC) that decays over about 10 us.
+       level plus this time. It is longer than the plan's 4 us because a 200 fC pulse leaves a tail near
+       5 mV (0.5 fC) that decays over about 10 us, and it is near 10 us at ff_hot, where the bias current
+       is larger. A train of 3.5 fC or 200 fC pulses every 10 us therefore holds both loops for good.
    * - longest time
      - near 25 us
      - counts only while ``sh_out`` is above the level and is cleared when it falls below, so a standing
@@ -37,8 +38,10 @@ the decision is taken on copies of the two currents, so that the tail never swin
      - ``freeze`` follows ``hold`` and stays high for four Rf.Cf after it, so the leakage loop never
        integrates the tail of the CSA output.
 
-Each timer is a 1 or 2 pF capacitor charged by a current of 60 to 200 nA from the shaper's bias and
-reset by a switch, read by a long-channel inverter that limits the crowbar current of the slow ramp.
+Each timer is a 1 or 2 pF capacitor charged by a current of 60 to 100 nA from the shaper's bias and
+reset by a switch, read by a long-channel inverter that limits the crowbar current of the slow ramp. A
+weak keeper ties an expired timer to the supply, because a node left to the leakage of its off reset
+switch made the channel's operating point fail to converge (``doc/failures/ic-piped-session.rst``).
 The hold rises directly from the comparator, two gate delays after the crossing, without waiting for a
 timer.
 

@@ -120,8 +120,8 @@ run. The faults below changed the plan (the baseline holder, the centred DAC and
    * - 13
      - A level of 1 fC alone left the tail of a 3.5 fC pulse visible to the servo.
      - Risks the trimmed threshold in use
-     - An extension after the tail falls under the level. It is near 10.5 us rather than 4 us, because a
-       200 fC pulse clips and leaves a tail near 0.5 fC for about 10 us.
+     - An extension after the tail falls under the level. It is near 13 us at tt (10 us at ff_hot) rather
+       than 4 us, because a 200 fC pulse leaves a tail near 0.5 fC for about 10 us.
      - ``func``: the 3.5 fC train.
    * - 14
      - The rule "drift per period below 0.01 fC" accepts a start far from the steady state of a slow loop.

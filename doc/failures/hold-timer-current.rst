@@ -10,5 +10,6 @@ Cause
   capacitors of 1 to 8 pF.
 
 Fix
-  The timers charge 1 and 2 pF from currents of 60 to 200 nA taken from the shaper's bias, which gives
-  an extension near 4.5 us, a leakage-loop extension near 16 us and a longest hold near 25 us at tt.
+  The timers charge 1 and 2 pF from currents of 60 to 100 nA taken from the shaper's bias, which gives
+  an extension near 13 us, a leakage-loop extension near 16 us and a longest time above the level near
+  25 us at tt.
