@@ -145,75 +145,81 @@ C {lab_pin.sym} 640 950 0 1 {name=l101 lab=dummy}
 C {lab_pin.sym} 600 980 0 0 {name=l102 lab=copy}
 C {lab_pin.sym} 640 1010 0 1 {name=l103 lab=vss}
 C {lab_pin.sym} 640 980 0 1 {name=l104 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1040 980 0 0 {name=M31 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 980 0 0 {name=M34 L=8 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1060 950 0 1 {name=l105 lab=vdd}
-C {lab_pin.sym} 1020 980 0 0 {name=l106 lab=freeze}
-C {lab_pin.sym} 1060 1010 0 1 {name=l107 lab=freeze_n}
+C {lab_pin.sym} 1020 980 0 0 {name=l106 lab=ib}
+C {lab_pin.sym} 1060 1010 0 1 {name=l107 lab=freeze_n_s}
 C {lab_pin.sym} 1060 980 0 1 {name=l108 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1460 980 0 0 {name=M32 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1480 950 0 1 {name=l109 lab=freeze_n}
+T {header, ib / 28: the slow freeze edge cannot make the inverter draw a crowbar current from vdd, which the front end's source pin shares} 1080 1020 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1460 980 0 0 {name=M31 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1480 950 0 1 {name=l109 lab=freeze_n_s}
 C {lab_pin.sym} 1440 980 0 0 {name=l110 lab=freeze}
-C {lab_pin.sym} 1480 1010 0 1 {name=l111 lab=vss}
-C {lab_pin.sym} 1480 980 0 1 {name=l112 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1880 980 0 0 {name=R5 W=0.35 L=1004 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1880 950 0 1 {name=l113 lab=sense}
-C {lab_pin.sym} 1880 1010 0 1 {name=l114 lab=track}
-C {lab_pin.sym} 1860 980 0 0 {name=l115 lab=vss}
-T {1 megohm, with c2 the sense follows in 2 us} 1920 1020 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2300 980 0 0 {name=M33 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2320 950 0 1 {name=l116 lab=track}
-C {lab_pin.sym} 2280 980 0 0 {name=l117 lab=freeze_n}
-C {lab_pin.sym} 2320 1010 0 1 {name=l118 lab=sensed}
-C {lab_pin.sym} 2320 980 0 1 {name=l119 lab=vss}
-T {opens while frozen} 2340 1020 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 1200 0 0 {name=C2 W=32 L=32 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 200 1170 0 1 {name=l120 lab=sensed}
-C {lab_pin.sym} 200 1230 0 1 {name=l121 lab=vss}
-T {2 pf} 240 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 620 1200 0 0 {name=C1 W=99.85 L=99.85 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 620 1170 0 1 {name=l122 lab=gate}
-C {lab_pin.sym} 620 1230 0 1 {name=l123 lab=vss}
-T {integrator, 20 pf} 660 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 1200 0 0 {name=M13 L=2 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1060 1170 0 1 {name=l124 lab=in}
-C {lab_pin.sym} 1020 1200 0 0 {name=l125 lab=gate}
-C {lab_pin.sym} 1060 1230 0 1 {name=l126 lab=degen}
-C {lab_pin.sym} 1060 1200 0 1 {name=l127 lab=vss}
-T {leakage sink} 1080 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1460 1200 0 0 {name=R1 W=0.35 L=1004 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1460 1170 0 1 {name=l128 lab=degen}
-C {lab_pin.sym} 1460 1230 0 1 {name=l129 lab=degen1}
-C {lab_pin.sym} 1440 1200 0 0 {name=l130 lab=vss}
-T {degeneration 4 megohm, flattens gm over leakage} 1500 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1880 1200 0 0 {name=R2 W=0.35 L=1004 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1880 1170 0 1 {name=l131 lab=degen1}
-C {lab_pin.sym} 1880 1230 0 1 {name=l132 lab=degen2}
-C {lab_pin.sym} 1860 1200 0 0 {name=l133 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 2300 1200 0 0 {name=R3 W=0.35 L=1004 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 2300 1170 0 1 {name=l134 lab=degen2}
-C {lab_pin.sym} 2300 1230 0 1 {name=l135 lab=degen3}
-C {lab_pin.sym} 2280 1200 0 0 {name=l136 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 200 1420 0 0 {name=R4 W=0.35 L=1004 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 200 1390 0 1 {name=l137 lab=degen3}
-C {lab_pin.sym} 200 1450 0 1 {name=l138 lab=vss}
-C {lab_pin.sym} 180 1420 0 0 {name=l139 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 620 1420 0 0 {name=M14 L=17.5 W=7 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 640 1390 0 1 {name=l140 lab=standing}
-C {lab_pin.sym} 600 1420 0 0 {name=l141 lab=nbias}
-C {lab_pin.sym} 640 1450 0 1 {name=l142 lab=vss}
-C {lab_pin.sym} 640 1420 0 1 {name=l143 lab=vss}
-T {standing current, 4 na} 660 1460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 1420 0 0 {name=M15 L=4 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1060 1390 0 1 {name=l144 lab=vdd}
-C {lab_pin.sym} 1020 1420 0 0 {name=l145 lab=standing}
-C {lab_pin.sym} 1060 1450 0 1 {name=l146 lab=standing}
-C {lab_pin.sym} 1060 1420 0 1 {name=l147 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1460 1420 0 0 {name=M16 L=4 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1480 1010 0 1 {name=l111 lab=freeze_n}
+C {lab_pin.sym} 1480 980 0 1 {name=l112 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1880 980 0 0 {name=M32 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1900 950 0 1 {name=l113 lab=freeze_n}
+C {lab_pin.sym} 1860 980 0 0 {name=l114 lab=freeze}
+C {lab_pin.sym} 1900 1010 0 1 {name=l115 lab=vss}
+C {lab_pin.sym} 1900 980 0 1 {name=l116 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 2300 980 0 0 {name=R5 W=0.35 L=1004 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2300 950 0 1 {name=l117 lab=sense}
+C {lab_pin.sym} 2300 1010 0 1 {name=l118 lab=track}
+C {lab_pin.sym} 2280 980 0 0 {name=l119 lab=vss}
+T {1 megohm, with c2 the sense follows in 2 us} 2340 1020 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 1200 0 0 {name=M33 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 1170 0 1 {name=l120 lab=track}
+C {lab_pin.sym} 180 1200 0 0 {name=l121 lab=freeze_n}
+C {lab_pin.sym} 220 1230 0 1 {name=l122 lab=sensed}
+C {lab_pin.sym} 220 1200 0 1 {name=l123 lab=vss}
+T {opens while frozen} 240 1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 620 1200 0 0 {name=C2 W=32 L=32 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 620 1170 0 1 {name=l124 lab=sensed}
+C {lab_pin.sym} 620 1230 0 1 {name=l125 lab=vss}
+T {2 pf} 660 1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 1200 0 0 {name=C1 W=99.85 L=99.85 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 1040 1170 0 1 {name=l126 lab=gate}
+C {lab_pin.sym} 1040 1230 0 1 {name=l127 lab=vss}
+T {integrator, 20 pf} 1080 1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1460 1200 0 0 {name=M13 L=2 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1480 1170 0 1 {name=l128 lab=in}
+C {lab_pin.sym} 1440 1200 0 0 {name=l129 lab=gate}
+C {lab_pin.sym} 1480 1230 0 1 {name=l130 lab=degen}
+C {lab_pin.sym} 1480 1200 0 1 {name=l131 lab=vss}
+T {leakage sink} 1500 1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1880 1200 0 0 {name=R1 W=0.35 L=1004 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1880 1170 0 1 {name=l132 lab=degen}
+C {lab_pin.sym} 1880 1230 0 1 {name=l133 lab=degen1}
+C {lab_pin.sym} 1860 1200 0 0 {name=l134 lab=vss}
+T {degeneration 4 megohm, flattens gm over leakage} 1920 1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2300 1200 0 0 {name=R2 W=0.35 L=1004 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2300 1170 0 1 {name=l135 lab=degen1}
+C {lab_pin.sym} 2300 1230 0 1 {name=l136 lab=degen2}
+C {lab_pin.sym} 2280 1200 0 0 {name=l137 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 200 1420 0 0 {name=R3 W=0.35 L=1004 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 200 1390 0 1 {name=l138 lab=degen2}
+C {lab_pin.sym} 200 1450 0 1 {name=l139 lab=degen3}
+C {lab_pin.sym} 180 1420 0 0 {name=l140 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 620 1420 0 0 {name=R4 W=0.35 L=1004 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 620 1390 0 1 {name=l141 lab=degen3}
+C {lab_pin.sym} 620 1450 0 1 {name=l142 lab=vss}
+C {lab_pin.sym} 600 1420 0 0 {name=l143 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 1420 0 0 {name=M14 L=17.5 W=7 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1060 1390 0 1 {name=l144 lab=standing}
+C {lab_pin.sym} 1020 1420 0 0 {name=l145 lab=nbias}
+C {lab_pin.sym} 1060 1450 0 1 {name=l146 lab=vss}
+C {lab_pin.sym} 1060 1420 0 1 {name=l147 lab=vss}
+T {standing current, 4 na} 1080 1460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1460 1420 0 0 {name=M15 L=4 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1480 1390 0 1 {name=l148 lab=vdd}
 C {lab_pin.sym} 1440 1420 0 0 {name=l149 lab=standing}
-C {lab_pin.sym} 1480 1450 0 1 {name=l150 lab=in}
+C {lab_pin.sym} 1480 1450 0 1 {name=l150 lab=standing}
 C {lab_pin.sym} 1480 1420 0 1 {name=l151 lab=vdd}
-T {keeps the sink on at zero leakage} 1500 1460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1880 1420 0 0 {name=M16 L=4 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1900 1390 0 1 {name=l152 lab=vdd}
+C {lab_pin.sym} 1860 1420 0 0 {name=l153 lab=standing}
+C {lab_pin.sym} 1900 1450 0 1 {name=l154 lab=in}
+C {lab_pin.sym} 1900 1420 0 1 {name=l155 lab=vdd}
+T {keeps the sink on at zero leakage} 1920 1460 0 0 0.2 0.2 {}
 C {ipin.sym} -200 100 0 0 {name=p1 lab=in}
 C {ipin.sym} -200 140 0 0 {name=p2 lab=sense}
 C {iopin.sym} -200 180 0 0 {name=p3 lab=vdd}
