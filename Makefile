@@ -2,7 +2,7 @@ CELLS := csa lcc shaper disc tdac tcore bias
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists cosim trains typ trim test unit powerup spacing crossings corners mc layout
+.PHONY: all netlists cosim trains typ trim test unit powerup spacing crossings corners mc layout drift
 all: netlists cosim trains build/layout/tcore.gds
 
 netlists: $(NETLISTS)
@@ -118,13 +118,19 @@ spacing: all
 unit:
 	python3 -m unittest discover -s tests -v
 
-# the dac and drift benches have no locked row, so signoff run leaves them out; they are run here
-# at each corner
+# the dac bench has no locked row, so signoff run leaves it out; it is run here at each corner
 test: all unit
 	@echo "signoff/pending:" && cat signoff/pending
-	for corner in tt ss_cold ff_hot; do \
-	  signoff sim signoff/channel.toml dac --corner $$corner --out build/signoff/dac-$$corner || exit 1; \
-	  signoff sim signoff/channel.toml drift --corner $$corner --out build/signoff/drift-$$corner || exit 1; \
-	done
+	signoff sim signoff/channel.toml dac --corner tt,ss_cold,ff_hot -j 3 --out build/signoff/dac
 	signoff run signoff/tcore.toml
 	signoff run signoff/channel.toml
+
+# the trimmed threshold's change from 27 C to -40 and 125 C, split into the shares of its parts, on
+# the typical sample at every corner
+drift: all
+	@mkdir -p results
+	signoff sim signoff/channel.toml drift --corner tt,ss_cold,ff_hot -j 3 --out build/drift
+	{ echo "# written by make drift from signoff sim signoff/channel.toml drift (schematic channel, extracted core)"; \
+	  for corner in tt ss_cold ff_hot; do echo "[$$corner]"; cat build/drift/spec/drift/$$corner/command.log || exit 1; done; \
+	} > results/drift.txt
+	cat results/drift.txt

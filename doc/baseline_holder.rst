@@ -14,7 +14,7 @@ switch while they are held. The hold comparator compares ``sh_out`` with ``base`
 unit fingers on the ``sh_out`` side and three on the ``base`` side, so in weak inversion it trips at
 n.Vt.ln(4/3) above the held baseline, near 10 mV or 1 fC. Both halves of the pair have diode loads and
 the decision is taken on copies of the two currents, so that the tail never swings against ``base``
-(``doc/failures/hold-tail-coupling.rst``).
+(design note "Held baseline lifted by the hold comparator").
 
 .. list-table::
    :header-rows: 1
@@ -41,9 +41,12 @@ the decision is taken on copies of the two currents, so that the tail never swin
 Each timer is a 1 or 2 pF capacitor charged by a current of 60 to 100 nA from the shaper's bias and
 reset by a switch, read by a long-channel inverter that limits the crowbar current of the slow ramp. A
 weak keeper ties an expired timer to the supply, because a node left to the leakage of its off reset
-switch made the channel's operating point fail to converge (``doc/failures/ic-piped-session.rst``).
+switch made the channel's operating point fail to converge (design note "Operating point under .ic in a piped ngspice session").
 The hold rises directly from the comparator, two gate delays after the crossing, without waiting for a
-timer.
+timer. The comparator's first inverter has a 2 uA footer, and the inverters on the timers' ramps and
+the freeze path, with the leakage loop's freeze inverter, take their pull-up current through headers
+of 0.25 to 1 uA, so that no slow edge makes a gate draw a crowbar current from the supply that the
+CSA's input source shares (design note "Hold logic pulling the front end's supply").
 
 Held loops
 ----------
@@ -54,7 +57,7 @@ node while held. A follower keeps the dummy node at the integrator's voltage, so
 the follower's offset across it and its gate is driven beyond the rails of both sides. Both
 transconductors sense frozen copies of their inputs (``base`` for the servo, a 2 us copy of the CSA
 output for the leakage loop), so their mirrors never slew while held
-(``doc/failures/servo-slew-memory.rst``).
+(design note "Servo pulled after a hold by its own slewed mirrors").
 
 The servo's mirrors are one to one, which gives it a crossover near 1 kHz on a 20 pF integrator
 (``loops``, 1015 Hz and 86.6 degrees at tt, schematic) in place of the first channel's 6 Hz. A held

@@ -98,7 +98,7 @@ run. The faults below changed the plan (the baseline holder, the centred DAC and
        by 1 fC. Benches that start from the operating point never showed it.
      - Blocks the function and threshold rows in normal use
      - The shaper servo and the leakage loop are held while a pulse is present
-       (``doc/baseline_holder.rst``).
+       ("Baseline holder").
      - ``func`` at every corner: 200 fC and 3.5 fC trains every 10 us from the loops' periodic steady
        state, with probes 0.5 fC either side of the threshold counted in ``func.errors``, and the loops'
        share of the baseline printed for each train.
@@ -189,4 +189,4 @@ Later cases
      - Voids runs, and made each ``thr`` run six times slower
      - Keepers tie the expired timers to the supply. Each shooting run is its own batch ngspice, and every
        load run checks that it starts with the loops tracking.
-     - ``func`` at every corner (``doc/failures/ic-piped-session.rst``).
+     - ``func`` at every corner (design note "Operating point under .ic in a piped ngspice session").

@@ -32,11 +32,28 @@ class Spice:
     """One interactive ngspice process fed through a pipe."""
 
     def __init__(self, deck, folder, log):
-        self.log = open(log, "w")
-        self.process = subprocess.Popen(["ngspice", "-p", str(deck)], cwd=folder, stdin=subprocess.PIPE,
-                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
+        self.deck, self.folder, self.log_path = Path(deck), Path(folder), Path(log)
         self.count = 0
+        self.start(self.deck, "w")
+
+    def start(self, deck, mode):
+        self.log = open(self.log_path, mode)
+        self.process = subprocess.Popen(["ngspice", "-p", str(deck)], cwd=self.folder, stdin=subprocess.PIPE,
+                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
         self.send("set num_threads=1")
+
+    def restart(self, lines):
+        """Start ngspice again on the deck with these lines added before its .end, in the same log.
+
+        A reset does not read the deck's files again, so new lines need a new process."""
+        text = self.deck.read_text()
+        end = re.search(r"^\.end\s*$", text, re.M | re.I)
+        if end is None:
+            raise MeasureError(f"the deck {self.deck} has no .end line")
+        deck = self.deck.with_name(self.deck.stem + "_guess.sp")
+        deck.write_text(text[:end.start()] + "\n".join(lines) + "\n" + text[end.start():])
+        self.close()
+        self.start(deck, "a")
 
     def send(self, *commands):
         self.count += 1
@@ -71,11 +88,44 @@ class Spice:
             self.log.close()
 
 
+def node_voltages(text):
+    """Node voltages from ngspice's `print all` after `op`, by name; branch currents are left out.
+
+    Every line of the form `name = value` must read as a number, and at least one node must be found."""
+    volts = {}
+    for line in text.splitlines():
+        match = re.fullmatch(r"\s*(\S+)\s+=\s+(\S+)\s*", line)
+        if match is None or line.lstrip().startswith(("ngspice", ">")):
+            continue
+        name, value = match.groups()
+        try:
+            number = float(value)
+        except ValueError:
+            raise MeasureError(f"the operating point line {line.strip()!r} does not end in a number") from None
+        if "#" not in name:
+            volts[name] = number
+    if not volts:
+        raise MeasureError("print all gave no node voltage")
+    return volts
+
+
+def largest_difference(first, second):
+    """Largest difference in volts between two operating points, and its node; both must name the same nodes."""
+    if set(first) != set(second):
+        missing = sorted(set(first) ^ set(second))
+        raise MeasureError(f"the operating points name different nodes, such as {missing[0]}")
+    return max((abs(first[name] - second[name]), name) for name in first)
+
+
 class Channel:
+    # a restarted process must find the same operating point, which it does only with the same sample
+    SAME_POINT_V = 1e-3
+
     def __init__(self, spice, folder):
         self.spice = spice
         self.folder = folder
         self.runs = 0
+        self.prepared = None
 
     def search(self, target_fc, probe_fc=None):
         """Run the trim logic's search and return the code, rnd and done at its end.
@@ -95,14 +145,38 @@ class Channel:
         after = [edge for edge in rising_edges(time, hit, 0.5 * TRIM_VDD) if edge > SEARCH_US * 1e-6]
         return state, bool(after)
 
-    def fires(self, charge_fc, code, temp, vdd, leakage=10e-9):
-        """Whether one detector pulse of charge_fc raises hit with the code forced through the pins."""
-        self.runs += 1
+    def forced(self, charge_fc, code, temp, vdd, leakage):
+        """Set up one detector pulse of charge_fc with the code forced through the pins."""
         self.spice.send("alterparam force=1", f"alterparam forced_code={code}", "alterparam clock_cycles=0",
                         f"alterparam pulse_at={PULSE_US}e-6",
                         "alterparam qtest=0", f"alterparam qpulse={charge_fc:.6f}", f"alterparam ileak={leakage:.4g}",
                         f"alterparam vdd={vdd}", "reset",
                         f"option temp={temp}")
+
+    def prepare(self, code, temp, vdd, leakage):
+        """Restart ngspice with the operating point at these conditions as its .nodeset.
+
+        Without a guess each operating point of the channel needs gmin stepping, near ten times the time of
+        the transient after it; with it, the runs of a bisection converge in a few Newton steps."""
+        key = (temp, vdd, leakage)
+        if self.prepared == key:
+            return
+        self.forced(0.0, code, temp, vdd, leakage)
+        first = node_voltages(self.spice.send("op", "print all"))
+        self.spice.restart([f".nodeset v({name})={value:.9g}" for name, value in first.items()])
+        self.forced(0.0, code, temp, vdd, leakage)
+        second = node_voltages(self.spice.send("op", "print all"))
+        difference, node = largest_difference(first, second)
+        if difference > self.SAME_POINT_V:
+            raise MeasureError(f"the restarted ngspice found another operating point ({node} moved by "
+                               f"{difference * 1e3:.3g} mV), so it may not hold the same mismatch sample")
+        self.prepared = key
+
+    def fires(self, charge_fc, code, temp, vdd, leakage=10e-9):
+        """Whether one detector pulse of charge_fc raises hit with the code forced through the pins."""
+        self.prepare(code, temp, vdd, leakage)
+        self.runs += 1
+        self.forced(charge_fc, code, temp, vdd, leakage)
         self.spice.send(f"tran 5n {RUN_US}u 0 20n", "wrdata pulse.dat v(hit) v(done) v(rnd) v(c0) v(c1) v(c2) v(c3) v(c4)")
         time, (hit, *columns) = read_wrdata(self.folder / "pulse.dat", 8)
         pins = pin_state(columns, vdd)
@@ -261,7 +335,13 @@ def main():
         if not done or rnd != 1:
             raise MeasureError(f"the search ended with done {done} and rnd {rnd}")
 
-        trimmed, untrimmed, lsb = channel.thresholds(code, target, temp, vdd)
+        # the threshold at the reset code and the step size are recorded by make trim; sign-off needs only the
+        # trimmed threshold, and each bisection costs near ten transient runs
+        if results:
+            trimmed, untrimmed, lsb = channel.thresholds(code, target, temp, vdd)
+        else:
+            trimmed = channel.threshold(code, temp, vdd, max(target - 2.0, 0.0), target + 2.0)
+            untrimmed = lsb = None
         # at the trim conditions the searched code, held in the register, must give the forced threshold
         held = None
         if temp == TRIM_TEMP and vdd == TRIM_VDD:
@@ -277,10 +357,11 @@ def main():
         "err_fc": f"{error_fc:.4f}",
         "q_fc": f"{trimmed:.4f}",
         "code": f"{code}",
-        "q_untrimmed_fc": f"{untrimmed:.4f}",
-        "lsb_fc": f"{lsb:.4f}",
         "bisection_runs": f"{channel.runs}",
     }
+    if untrimmed is not None:
+        figures["q_untrimmed_fc"] = f"{untrimmed:.4f}"
+        figures["lsb_fc"] = f"{lsb:.4f}"
     if held is not None:
         figures["held_matches_forced"] = f"{held}"
     for name, value in figures.items():

@@ -7,6 +7,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
 
 from measure import MeasureError, pin_state  # noqa: E402
+from thr import largest_difference, node_voltages  # noqa: E402
 
 
 def levels(*bits):
@@ -47,3 +48,38 @@ class Target(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class OperatingPoint(unittest.TestCase):
+    PRINTED = "\n".join([
+        "ngspice 10007 -> print all",
+        "vdd = 1.800000e+00",
+        "xchannel.xbias.pb = 9.534820e-01",
+        "xchannel.sh_out = 4.040000e-01",
+        "vsupply#branch = -3.30000e-04",
+        "end-of-command-3",
+    ])
+
+    def test_nodes_read_and_branches_left_out(self):
+        volts = node_voltages(self.PRINTED)
+        self.assertEqual(volts, {"vdd": 1.8, "xchannel.xbias.pb": 0.953482, "xchannel.sh_out": 0.404})
+
+    def test_garbled_value_refused(self):
+        with self.assertRaises(MeasureError):
+            node_voltages("xchannel.sh_out = 4.04e-0x1")
+
+    def test_no_node_refused(self):
+        with self.assertRaises(MeasureError):
+            node_voltages("ngspice 10007 -> print all\nend-of-command-3")
+
+    def test_largest_difference_in_both_orders(self):
+        first = {"a": 0.5, "b": 1.2, "c": 0.3}
+        second = {"a": 0.5004, "b": 1.2, "c": 0.297}
+        for one, other in ((first, second), (second, first)):
+            difference, node = largest_difference(one, other)
+            self.assertEqual(node, "c")
+            self.assertAlmostEqual(difference, 0.003, places=9)
+
+    def test_different_nodes_refused(self):
+        with self.assertRaises(MeasureError):
+            largest_difference({"a": 0.5, "b": 1.0}, {"a": 0.5, "c": 1.0})

@@ -55,180 +55,179 @@ C {lab_pin.sym} 1020 320 0 0 {name=l34 lab=d2}
 C {lab_pin.sym} 1060 350 0 1 {name=l35 lab=vss}
 C {lab_pin.sym} 1060 320 0 1 {name=l36 lab=vss}
 T {compared with the baseline current, out2 falls above the level} 1080 360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1460 320 0 0 {name=H8 L=2 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1460 320 0 0 {name=M65 L=2 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1480 290 0 1 {name=l37 lab=vdd}
 C {lab_pin.sym} 1440 320 0 0 {name=l38 lab=ib}
-C {lab_pin.sym} 1480 350 0 1 {name=l39 lab=level_s}
+C {lab_pin.sym} 1480 350 0 1 {name=l39 lab=nfoot}
 C {lab_pin.sym} 1480 320 0 1 {name=l40 lab=vdd}
-T {header: starves the gate to 0.25 ua from the 5 ua ib diode, so a slow input cannot make it draw a crowbar current from vdd, which the front end's source pin shares} 1500 360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1880 320 0 0 {name=M8 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1900 290 0 1 {name=l41 lab=level_s}
-C {lab_pin.sym} 1860 320 0 0 {name=l42 lab=out2}
-C {lab_pin.sym} 1900 350 0 1 {name=l43 lab=level}
-C {lab_pin.sym} 1900 320 0 1 {name=l44 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 2300 320 0 0 {name=M9 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2320 290 0 1 {name=l45 lab=level}
+T {0.25 ua into the footer's diode} 1500 360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1880 320 0 0 {name=M66 L=2 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1900 290 0 1 {name=l41 lab=nfoot}
+C {lab_pin.sym} 1860 320 0 0 {name=l42 lab=nfoot}
+C {lab_pin.sym} 1900 350 0 1 {name=l43 lab=vss}
+C {lab_pin.sym} 1900 320 0 1 {name=l44 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 2300 320 0 0 {name=M8 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2320 290 0 1 {name=l45 lab=vdd}
 C {lab_pin.sym} 2280 320 0 0 {name=l46 lab=out2}
-C {lab_pin.sym} 2320 350 0 1 {name=l47 lab=vss}
-C {lab_pin.sym} 2320 320 0 1 {name=l48 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 200 540 0 0 {name=H10 L=2 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220 510 0 1 {name=l49 lab=vdd}
-C {lab_pin.sym} 180 540 0 0 {name=l50 lab=ib}
-C {lab_pin.sym} 220 570 0 1 {name=l51 lab=level_n_s}
-C {lab_pin.sym} 220 540 0 1 {name=l52 lab=vdd}
-T {header, 0.25 ua} 240 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 620 540 0 0 {name=M10 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 640 510 0 1 {name=l53 lab=level_n_s}
-C {lab_pin.sym} 600 540 0 0 {name=l54 lab=level}
-C {lab_pin.sym} 640 570 0 1 {name=l55 lab=level_n}
-C {lab_pin.sym} 640 540 0 1 {name=l56 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 540 0 0 {name=M11 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1060 510 0 1 {name=l57 lab=level_n}
+C {lab_pin.sym} 2320 350 0 1 {name=l47 lab=level}
+C {lab_pin.sym} 2320 320 0 1 {name=l48 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 200 540 0 0 {name=M9 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 510 0 1 {name=l49 lab=level}
+C {lab_pin.sym} 180 540 0 0 {name=l50 lab=out2}
+C {lab_pin.sym} 220 570 0 1 {name=l51 lab=level_f}
+C {lab_pin.sym} 220 540 0 1 {name=l52 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 620 540 0 0 {name=M67 L=2 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 640 510 0 1 {name=l53 lab=level_f}
+C {lab_pin.sym} 600 540 0 0 {name=l54 lab=nfoot}
+C {lab_pin.sym} 640 570 0 1 {name=l55 lab=vss}
+C {lab_pin.sym} 640 540 0 1 {name=l56 lab=vss}
+T {footer, 2 ua: the slow comparator output cannot draw a larger crowbar current from vdd, which the front end's source pin shares, and the starved pull-down moves the trip towards vdd, so level rises early and fast on the falling edge that starts the hold} 660 580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 540 0 0 {name=M10 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1060 510 0 1 {name=l57 lab=vdd}
 C {lab_pin.sym} 1020 540 0 0 {name=l58 lab=level}
-C {lab_pin.sym} 1060 570 0 1 {name=l59 lab=vss}
-C {lab_pin.sym} 1060 540 0 1 {name=l60 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1460 540 0 0 {name=R1 W=0.35 L=1004 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1460 510 0 1 {name=l61 lab=sense}
-C {lab_pin.sym} 1460 570 0 1 {name=l62 lab=track}
-C {lab_pin.sym} 1440 540 0 0 {name=l63 lab=vss}
-T {1 megohm, with c1 the baseline follows in 2 us} 1500 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1880 540 0 0 {name=M12 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1900 510 0 1 {name=l64 lab=track}
-C {lab_pin.sym} 1860 540 0 0 {name=l65 lab=hold_n}
-C {lab_pin.sym} 1900 570 0 1 {name=l66 lab=base}
-C {lab_pin.sym} 1900 540 0 1 {name=l67 lab=vss}
-T {opens while held, base keeps the held baseline} 1920 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2300 540 0 0 {name=C1 W=32 L=32 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 2300 510 0 1 {name=l68 lab=base}
-C {lab_pin.sym} 2300 570 0 1 {name=l69 lab=vss}
-T {2 pf} 2340 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 760 0 0 {name=M13 L=18 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220 730 0 1 {name=l70 lab=vdd}
-C {lab_pin.sym} 180 760 0 0 {name=l71 lab=ib}
-C {lab_pin.sym} 220 790 0 1 {name=l72 lab=extension}
-C {lab_pin.sym} 220 760 0 1 {name=l73 lab=vdd}
-T {near 80 na: the extension lasts near 13 us at tt and 10 us when hot, longer than the tail that clipping leaves after a 200 fc pulse} 240 800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 620 760 0 0 {name=M16 L=0.5 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 640 730 0 1 {name=l74 lab=extension}
-C {lab_pin.sym} 600 760 0 0 {name=l75 lab=level}
-C {lab_pin.sym} 640 790 0 1 {name=l76 lab=vss}
-C {lab_pin.sym} 640 760 0 1 {name=l77 lab=vss}
-T {restarts the extension while above the level} 660 800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 760 0 0 {name=C2 W=22.4 L=22.4 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 1040 730 0 1 {name=l78 lab=extension}
-C {lab_pin.sym} 1040 790 0 1 {name=l79 lab=vss}
-T {1 pf} 1080 800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1460 760 0 0 {name=H17 L=2 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1480 730 0 1 {name=l80 lab=vdd}
-C {lab_pin.sym} 1440 760 0 0 {name=l81 lab=ib}
-C {lab_pin.sym} 1480 790 0 1 {name=l82 lab=running_a_s}
-C {lab_pin.sym} 1480 760 0 1 {name=l83 lab=vdd}
-T {header, 0.25 ua} 1500 800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1880 760 0 0 {name=M17 L=2 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1900 730 0 1 {name=l84 lab=running_a_s}
-C {lab_pin.sym} 1860 760 0 0 {name=l85 lab=extension}
-C {lab_pin.sym} 1900 790 0 1 {name=l86 lab=running_a}
+C {lab_pin.sym} 1060 570 0 1 {name=l59 lab=level_n}
+C {lab_pin.sym} 1060 540 0 1 {name=l60 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1460 540 0 0 {name=M11 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1480 510 0 1 {name=l61 lab=level_n}
+C {lab_pin.sym} 1440 540 0 0 {name=l62 lab=level}
+C {lab_pin.sym} 1480 570 0 1 {name=l63 lab=vss}
+C {lab_pin.sym} 1480 540 0 1 {name=l64 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1880 540 0 0 {name=R1 W=0.35 L=1004 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1880 510 0 1 {name=l65 lab=sense}
+C {lab_pin.sym} 1880 570 0 1 {name=l66 lab=track}
+C {lab_pin.sym} 1860 540 0 0 {name=l67 lab=vss}
+T {1 megohm, with c1 the baseline follows in 2 us} 1920 580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2300 540 0 0 {name=M12 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2320 510 0 1 {name=l68 lab=track}
+C {lab_pin.sym} 2280 540 0 0 {name=l69 lab=hold_n}
+C {lab_pin.sym} 2320 570 0 1 {name=l70 lab=base}
+C {lab_pin.sym} 2320 540 0 1 {name=l71 lab=vss}
+T {opens while held, base keeps the held baseline} 2340 580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 760 0 0 {name=C1 W=32 L=32 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 200 730 0 1 {name=l72 lab=base}
+C {lab_pin.sym} 200 790 0 1 {name=l73 lab=vss}
+T {2 pf} 240 800 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 620 760 0 0 {name=M13 L=18 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 640 730 0 1 {name=l74 lab=vdd}
+C {lab_pin.sym} 600 760 0 0 {name=l75 lab=ib}
+C {lab_pin.sym} 640 790 0 1 {name=l76 lab=extension}
+C {lab_pin.sym} 640 760 0 1 {name=l77 lab=vdd}
+T {near 80 na: the extension lasts near 13 us at tt and 10 us when hot, longer than the tail that clipping leaves after a 200 fc pulse} 660 800 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 760 0 0 {name=M16 L=0.5 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1060 730 0 1 {name=l78 lab=extension}
+C {lab_pin.sym} 1020 760 0 0 {name=l79 lab=level}
+C {lab_pin.sym} 1060 790 0 1 {name=l80 lab=vss}
+C {lab_pin.sym} 1060 760 0 1 {name=l81 lab=vss}
+T {restarts the extension while above the level} 1080 800 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1460 760 0 0 {name=C2 W=22.4 L=22.4 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 1460 730 0 1 {name=l82 lab=extension}
+C {lab_pin.sym} 1460 790 0 1 {name=l83 lab=vss}
+T {1 pf} 1500 800 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1880 760 0 0 {name=H17 L=2 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1900 730 0 1 {name=l84 lab=vdd}
+C {lab_pin.sym} 1860 760 0 0 {name=l85 lab=ib}
+C {lab_pin.sym} 1900 790 0 1 {name=l86 lab=running_a_s}
 C {lab_pin.sym} 1900 760 0 1 {name=l87 lab=vdd}
-T {long, limits the crowbar current of the slow ramp} 1920 800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2300 760 0 0 {name=M18 L=2 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2320 730 0 1 {name=l88 lab=running_a}
+T {header, 0.25 ua: the timers' slow ramps cannot make their inverters draw a crowbar current from vdd, which the front end's source pin shares} 1920 800 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2300 760 0 0 {name=M17 L=2 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2320 730 0 1 {name=l88 lab=running_a_s}
 C {lab_pin.sym} 2280 760 0 0 {name=l89 lab=extension}
-C {lab_pin.sym} 2320 790 0 1 {name=l90 lab=vss}
-C {lab_pin.sym} 2320 760 0 1 {name=l91 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 200 980 0 0 {name=M63 L=2 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220 950 0 1 {name=l92 lab=running_a_s}
-C {lab_pin.sym} 180 980 0 0 {name=l93 lab=running_a}
-C {lab_pin.sym} 220 1010 0 1 {name=l94 lab=extension}
-C {lab_pin.sym} 220 980 0 1 {name=l95 lab=vdd}
-T {keeper on its inverter's header: ties the expired timer high, and its fight with the restart stays within the header's current} 240 1020 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 620 980 0 0 {name=H19 L=2 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 640 950 0 1 {name=l96 lab=vdd}
-C {lab_pin.sym} 600 980 0 0 {name=l97 lab=ib}
-C {lab_pin.sym} 640 1010 0 1 {name=l98 lab=running_b_s}
+C {lab_pin.sym} 2320 790 0 1 {name=l90 lab=running_a}
+C {lab_pin.sym} 2320 760 0 1 {name=l91 lab=vdd}
+T {long, limits the crowbar current of the slow ramp} 2340 800 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 980 0 0 {name=M18 L=2 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 950 0 1 {name=l92 lab=running_a}
+C {lab_pin.sym} 180 980 0 0 {name=l93 lab=extension}
+C {lab_pin.sym} 220 1010 0 1 {name=l94 lab=vss}
+C {lab_pin.sym} 220 980 0 1 {name=l95 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 620 980 0 0 {name=M63 L=2 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 640 950 0 1 {name=l96 lab=running_a_s}
+C {lab_pin.sym} 600 980 0 0 {name=l97 lab=running_a}
+C {lab_pin.sym} 640 1010 0 1 {name=l98 lab=extension}
 C {lab_pin.sym} 640 980 0 1 {name=l99 lab=vdd}
-T {header, 0.25 ua} 660 1020 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1040 980 0 0 {name=M19 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1060 950 0 1 {name=l100 lab=running_b_s}
-C {lab_pin.sym} 1020 980 0 0 {name=l101 lab=running_a}
-C {lab_pin.sym} 1060 1010 0 1 {name=l102 lab=running_b}
+T {keeper on its inverter's header: ties the expired timer high, and its fight with the restart stays within the header's current} 660 1020 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 980 0 0 {name=H19 L=2 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1060 950 0 1 {name=l100 lab=vdd}
+C {lab_pin.sym} 1020 980 0 0 {name=l101 lab=ib}
+C {lab_pin.sym} 1060 1010 0 1 {name=l102 lab=running_b_s}
 C {lab_pin.sym} 1060 980 0 1 {name=l103 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1460 980 0 0 {name=M20 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1480 950 0 1 {name=l104 lab=running_b}
+T {header, 0.25 ua} 1080 1020 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1460 980 0 0 {name=M19 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1480 950 0 1 {name=l104 lab=running_b_s}
 C {lab_pin.sym} 1440 980 0 0 {name=l105 lab=running_a}
-C {lab_pin.sym} 1480 1010 0 1 {name=l106 lab=vss}
-C {lab_pin.sym} 1480 980 0 1 {name=l107 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1880 980 0 0 {name=H21 L=2 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1900 950 0 1 {name=l108 lab=vdd}
-C {lab_pin.sym} 1860 980 0 0 {name=l109 lab=ib}
-C {lab_pin.sym} 1900 1010 0 1 {name=l110 lab=running_s}
-C {lab_pin.sym} 1900 980 0 1 {name=l111 lab=vdd}
-T {header, 0.25 ua} 1920 1020 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2300 980 0 0 {name=M21 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2320 950 0 1 {name=l112 lab=running_s}
-C {lab_pin.sym} 2280 980 0 0 {name=l113 lab=running_b}
-C {lab_pin.sym} 2320 1010 0 1 {name=l114 lab=running}
+C {lab_pin.sym} 1480 1010 0 1 {name=l106 lab=running_b}
+C {lab_pin.sym} 1480 980 0 1 {name=l107 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1880 980 0 0 {name=M20 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1900 950 0 1 {name=l108 lab=running_b}
+C {lab_pin.sym} 1860 980 0 0 {name=l109 lab=running_a}
+C {lab_pin.sym} 1900 1010 0 1 {name=l110 lab=vss}
+C {lab_pin.sym} 1900 980 0 1 {name=l111 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 2300 980 0 0 {name=H21 L=2 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2320 950 0 1 {name=l112 lab=vdd}
+C {lab_pin.sym} 2280 980 0 0 {name=l113 lab=ib}
+C {lab_pin.sym} 2320 1010 0 1 {name=l114 lab=running_s}
 C {lab_pin.sym} 2320 980 0 1 {name=l115 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 200 1200 0 0 {name=M22 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220 1170 0 1 {name=l116 lab=running}
+T {header, 0.25 ua} 2340 1020 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 1200 0 0 {name=M21 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 1170 0 1 {name=l116 lab=running_s}
 C {lab_pin.sym} 180 1200 0 0 {name=l117 lab=running_b}
-C {lab_pin.sym} 220 1230 0 1 {name=l118 lab=vss}
-C {lab_pin.sym} 220 1200 0 1 {name=l119 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 620 1200 0 0 {name=M23 L=16 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 640 1170 0 1 {name=l120 lab=vdd}
-C {lab_pin.sym} 600 1200 0 0 {name=l121 lab=ib}
-C {lab_pin.sym} 640 1230 0 1 {name=l122 lab=timeout}
-C {lab_pin.sym} 640 1200 0 1 {name=l123 lab=vdd}
-T {near 70 na} 660 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 1200 0 0 {name=M31 L=0.5 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1060 1170 0 1 {name=l124 lab=timeout}
-C {lab_pin.sym} 1020 1200 0 0 {name=l125 lab=level_n}
-C {lab_pin.sym} 1060 1230 0 1 {name=l126 lab=vss}
-C {lab_pin.sym} 1060 1200 0 1 {name=l127 lab=vss}
-T {cleared whenever below the level} 1080 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1460 1200 0 0 {name=C3 W=31.6 L=31.6 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 1460 1170 0 1 {name=l128 lab=timeout}
-C {lab_pin.sym} 1460 1230 0 1 {name=l129 lab=vss}
-T {2 pf, longest time above the level near 25 us} 1500 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1880 1200 0 0 {name=H32 L=2 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1900 1170 0 1 {name=l130 lab=vdd}
-C {lab_pin.sym} 1860 1200 0 0 {name=l131 lab=ib}
-C {lab_pin.sym} 1900 1230 0 1 {name=l132 lab=allowed_a_s}
-C {lab_pin.sym} 1900 1200 0 1 {name=l133 lab=vdd}
-T {header, 0.25 ua} 1920 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2300 1200 0 0 {name=M32 L=2 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2320 1170 0 1 {name=l134 lab=allowed_a_s}
-C {lab_pin.sym} 2280 1200 0 0 {name=l135 lab=timeout}
-C {lab_pin.sym} 2320 1230 0 1 {name=l136 lab=allowed_a}
+C {lab_pin.sym} 220 1230 0 1 {name=l118 lab=running}
+C {lab_pin.sym} 220 1200 0 1 {name=l119 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 620 1200 0 0 {name=M22 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 640 1170 0 1 {name=l120 lab=running}
+C {lab_pin.sym} 600 1200 0 0 {name=l121 lab=running_b}
+C {lab_pin.sym} 640 1230 0 1 {name=l122 lab=vss}
+C {lab_pin.sym} 640 1200 0 1 {name=l123 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 1200 0 0 {name=M23 L=16 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1060 1170 0 1 {name=l124 lab=vdd}
+C {lab_pin.sym} 1020 1200 0 0 {name=l125 lab=ib}
+C {lab_pin.sym} 1060 1230 0 1 {name=l126 lab=timeout}
+C {lab_pin.sym} 1060 1200 0 1 {name=l127 lab=vdd}
+T {near 70 na} 1080 1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1460 1200 0 0 {name=M31 L=0.5 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1480 1170 0 1 {name=l128 lab=timeout}
+C {lab_pin.sym} 1440 1200 0 0 {name=l129 lab=level_n}
+C {lab_pin.sym} 1480 1230 0 1 {name=l130 lab=vss}
+C {lab_pin.sym} 1480 1200 0 1 {name=l131 lab=vss}
+T {cleared whenever below the level} 1500 1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1880 1200 0 0 {name=C3 W=31.6 L=31.6 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 1880 1170 0 1 {name=l132 lab=timeout}
+C {lab_pin.sym} 1880 1230 0 1 {name=l133 lab=vss}
+T {2 pf, longest time above the level near 25 us} 1920 1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2300 1200 0 0 {name=H32 L=2 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2320 1170 0 1 {name=l134 lab=vdd}
+C {lab_pin.sym} 2280 1200 0 0 {name=l135 lab=ib}
+C {lab_pin.sym} 2320 1230 0 1 {name=l136 lab=allowed_a_s}
 C {lab_pin.sym} 2320 1200 0 1 {name=l137 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 200 1420 0 0 {name=M33 L=2 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220 1390 0 1 {name=l138 lab=allowed_a}
+T {header, 0.25 ua} 2340 1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 1420 0 0 {name=M32 L=2 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 1390 0 1 {name=l138 lab=allowed_a_s}
 C {lab_pin.sym} 180 1420 0 0 {name=l139 lab=timeout}
-C {lab_pin.sym} 220 1450 0 1 {name=l140 lab=vss}
-C {lab_pin.sym} 220 1420 0 1 {name=l141 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 620 1420 0 0 {name=H34 L=2 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 640 1390 0 1 {name=l142 lab=vdd}
-C {lab_pin.sym} 600 1420 0 0 {name=l143 lab=ib}
-C {lab_pin.sym} 640 1450 0 1 {name=l144 lab=allowed_b_s}
-C {lab_pin.sym} 640 1420 0 1 {name=l145 lab=vdd}
-T {header, 0.25 ua} 660 1460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1040 1420 0 0 {name=M34 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1060 1390 0 1 {name=l146 lab=allowed_b_s}
-C {lab_pin.sym} 1020 1420 0 0 {name=l147 lab=allowed_a}
-C {lab_pin.sym} 1060 1450 0 1 {name=l148 lab=allowed_b}
+C {lab_pin.sym} 220 1450 0 1 {name=l140 lab=allowed_a}
+C {lab_pin.sym} 220 1420 0 1 {name=l141 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 620 1420 0 0 {name=M33 L=2 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 640 1390 0 1 {name=l142 lab=allowed_a}
+C {lab_pin.sym} 600 1420 0 0 {name=l143 lab=timeout}
+C {lab_pin.sym} 640 1450 0 1 {name=l144 lab=vss}
+C {lab_pin.sym} 640 1420 0 1 {name=l145 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 1420 0 0 {name=H34 L=2 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1060 1390 0 1 {name=l146 lab=vdd}
+C {lab_pin.sym} 1020 1420 0 0 {name=l147 lab=ib}
+C {lab_pin.sym} 1060 1450 0 1 {name=l148 lab=allowed_b_s}
 C {lab_pin.sym} 1060 1420 0 1 {name=l149 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1460 1420 0 0 {name=M35 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1480 1390 0 1 {name=l150 lab=allowed_b}
+T {header, 0.25 ua} 1080 1460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1460 1420 0 0 {name=M34 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1480 1390 0 1 {name=l150 lab=allowed_b_s}
 C {lab_pin.sym} 1440 1420 0 0 {name=l151 lab=allowed_a}
-C {lab_pin.sym} 1480 1450 0 1 {name=l152 lab=vss}
-C {lab_pin.sym} 1480 1420 0 1 {name=l153 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1880 1420 0 0 {name=H38 L=2 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1900 1390 0 1 {name=l154 lab=vdd}
-C {lab_pin.sym} 1860 1420 0 0 {name=l155 lab=ib}
-C {lab_pin.sym} 1900 1450 0 1 {name=l156 lab=release_s}
-C {lab_pin.sym} 1900 1420 0 1 {name=l157 lab=vdd}
-T {header, 0.25 ua} 1920 1460 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1480 1450 0 1 {name=l152 lab=allowed_b}
+C {lab_pin.sym} 1480 1420 0 1 {name=l153 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1880 1420 0 0 {name=M35 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1900 1390 0 1 {name=l154 lab=allowed_b}
+C {lab_pin.sym} 1860 1420 0 0 {name=l155 lab=allowed_a}
+C {lab_pin.sym} 1900 1450 0 1 {name=l156 lab=vss}
+C {lab_pin.sym} 1900 1420 0 1 {name=l157 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 2300 1420 0 0 {name=M38 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2320 1390 0 1 {name=l158 lab=release_s}
+C {lab_pin.sym} 2320 1390 0 1 {name=l158 lab=vdd}
 C {lab_pin.sym} 2280 1420 0 0 {name=l159 lab=running}
 C {lab_pin.sym} 2320 1450 0 1 {name=l160 lab=release1}
 C {lab_pin.sym} 2320 1420 0 1 {name=l161 lab=vdd}
@@ -248,120 +247,108 @@ C {lab_pin.sym} 1060 1610 0 1 {name=l170 lab=release}
 C {lab_pin.sym} 1020 1640 0 0 {name=l171 lab=level}
 C {lab_pin.sym} 1060 1670 0 1 {name=l172 lab=vss}
 C {lab_pin.sym} 1060 1640 0 1 {name=l173 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1460 1640 0 0 {name=H42 L=2 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1460 1640 0 0 {name=M42 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1480 1610 0 1 {name=l174 lab=vdd}
-C {lab_pin.sym} 1440 1640 0 0 {name=l175 lab=ib}
-C {lab_pin.sym} 1480 1670 0 1 {name=l176 lab=hold_s}
+C {lab_pin.sym} 1440 1640 0 0 {name=l175 lab=release}
+C {lab_pin.sym} 1480 1670 0 1 {name=l176 lab=hold1}
 C {lab_pin.sym} 1480 1640 0 1 {name=l177 lab=vdd}
-T {header, 0.25 ua} 1500 1680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1880 1640 0 0 {name=M42 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1900 1610 0 1 {name=l178 lab=hold_s}
-C {lab_pin.sym} 1860 1640 0 0 {name=l179 lab=release}
-C {lab_pin.sym} 1900 1670 0 1 {name=l180 lab=hold1}
+T {nor of release and the timeout} 1500 1680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1880 1640 0 0 {name=M43 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1900 1610 0 1 {name=l178 lab=hold1}
+C {lab_pin.sym} 1860 1640 0 0 {name=l179 lab=allowed_b}
+C {lab_pin.sym} 1900 1670 0 1 {name=l180 lab=hold}
 C {lab_pin.sym} 1900 1640 0 1 {name=l181 lab=vdd}
-T {nor of release and the timeout} 1920 1680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2300 1640 0 0 {name=M43 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2320 1610 0 1 {name=l182 lab=hold1}
-C {lab_pin.sym} 2280 1640 0 0 {name=l183 lab=allowed_b}
-C {lab_pin.sym} 2320 1670 0 1 {name=l184 lab=hold}
-C {lab_pin.sym} 2320 1640 0 1 {name=l185 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 200 1860 0 0 {name=M55 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2300 1640 0 0 {name=M55 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2320 1610 0 1 {name=l182 lab=hold}
+C {lab_pin.sym} 2280 1640 0 0 {name=l183 lab=release}
+C {lab_pin.sym} 2320 1670 0 1 {name=l184 lab=vss}
+C {lab_pin.sym} 2320 1640 0 1 {name=l185 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 200 1860 0 0 {name=M56 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 1830 0 1 {name=l186 lab=hold}
-C {lab_pin.sym} 180 1860 0 0 {name=l187 lab=release}
+C {lab_pin.sym} 180 1860 0 0 {name=l187 lab=allowed_b}
 C {lab_pin.sym} 220 1890 0 1 {name=l188 lab=vss}
 C {lab_pin.sym} 220 1860 0 1 {name=l189 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 620 1860 0 0 {name=M56 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 640 1830 0 1 {name=l190 lab=hold}
-C {lab_pin.sym} 600 1860 0 0 {name=l191 lab=allowed_b}
-C {lab_pin.sym} 640 1890 0 1 {name=l192 lab=vss}
-C {lab_pin.sym} 640 1860 0 1 {name=l193 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1040 1860 0 0 {name=H57 L=2 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1060 1830 0 1 {name=l194 lab=vdd}
-C {lab_pin.sym} 1020 1860 0 0 {name=l195 lab=ib}
-C {lab_pin.sym} 1060 1890 0 1 {name=l196 lab=hold_n_s}
-C {lab_pin.sym} 1060 1860 0 1 {name=l197 lab=vdd}
-T {header, 0.25 ua} 1080 1900 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1460 1860 0 0 {name=M57 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1480 1830 0 1 {name=l198 lab=hold_n_s}
-C {lab_pin.sym} 1440 1860 0 0 {name=l199 lab=hold}
-C {lab_pin.sym} 1480 1890 0 1 {name=l200 lab=hold_n}
+C {sky130_fd_pr/pfet_01v8.sym} 620 1860 0 0 {name=M57 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 640 1830 0 1 {name=l190 lab=vdd}
+C {lab_pin.sym} 600 1860 0 0 {name=l191 lab=hold}
+C {lab_pin.sym} 640 1890 0 1 {name=l192 lab=hold_n}
+C {lab_pin.sym} 640 1860 0 1 {name=l193 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 1860 0 0 {name=M58 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1060 1830 0 1 {name=l194 lab=hold_n}
+C {lab_pin.sym} 1020 1860 0 0 {name=l195 lab=hold}
+C {lab_pin.sym} 1060 1890 0 1 {name=l196 lab=vss}
+C {lab_pin.sym} 1060 1860 0 1 {name=l197 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1460 1860 0 0 {name=M44 L=9 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1480 1830 0 1 {name=l198 lab=vdd}
+C {lab_pin.sym} 1440 1860 0 0 {name=l199 lab=ib}
+C {lab_pin.sym} 1480 1890 0 1 {name=l200 lab=freeze_timer}
 C {lab_pin.sym} 1480 1860 0 1 {name=l201 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1880 1860 0 0 {name=M58 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1900 1830 0 1 {name=l202 lab=hold_n}
+T {near 0.1 ua} 1500 1900 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1880 1860 0 0 {name=M48 L=0.5 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1900 1830 0 1 {name=l202 lab=freeze_timer}
 C {lab_pin.sym} 1860 1860 0 0 {name=l203 lab=hold}
 C {lab_pin.sym} 1900 1890 0 1 {name=l204 lab=vss}
 C {lab_pin.sym} 1900 1860 0 1 {name=l205 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 2300 1860 0 0 {name=M44 L=9 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2320 1830 0 1 {name=l206 lab=vdd}
-C {lab_pin.sym} 2280 1860 0 0 {name=l207 lab=ib}
-C {lab_pin.sym} 2320 1890 0 1 {name=l208 lab=freeze_timer}
-C {lab_pin.sym} 2320 1860 0 1 {name=l209 lab=vdd}
-T {near 0.1 ua} 2340 1900 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 2080 0 0 {name=M48 L=0.5 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220 2050 0 1 {name=l210 lab=freeze_timer}
-C {lab_pin.sym} 180 2080 0 0 {name=l211 lab=hold}
-C {lab_pin.sym} 220 2110 0 1 {name=l212 lab=vss}
-C {lab_pin.sym} 220 2080 0 1 {name=l213 lab=vss}
-T {restarts while the shaper loop is held} 240 2120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 620 2080 0 0 {name=C4 W=31.6 L=31.6 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 620 2050 0 1 {name=l214 lab=freeze_timer}
-C {lab_pin.sym} 620 2110 0 1 {name=l215 lab=vss}
-T {2 pf, near 16 us, four rf.cf} 660 2120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1040 2080 0 0 {name=H49 L=2 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1060 2050 0 1 {name=l216 lab=vdd}
-C {lab_pin.sym} 1020 2080 0 0 {name=l217 lab=ib}
-C {lab_pin.sym} 1060 2110 0 1 {name=l218 lab=freeze_a_s}
-C {lab_pin.sym} 1060 2080 0 1 {name=l219 lab=vdd}
-T {header, 0.25 ua} 1080 2120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1460 2080 0 0 {name=M49 L=2 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {restarts while the shaper loop is held} 1920 1900 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2300 1860 0 0 {name=C4 W=31.6 L=31.6 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 2300 1830 0 1 {name=l206 lab=freeze_timer}
+C {lab_pin.sym} 2300 1890 0 1 {name=l207 lab=vss}
+T {2 pf, near 16 us, four rf.cf} 2340 1900 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 2080 0 0 {name=H49 L=2 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 2050 0 1 {name=l208 lab=vdd}
+C {lab_pin.sym} 180 2080 0 0 {name=l209 lab=ib}
+C {lab_pin.sym} 220 2110 0 1 {name=l210 lab=freeze_a_s}
+C {lab_pin.sym} 220 2080 0 1 {name=l211 lab=vdd}
+T {header, 0.25 ua} 240 2120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 620 2080 0 0 {name=M49 L=2 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 640 2050 0 1 {name=l212 lab=freeze_a_s}
+C {lab_pin.sym} 600 2080 0 0 {name=l213 lab=freeze_timer}
+C {lab_pin.sym} 640 2110 0 1 {name=l214 lab=freeze_a}
+C {lab_pin.sym} 640 2080 0 1 {name=l215 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 2080 0 0 {name=M50 L=2 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1060 2050 0 1 {name=l216 lab=freeze_a}
+C {lab_pin.sym} 1020 2080 0 0 {name=l217 lab=freeze_timer}
+C {lab_pin.sym} 1060 2110 0 1 {name=l218 lab=vss}
+C {lab_pin.sym} 1060 2080 0 1 {name=l219 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1460 2080 0 0 {name=M64 L=2 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1480 2050 0 1 {name=l220 lab=freeze_a_s}
-C {lab_pin.sym} 1440 2080 0 0 {name=l221 lab=freeze_timer}
-C {lab_pin.sym} 1480 2110 0 1 {name=l222 lab=freeze_a}
+C {lab_pin.sym} 1440 2080 0 0 {name=l221 lab=freeze_a}
+C {lab_pin.sym} 1480 2110 0 1 {name=l222 lab=freeze_timer}
 C {lab_pin.sym} 1480 2080 0 1 {name=l223 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1880 2080 0 0 {name=M50 L=2 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1900 2050 0 1 {name=l224 lab=freeze_a}
-C {lab_pin.sym} 1860 2080 0 0 {name=l225 lab=freeze_timer}
-C {lab_pin.sym} 1900 2110 0 1 {name=l226 lab=vss}
-C {lab_pin.sym} 1900 2080 0 1 {name=l227 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 2300 2080 0 0 {name=M64 L=2 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2320 2050 0 1 {name=l228 lab=freeze_a_s}
+T {keeper on its inverter's header: ties the expired timer high, and its fight with the restart stays within the header's current} 1500 2120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1880 2080 0 0 {name=H51 L=2 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1900 2050 0 1 {name=l224 lab=vdd}
+C {lab_pin.sym} 1860 2080 0 0 {name=l225 lab=ib}
+C {lab_pin.sym} 1900 2110 0 1 {name=l226 lab=freeze_n_s}
+C {lab_pin.sym} 1900 2080 0 1 {name=l227 lab=vdd}
+T {header, 0.25 ua} 1920 2120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2300 2080 0 0 {name=M51 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2320 2050 0 1 {name=l228 lab=freeze_n_s}
 C {lab_pin.sym} 2280 2080 0 0 {name=l229 lab=freeze_a}
-C {lab_pin.sym} 2320 2110 0 1 {name=l230 lab=freeze_timer}
+C {lab_pin.sym} 2320 2110 0 1 {name=l230 lab=freeze_n}
 C {lab_pin.sym} 2320 2080 0 1 {name=l231 lab=vdd}
-T {keeper on its inverter's header: ties the expired timer high, and its fight with the restart stays within the header's current} 2340 2120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 2300 0 0 {name=H51 L=2 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220 2270 0 1 {name=l232 lab=vdd}
-C {lab_pin.sym} 180 2300 0 0 {name=l233 lab=ib}
-C {lab_pin.sym} 220 2330 0 1 {name=l234 lab=freeze_n_s}
-C {lab_pin.sym} 220 2300 0 1 {name=l235 lab=vdd}
-T {header, 0.25 ua} 240 2340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 620 2300 0 0 {name=M51 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 640 2270 0 1 {name=l236 lab=freeze_n_s}
-C {lab_pin.sym} 600 2300 0 0 {name=l237 lab=freeze_a}
-C {lab_pin.sym} 640 2330 0 1 {name=l238 lab=freeze_n}
+C {sky130_fd_pr/nfet_01v8.sym} 200 2300 0 0 {name=M52 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 2270 0 1 {name=l232 lab=freeze_n}
+C {lab_pin.sym} 180 2300 0 0 {name=l233 lab=freeze_a}
+C {lab_pin.sym} 220 2330 0 1 {name=l234 lab=vss}
+C {lab_pin.sym} 220 2300 0 1 {name=l235 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 620 2300 0 0 {name=H53 L=2 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 640 2270 0 1 {name=l236 lab=vdd}
+C {lab_pin.sym} 600 2300 0 0 {name=l237 lab=ib}
+C {lab_pin.sym} 640 2330 0 1 {name=l238 lab=freeze_s}
 C {lab_pin.sym} 640 2300 0 1 {name=l239 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 2300 0 0 {name=M52 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1060 2270 0 1 {name=l240 lab=freeze_n}
-C {lab_pin.sym} 1020 2300 0 0 {name=l241 lab=freeze_a}
-C {lab_pin.sym} 1060 2330 0 1 {name=l242 lab=vss}
-C {lab_pin.sym} 1060 2300 0 1 {name=l243 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1460 2300 0 0 {name=H53 L=2 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1480 2270 0 1 {name=l244 lab=vdd}
-C {lab_pin.sym} 1440 2300 0 0 {name=l245 lab=ib}
-C {lab_pin.sym} 1480 2330 0 1 {name=l246 lab=freeze_s}
-C {lab_pin.sym} 1480 2300 0 1 {name=l247 lab=vdd}
-T {header, 1 ua} 1500 2340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1880 2300 0 0 {name=M53 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1900 2270 0 1 {name=l248 lab=freeze_s}
-C {lab_pin.sym} 1860 2300 0 0 {name=l249 lab=freeze_n}
-C {lab_pin.sym} 1900 2330 0 1 {name=l250 lab=freeze}
-C {lab_pin.sym} 1900 2300 0 1 {name=l251 lab=vdd}
-T {drives the wire to lcc} 1920 2340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2300 2300 0 0 {name=M54 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2320 2270 0 1 {name=l252 lab=freeze}
-C {lab_pin.sym} 2280 2300 0 0 {name=l253 lab=freeze_n}
-C {lab_pin.sym} 2320 2330 0 1 {name=l254 lab=vss}
-C {lab_pin.sym} 2320 2300 0 1 {name=l255 lab=vss}
+T {header, 1 ua} 660 2340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 2300 0 0 {name=M53 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1060 2270 0 1 {name=l240 lab=freeze_s}
+C {lab_pin.sym} 1020 2300 0 0 {name=l241 lab=freeze_n}
+C {lab_pin.sym} 1060 2330 0 1 {name=l242 lab=freeze}
+C {lab_pin.sym} 1060 2300 0 1 {name=l243 lab=vdd}
+T {drives the wire to lcc} 1080 2340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1460 2300 0 0 {name=M54 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1480 2270 0 1 {name=l244 lab=freeze}
+C {lab_pin.sym} 1440 2300 0 0 {name=l245 lab=freeze_n}
+C {lab_pin.sym} 1480 2330 0 1 {name=l246 lab=vss}
+C {lab_pin.sym} 1480 2300 0 1 {name=l247 lab=vss}
 C {ipin.sym} -200 100 0 0 {name=p1 lab=sense}
 C {ipin.sym} -200 140 0 0 {name=p2 lab=ib}
 C {opin.sym} -200 180 0 0 {name=p3 lab=hold}
