@@ -33,6 +33,18 @@ cload2 out2 0 110f
 vmb2 return2 drive2 dc 0 ac {av}
 imb2 0 drive2 dc 0 ac {ai}
 
+* the operating point's guess: both copies tracking, with the output at vref and the servo near its
+* typical value. From the supply and bias alone the DC solver also finds a state in which the output
+* sits near 1.6 V, the tracker switch clips base and the servo's pair is starved, and it landed there at tt
+.nodeset v(base1)=0.4 v(base2)=0.4 v(return1)=0.4 v(drive1)=0.4 v(out2)=0.4
+.nodeset v(servo1)=0.92 v(drive2)=0.92 v(return2)=0.92 v(sum1)=0.92 v(sum2)=0.92
+.nodeset v(in1)=1.02 v(in2)=1.02 v(ib1)=0.68 v(ib2)=0.68 v(nbias1)=0.633 v(nbias2)=0.633
+.nodeset v(sbias1)=0.907 v(sbias2)=0.907 v(hold1)=0 v(hold2)=0 v(freeze1)=0 v(freeze2)=0
+.nodeset v(xservo1.tail)=1.15 v(xservo1.left)=0.337 v(xservo1.right)=0.337 v(xservo1.turn)=1.0
+.nodeset v(xservo1.drive)=0.92 v(xservo1.dummy)=0.92 v(xservo1.follower)=0.334 v(xservo1.copy)=0.81
+.nodeset v(xservo2.tail)=1.15 v(xservo2.left)=0.337 v(xservo2.right)=0.337 v(xservo2.turn)=1.0
+.nodeset v(xservo2.drive)=0.92 v(xservo2.dummy)=0.92 v(xservo2.follower)=0.334 v(xservo2.copy)=0.81
+
 .control
 set num_threads=1
 ac dec 20 0.01 1g
