@@ -4,6 +4,9 @@
 
 * the hold logic of the shaper needs more operating-point iterations than the default 100
 .option itl1=1000 itl2=1000
+* hit rests low; without the guess the DC solver can stop the discriminator's latch halfway, where the
+* trim logic's input bridge toggles at every iteration and the operating point fails
+.nodeset v(hit)=0
 
 * supply and front-end pin
 vsupply vdd_source 0 pwl(0 {vdd*(1-powerup)} 1u {vdd})

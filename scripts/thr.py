@@ -162,7 +162,16 @@ class Channel:
         if self.prepared == key:
             return
         self.forced(0.0, code, temp, vdd, leakage)
-        first = node_voltages(self.spice.send("op", "print all"))
+        self.prepared = key
+        try:
+            printed = self.spice.send("op", "print all")
+        except MeasureError:
+            printed = "simulation(s) aborted"
+        if re.search(r"simulation\(s\) aborted", printed):
+            # some samples reach their operating point only through the transient's own start; their runs
+            # then go on without a guess, as slowly as before
+            return
+        first = node_voltages(printed)
         self.spice.restart([f".nodeset v({name})={value:.9g}" for name, value in first.items()])
         self.forced(0.0, code, temp, vdd, leakage)
         second = node_voltages(self.spice.send("op", "print all"))
@@ -170,7 +179,6 @@ class Channel:
         if difference > self.SAME_POINT_V:
             raise MeasureError(f"the restarted ngspice found another operating point ({node} moved by "
                                f"{difference * 1e3:.3g} mV), so it may not hold the same mismatch sample")
-        self.prepared = key
 
     def fires(self, charge_fc, code, temp, vdd, leakage=10e-9):
         """Whether one detector pulse of charge_fc raises hit with the code forced through the pins."""
