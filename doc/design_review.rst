@@ -190,3 +190,21 @@ Later cases
      - Keepers tie the expired timers to the supply. Each shooting run is its own batch ngspice, and every
        load run checks that it starts with the loops tracking.
      - ``func`` at every corner (design note "Operating point under .ic in a piped ngspice session").
+   * - 21
+     - The hold logic's first inverter, driven by the slow output of the hold comparator, drew a crowbar
+       current of up to 34 uA while a pulse rose. Through the supply's 0.5 Ohm it moved ``vdd_fe``, which
+       the CSA's input device takes as charge on the 100 pF detector, and the trimmed threshold at tt
+       moved by -0.25 fC from 27 to 125 C.
+     - Breaks the temperature term, risks the trimmed threshold
+     - A 2 uA footer on that inverter, headers on the timers' and freeze inverters (design note "Hold
+       logic pulling the front end's supply").
+     - ``make drift`` (``results/drift.txt``) and ``thr`` at -40 and 125 C in ``signoff run``.
+   * - 22
+     - Every operating point of the whole channel needed gmin stepping, near ten times the time of a
+       4.5 us transient, so ``thr`` with its 48 runs no longer fitted the CI time.
+     - Slows CI past its aim
+     - The bisections restart ngspice once with the operating point at their conditions as
+       ``.nodeset``, and check that the restarted process finds the same point (the same mismatch
+       sample). ``thr`` at tt and 125 C gave the same errors as the runs without it on the 5 samples
+       that both finished.
+     - The unit tests of the operating point parser, and ``thr`` in ``signoff run``.

@@ -27,49 +27,62 @@ trim.
 
 ## Results
 
-Figures from `signoff run signoff/channel.toml` (all rows) and `signoff sim signoff/channel.toml dac`
-at the three corners of the specification, on 2026-12-22, on the schematic of every block with estimated
-wire loads. They predate the drawn core, and none comes from the model, which does not exist yet.
-The worst value over corners, temperatures and mismatch samples is given.
+Figures from `signoff run signoff/channel.toml` on 2026-12-23 at the three corners of the
+specification, with the drawn core `tcore` as its extracted netlist and every other block as its
+schematic, with estimated wire loads. None comes from the model, which does not exist yet. The worst
+value over corners, temperatures and mismatch samples is given. The `loops` row comes from
+`signoff sim signoff/channel.toml loops` at the three corners after its bench gained the operating
+point's guess (failure note "Shaper loop bench settling in a railed state"), and one `thr` run that gave
+no value in the full run (ss_cold, 125 C, sample 3, failure note "Operating points of the whole
+channel") was repeated by `signoff sim signoff/channel.toml thr --corner ss_cold --at temp=125
+--samples 3`.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
 | function at typical (`typ.errors`) | 0 | 0 | tt | met |
-| function at every corner (`func.errors`) | 0 | 0 | all three | met |
-| threshold after trim (`thr.err_fc`), 48 runs | at most 0.5 fC | 0.379 fC | tt, -40 C, sample 7 | met |
-| threshold after trim, stretch | at most 0.3 fC | 0.379 fC | 6 of 48 runs above | missed (stretch) |
-| ENC (`noise.enc_e`) | at most 2500 e | 2409 e | ff_hot | met |
-| ENC, stretch | at most 1800 e | 2409 e | all three above | missed (stretch) |
-| leakage shift at 125 C (`leak.shift_fc`) | at most 0.5 fC | 0.006 fC, one bisection step | ss_cold | met |
+| function at every corner (`func.errors`), with the 200 fC and 3.5 fC load trains | 0 | 0 | all three | met |
+| threshold after trim (`thr.err_fc`), 48 runs, extracted core | at most 0.5 fC | 0.465 fC | ff_hot, 125 C, sample 6 | met |
+| threshold after trim, stretch | at most 0.3 fC | 0.465 fC | 4 of 47 runs above | missed (stretch) |
+| ENC (`noise.enc_e`) | at most 2500 e | 2236 e | ff_hot | met |
+| ENC, stretch | at most 1800 e | 2236 e | all three above | missed (stretch) |
+| leakage shift at 125 C (`leak.shift_fc`) | at most 0.5 fC | 0.0059 fC, one bisection step | tt | met |
 | flags after a large pulse (`recov.extra_flags`) | 0 | 0 | all three | met |
-| baseline 10 us after 200 fC (`recov.baseline_fc`) | at most 1 fC | 0.64 fC | ff_hot | met |
-| CSA input current (`noise.input_ua`) | at least 80 uA | 85.7 uA | ss_cold | met |
-| CSA phase margin, 0 pF | at least 55 deg | 83.8 deg | ff_hot | met |
-| CSA phase margin, 100 pF | at least 55 deg | 93.0 deg | tt | met |
-| bias start-up (`startup.settle_us`) | at most 50 us | 28.3 us | ss_cold, 1 ms ramp | met |
-| power at typical (`power.uw`) | at most 600 uW | 357 uW | tt | met |
-| other loops (`loops.min_pm_deg`) | at least 45 deg | 79.0 deg | ff_hot | met |
+| baseline 10 us after 200 fC (`recov.baseline_fc`) | at most 1 fC | 0.666 fC | ss_cold | met |
+| CSA input current (`noise.input_ua`) | at least 80 uA | 100.4 uA | ss_cold | met |
+| CSA phase margin, 0 pF | at least 55 deg | 84.0 deg | ff_hot | met |
+| CSA phase margin, 100 pF | at least 55 deg | 95.0 deg | tt | met |
+| bias start-up (`startup.settle_us`) | at most 50 us | 27.3 us | ss_cold, 1 ms ramp | met |
+| power at typical (`power.uw`) | at most 600 uW | 378 uW | tt | met |
+| other loops (`loops.min_pm_deg`) | at least 45 deg | 79.6 deg | ss_cold | met |
 | model, logic bench, flow | | | | not built |
 
-The table predates the centred DAC and the CSA bias with a third of its current from the bandgap voltage.
-With them, the DAC's full-scale step moves by at most 0.26% (tt), 0.16% (ss_cold) and 0.25% (ff_hot) from
-its 27 C value between -40 and 125 C (`signoff sim signoff/channel.toml dac`, schematic), and the trimmed
-threshold of the typical sample moves by at most 0.055 fC (tt), 0.070 fC (ss_cold) and 0.055 fC (ff_hot)
-between 27 C and either end of the range (`signoff sim signoff/channel.toml drift`, schematic). The
-shares of that change are given in the failure note "Temperature drift of the trimmed threshold".
+Under load (`func`, same run), the baseline moves by at most 0.0079 fC under the 200 fC train and
+0.0112 fC under the 3.5 fC train (ff_hot), and returns within 0.0001 fC over the first millisecond after
+a 200 fC burst. At ff_hot the 3.5 fC trains with hold duties of 35 and 84% move it by -0.013 and +0.118
+fC, a spread of 0.131 fC against the aim of 0.05 fC, listed in `signoff/pending`. A train that holds
+the loops for good lets the held integrators drift by up to 0.027 fC per ms (ff_hot). The hold level
+reads 13.7 to 18.7 mV, 1.6 to 1.75 fC at each corner's gain (`recov`), and the noise rectification share of the
+baseline is below 0.0001 fC (`noise`).
 
-`make trim TARGET_FC=4` at tt and 27 C gave codes 17 and 18 and thresholds of 4.090 and 4.004 fC on two mismatch samples (`results/trim.txt`, schematic). A
-detector pulse 0.01 fC below the forced-code threshold, fired right after the search with the code held in
-the register, still raised `hit` on both samples. This listed miss comes from the baseline sag left by the
-search's own test pulses and is described in `doc/failures/trim-probe-sag.rst`.
+The trimmed threshold of the typical sample at tt moves by +0.111 fC to -40 C and -0.109 fC to 125 C
+(bisection of the forced code 13 on the netlist of `drift`, schematic channel, extracted core; failure
+note "Hold logic pulling the front end's supply"). On the mismatch samples the change is larger: sample 3
+at tt reads 3.99 fC at -40 C and 4.40 fC at 125 C with the same code (`thr` above), 0.41 fC over the
+range, so the budget's temperature term of 0.15 fC holds on the typical sample only and is listed.
 
-The channel now simulates the extracted netlist of the drawn core `tcore` (discriminator, DAC and R_TH,
-`doc/tcore.rst`). `signoff sim signoff/channel.toml thr --corner tt` on it gave at most 0.371 fC after
-trim over 16 runs (-40 C, sample 7, against 0.379 fC on the schematic), above the 0.3 fC stretch row in
-that run only, with searched codes from 12 to 25, 2026-12-22, with the other blocks as schematics.
-`signoff run signoff/tcore.toml` finds the core clean in DRC, matched in LVS and without a missed, extra
-or out-of-order decision over every code with `rnd` 0 and 1 at the three corners with four mismatch
-samples (extracted layout).
+`make trim TARGET_FC=4` at tt and 27 C gave codes 17 and 18 and thresholds of 4.090 and 4.004 fC on two
+mismatch samples (`results/trim.txt`, schematic, before the baseline holder). A detector pulse 0.01 fC
+below the forced-code threshold, fired right after the search with the code held in the register, still
+raised `hit` on both samples. This listed miss comes from the baseline sag left by the search's own test
+pulses and is described in the failure note "Searched code reads lower than the forced code"; it has not
+been run again on the present circuit.
+
+`signoff run signoff/tcore.toml` finds the drawn core clean in DRC, matched in LVS and without a missed,
+extra or out-of-order decision over every code with `rnd` 0 and 1 at the three corners with four
+mismatch samples (extracted layout), and the planted layout fault fails its LVS (`doc/tcore.rst`).
+
+`make corners` and `make mc SEEDS=40` record the threshold before and after trim at -40, 27 and 125 C
+(`results/corners.txt`, `results/mc.txt`); what those records hold is said in `signoff/pending`.
 
 ![make typ](doc/typ.png)
 
@@ -95,7 +108,8 @@ make test    # builds everything, runs the measurement tests, signoff run, and p
 | `make powerup` | the whole channel from a 1 us supply ramp for 100 ms at every corner, the time until the baseline is ready, in `results/powerup.txt` |
 | `make spacing` | the loops' periodic steady state under 4 fC test pulses 0.5 ms apart at tt, the baseline shift in `results/spacing.txt` |
 | `make unit` | the tests of the measurement code |
-| `make test` | `make`, `make unit`, the pending list, the `dac` and `drift` benches at each corner (no locked row reads them, so `signoff run` leaves them out), `signoff run signoff/tcore.toml` and `signoff run signoff/channel.toml` |
+| `make test` | `make`, `make unit`, the pending list, the `dac` bench at each corner (no locked row reads it, so `signoff run` leaves it out), `signoff run signoff/tcore.toml` and `signoff run signoff/channel.toml` |
+| `make drift` | the trimmed threshold's change from 27 C to -40 and 125 C on the typical sample at every corner, split into the shares of the CSA, shaper, DAC, servo and discriminator, in `results/drift.txt` |
 | `make corners` | the threshold before and after trim at every corner and at -40, 27 and 125 C on the typical sample, in `results/corners.txt` |
 | `make mc SEEDS=40` | the same over SEEDS mismatch samples at every corner, in `results/mc.txt`, with the histogram `doc/mc-histogram.png` |
 | `make crossings` | the shortest bench of every block once at each crossing of the specification's ranges, in `results/crossings.txt` |
@@ -194,7 +208,7 @@ Benches are in `benches/`, their measurement scripts in `scripts/`, the sign-off
 |---|---|---|
 | `in` | in | detector node, DC coupled |
 | `vdd`, `vss` | supply | 1.62 to 1.98 V |
-| `vdd_fe` | supply | source of the CSA input device, tied to `vdd` in the benches |
+| `vdd_fe` | supply | source of the CSA input device, tied to `vdd` in the benches behind the same 0.5 Ohm; a change of the channel's supply current of 1 uA there reads as 0.05 fC at the input, so `vdd_fe` is best bonded to its own pad |
 | `clk` | in | 10 MHz trim clock, may stop after the trim |
 | `rst_n` | in | asynchronous reset of the trim logic: code 15, `rnd` 1, `done` 0 |
 | `trim_start` | in | starts the search on its rising edge |
