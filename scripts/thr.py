@@ -126,6 +126,7 @@ class Channel:
         self.folder = folder
         self.runs = 0
         self.prepared = None
+        self.notes = []
 
     def search(self, target_fc, probe_fc=None):
         """Run the trim logic's search and return the code, rnd and done at its end.
@@ -170,6 +171,7 @@ class Channel:
         if re.search(r"simulation\(s\) aborted", printed):
             # some samples reach their operating point only through the transient's own start; their runs
             # then go on without a guess, as slowly as before
+            self.log_note("the operating point needs the transient's start; the runs go on without a guess")
             return
         first = node_voltages(printed)
         self.spice.restart([f".nodeset v({name})={value:.9g}" for name, value in first.items()])
@@ -177,8 +179,15 @@ class Channel:
         second = node_voltages(self.spice.send("op", "print all"))
         difference, node = largest_difference(first, second)
         if difference > self.SAME_POINT_V:
-            raise MeasureError(f"the restarted ngspice found another operating point ({node} moved by "
-                               f"{difference * 1e3:.3g} mV), so it may not hold the same mismatch sample")
+            # the guess led to another state of the hold logic or a loop (the DC solver finds more than one
+            # near the timers' nA currents); the runs then go on from the deck alone, as slowly as before
+            self.log_note(f"the guessed operating point moved {node} by {difference * 1e3:.3g} mV; "
+                          "the runs go on without a guess")
+            self.spice.restart([])
+
+    def log_note(self, text):
+        self.spice.log.write(f"thr: {text}\n")
+        self.notes.append(text)
 
     def fires(self, charge_fc, code, temp, vdd, leakage=10e-9):
         """Whether one detector pulse of charge_fc raises hit with the code forced through the pins."""
@@ -366,6 +375,7 @@ def main():
         "q_fc": f"{trimmed:.4f}",
         "code": f"{code}",
         "bisection_runs": f"{channel.runs}",
+        "unguessed_points": f"{len(channel.notes)}",
     }
     if untrimmed is not None:
         figures["q_untrimmed_fc"] = f"{untrimmed:.4f}"

@@ -24,3 +24,8 @@ Fix
   bias core's bipolar transistors, and once in a bisection. The channel bench now guesses ``hit`` low,
   which let both failed searches converge at 27 C (``op`` on their decks). A sample whose ``op`` still
   fails bisects without a guess, as before.
+  When the restarted process lands in another state of the hold logic or a loop (the DC solver finds
+  more than one near the timers' nA currents, as on ss_cold, 125 C, sample 3), or the first ``op`` fails,
+  the runs go on from the deck alone as before, and ``thr`` prints how often that happened
+  (``unguessed_points``). The channel bench also guesses the loops' tracking state and the expired hold
+  timers.
