@@ -2,7 +2,7 @@ CELLS := csa lcc shaper disc tdac tcore bias
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists cosim trains typ trim test unit powerup spacing crossings corners mc layout drift
+.PHONY: all netlists cosim trains typ trim test unit powerup spacing crossings corners mc mc-record layout drift
 all: netlists cosim trains build/layout/tcore.gds
 
 netlists: $(NETLISTS)
@@ -92,6 +92,11 @@ mc: all
 	python3 scripts/thr_record.py --made-by mc --corners $(RECORD_CORNERS) --samples $(SEEDS) --target-fc $(TARGET_FC) \
 	  -j $(JOBS) --out build/mc --record results/mc.txt --plot doc/mc-histogram.png
 
+# the record of a make mc run that was stopped, from the samples that finished; the rest are NOT RUN
+mc-record:
+	python3 scripts/thr_record.py --made-by mc --from-lines --corners $(RECORD_CORNERS) --samples $(SEEDS) -j $(JOBS) \
+	  --target-fc $(TARGET_FC) --out build/mc --record results/mc.txt --plot doc/mc-histogram.png
+
 # time from power-up until the baseline is ready, at every corner; WAIT_CYCLES of the trim rests on it
 powerup: all
 	@mkdir -p results
@@ -122,8 +127,11 @@ unit:
 test: all unit
 	@echo "signoff/pending:" && cat signoff/pending
 	signoff sim signoff/channel.toml dac --corner tt,ss_cold,ff_hot -j 3 --out build/signoff/dac
-	signoff run signoff/tcore.toml
-	signoff run signoff/channel.toml
+	@# the drawn core's sign-off fills the cores that the channel's long single runs leave idle
+	signoff run signoff/tcore.toml > build/tcore-signoff.log 2>&1 & core=$$!; \
+	signoff run signoff/channel.toml; channel=$$?; \
+	wait $$core; core_status=$$?; cat build/tcore-signoff.log; \
+	test $$channel -eq 0 && test $$core_status -eq 0
 
 # the trimmed threshold's change from 27 C to -40 and 125 C, split into the shares of its parts, on
 # the typical sample at every corner

@@ -205,6 +205,7 @@ Later cases
      - Slows CI past its aim
      - The bisections restart ngspice once with the operating point at their conditions as
        ``.nodeset``, and check that the restarted process finds the same point (the same mismatch
-       sample). ``thr`` at tt and 125 C gave the same errors as the runs without it on the 5 samples
-       that both finished.
+       sample), or go on without a guess when it does not. The two runs of a sample share its search.
+       ``thr`` at tt and 125 C gave the same errors as the runs without the guess on the 5 samples that
+       both finished.
      - The unit tests of the operating point parser, and ``thr`` in ``signoff run``.

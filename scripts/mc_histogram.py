@@ -43,7 +43,7 @@ def plot(record, image, target):
 
     rows = read_record(record)
     limit = row_limit(read_config("signoff/channel.toml")[2], "threshold_trimmed")
-    done = [row for row in rows if not row["status"].startswith("FAILED")]
+    done = [row for row in rows if not row["status"].startswith(("FAILED", "NOT RUN"))]
     if not done:
         raise MeasureError(f"{record} holds no measured run")
     failed = sum(row["status"].startswith("FAILED") for row in rows)

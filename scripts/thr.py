@@ -229,6 +229,28 @@ class Channel:
         return trimmed, untrimmed, lsb
 
 
+def shared_search(channel, target):
+    """The trim search of this sample, shared by the runs of its other temperatures.
+
+    The search runs at 27 C and 1.8 V whatever the run's conditions, so the runs of one sample at one
+    corner find the same code; the first run searches and the others read its result, waiting on a lock
+    while it runs. Returns the search's code, rnd and done, and whether they were read."""
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    key = f"{os.environ.get('SIGNOFF_CORNER') or 'corner'}-{os.environ.get('SIGNOFF_SEED') or 'typical'}-{target:g}"
+    cache = folder.parent / f"search-{key}.json"
+    with open(folder.parent / f"search-{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if cache.is_file():
+            try:
+                code, rnd, done = json.loads(cache.read_text())
+                return int(code), int(rnd), bool(done), True
+            except (ValueError, TypeError) as error:
+                raise MeasureError(f"the shared search result {cache} cannot be read: {error}") from None
+        code, rnd, done = channel.search(target)
+        cache.write_text(json.dumps([code, rnd, bool(done)]))
+        return code, rnd, done, False
+
+
 def write_deck(folder, header, netlist, extra=(), name="thr.sp"):
     """The channel bench with $ROOT filled in, plus the bisection's own detector pulse and any extra lines."""
     channel = (ROOT / "spice" / "channel.spice").read_text().replace("$ROOT", str(ROOT))
@@ -348,7 +370,7 @@ def main():
 
     folder, temp, vdd, spice, channel = open_run()
     try:
-        code, rnd, done = channel.search(target)
+        code, rnd, done, shared = shared_search(channel, target)
         if not done or rnd != 1:
             raise MeasureError(f"the search ended with done {done} and rnd {rnd}")
 
@@ -376,6 +398,7 @@ def main():
         "code": f"{code}",
         "bisection_runs": f"{channel.runs}",
         "unguessed_points": f"{len(channel.notes)}",
+        "search_shared": f"{int(shared)}",
     }
     if untrimmed is not None:
         figures["q_untrimmed_fc"] = f"{untrimmed:.4f}"

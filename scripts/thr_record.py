@@ -62,11 +62,12 @@ def code_ok(code):
     return CODE_MARGIN <= code <= CODE_END - CODE_MARGIN
 
 
-def record_rows(entries, corners, temps, samples, limit, said=None):
+def record_rows(entries, corners, temps, samples, limit, said=None, not_run=None):
     """Table rows of the record, a failing or missing run included, in corner and seed order.
 
     samples is the count of runs expected at each corner (1 on the typical sample), and said holds
-    what signoff sim printed of the bench's failures, by corner."""
+    what signoff sim printed of the bench's failures, by corner. With not_run, a missing run is
+    recorded as NOT RUN with that reason instead of as a failure."""
     said = said or {}
     rows = []
     for corner in corners:
@@ -90,8 +91,9 @@ def record_rows(entries, corners, temps, samples, limit, said=None):
                              "-" if code is None else str(code), "-" if code is None else str(int(code_ok(code))),
                              "-", "-", "-", "-", f"FAILED {reason}"])
         for _ in range(samples - len(runs)):
-            rows.append([corner, "?", "-", "-", "-", "-", "-", "-", "-", "-",
-                         f"FAILED no record line{'; signoff sim said: ' + said[corner] if corner in said else ''}"])
+            status = (f"NOT RUN {not_run}" if not_run else
+                      f"FAILED no record line{'; signoff sim said: ' + said[corner] if corner in said else ''}")
+            rows.append([corner, "?", "-", "-", "-", "-", "-", "-", "-", "-", status])
     return rows
 
 
@@ -130,6 +132,7 @@ def columns(rows):
 def write_record(path, target, header, rows, summary, limit, stretch):
     # a failing or missing sample has exactly one FAILED row
     failed = sum(row[10].startswith("FAILED") for row in rows)
+    not_run = sum(row[10].startswith("NOT RUN") for row in rows)
     missed = sum(row[10] == "MISSED" for row in rows)
     near_end = {(row[0], row[1]) for row in rows if row[5] == "0"}
     lines = [*header,
@@ -142,7 +145,7 @@ def write_record(path, target, header, rows, summary, limit, stretch):
                         "q_untrimmed_mean", "q_untrimmed_sigma", "q_fc_mean", "q_fc_sigma", "err_fc_worst",
                         "over_limit", "over_stretch"]] + summary), "",
              f"{missed} runs over {limit:g} fC, {len(near_end)} samples with a code within {CODE_MARGIN} of an end, "
-             f"{failed} samples failed"]
+             f"{failed} samples failed" + (f", {not_run} samples not run" if not_run else "")]
     path.write_text("\n".join(lines) + "\n")
     return missed, len(near_end), failed
 
@@ -162,10 +165,10 @@ def read_record(path):
         if not line.strip():
             break
         words = line.split(maxsplit=len(names) - 1)
-        if len(words) != len(names) or not words[-1].startswith(("met", "MISSED", "FAILED")):
+        if len(words) != len(names) or not words[-1].startswith(("met", "MISSED", "FAILED", "NOT RUN")):
             raise MeasureError(f"{path}:{number}: not a row of the record")
         row = dict(zip(names, words))
-        if not row["status"].startswith("FAILED"):
+        if not row["status"].startswith(("FAILED", "NOT RUN")):
             try:
                 for name in ("temp", "vdd", *FIELDS):
                     row[name] = float(row[name])
@@ -189,6 +192,8 @@ def main():
     parser.add_argument("--out", required=True)
     parser.add_argument("-j", "--cores", type=int, default=2)
     parser.add_argument("--plot", metavar="PNG", help="histogram of the record")
+    parser.add_argument("--from-lines", action="store_true",
+                        help="write the record from the lines of a run that was stopped, without running")
     arguments = parser.parse_args()
 
     corners = arguments.corners.split(",")
@@ -210,28 +215,39 @@ def main():
     out = ROOT / arguments.out
     out.mkdir(parents=True, exist_ok=True)
     lines = out / "thr_temps.jsonl"
-    lines.unlink(missing_ok=True)
     command = ["signoff", "sim", "signoff/channel.toml", BENCH, "--corner", ",".join(corners)]
     if arguments.samples:
         command += ["--samples", str(arguments.samples), "--seed", str(arguments.seed)]
     command += ["-j", str(arguments.cores), "--out", f"{arguments.out}/signoff"]
-    environment = dict(os.environ, THR_RECORD=str(lines), TARGET_FC=arguments.target_fc)
-    run = subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True)
-    said = run.stdout + run.stderr
-    (out / "signoff.log").write_text(said)
-    if run.returncode not in (0, 1):
-        sys.exit(f"thr_record: signoff sim exited with {run.returncode}, nothing recorded: {said.strip()}")
-    netlists = next((line.removeprefix("Not a sign-off. ") for line in said.splitlines()
-                     if line.startswith("Not a sign-off. ")), "not given by signoff sim")
+    if arguments.from_lines:
+        # a stopped run leaves its finished samples in the lines; the others are recorded as not run
+        if not lines.is_file():
+            sys.exit(f"thr_record: no lines in {lines} to write the record from")
+        said, messages = "", {}
+        not_run = "the run was stopped before this sample finished"
+        netlists = "as in the stopped run"
+        stopped = ["# from the lines of a run that was stopped before every sample finished"]
+    else:
+        lines.unlink(missing_ok=True)
+        environment = dict(os.environ, THR_RECORD=str(lines), TARGET_FC=arguments.target_fc)
+        run = subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True)
+        said = run.stdout + run.stderr
+        (out / "signoff.log").write_text(said)
+        if run.returncode not in (0, 1):
+            sys.exit(f"thr_record: signoff sim exited with {run.returncode}, nothing recorded: {said.strip()}")
+        netlists = next((line.removeprefix("Not a sign-off. ") for line in said.splitlines()
+                         if line.startswith("Not a sign-off. ")), "not given by signoff sim")
+        messages = bench_messages(said, BENCH)
+        not_run, stopped = None, []
 
     try:
         entries = read_entries(lines)
-        table = record_rows(entries, corners, temps, max(arguments.samples, 1), limit, bench_messages(said, BENCH))
+        table = record_rows(entries, corners, temps, max(arguments.samples, 1), limit, messages, not_run)
     except MeasureError as error:
         sys.exit(f"thr_record: {error}")
     header = [f"# written by make {arguments.made_by} (scripts/thr_record.py) at commit {revision()}",
               f"# command: THR_RECORD={arguments.out}/thr_temps.jsonl TARGET_FC={arguments.target_fc} {' '.join(command)}",
-              f"# netlists: {netlists}"]
+              f"# netlists: {netlists}", *stopped]
     record = ROOT / arguments.record
     record.parent.mkdir(parents=True, exist_ok=True)
     missed, near_end, failed = write_record(record, float(arguments.target_fc), header, table,
@@ -243,9 +259,9 @@ def main():
             plot(record, ROOT / arguments.plot, float(arguments.target_fc))
         except MeasureError as error:
             sys.exit(f"thr_record: no histogram: {error}")
-    if missed or near_end or failed:
-        sys.exit(f"thr_record: {missed} runs over the limit, {near_end} codes near an end, {failed} samples failed, "
-                 f"see {arguments.record}")
+    if missed or near_end or failed or not_run:
+        sys.exit(f"thr_record: {missed} runs over the limit, {near_end} codes near an end, {failed} samples failed"
+                 f"{', and the run was stopped' if not_run else ''}, see {arguments.record}")
 
 
 if __name__ == "__main__":

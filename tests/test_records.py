@@ -282,3 +282,35 @@ class Sweep(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class StoppedRecord(unittest.TestCase):
+    def test_missing_runs_are_not_run_not_failed(self):
+        entries = read_entries(CASES / "thr_temps.jsonl")[:1]
+        rows = record_rows(entries, ["tt"], TEMPS, 3, 0.5, not_run="stopped")
+        self.assertEqual([row[10] for row in rows[-2:]], ["NOT RUN stopped", "NOT RUN stopped"])
+        self.assertFalse(any(row[10].startswith("FAILED") for row in rows))
+
+    def test_round_trip_counts_not_run_apart(self):
+        entries = read_entries(CASES / "thr_temps.jsonl")[:1]
+        rows = record_rows(entries, ["tt"], TEMPS, 3, 0.5, not_run="stopped")
+        summary = summary_rows(rows, ["tt"], TEMPS, 0.3)
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "mc.txt"
+            counts = write_thr(path, 4.0, ["# written by make mc (test) at commit abc"], rows, summary, 0.5, 0.3)
+            text = path.read_text()
+            read = read_record(path)
+        self.assertEqual(counts[2], 0)
+        self.assertIn("0 samples failed, 2 samples not run", text)
+        self.assertEqual(sum(row["status"].startswith("NOT RUN") for row in read), 2)
+
+    def test_garbled_status_refused(self):
+        entries = read_entries(CASES / "thr_temps.jsonl")[:1]
+        rows = record_rows(entries, ["tt"], TEMPS, 2, 0.5, not_run="stopped")
+        summary = summary_rows(rows, ["tt"], TEMPS, 0.3)
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "mc.txt"
+            write_thr(path, 4.0, ["# written by make mc (test)"], rows, summary, 0.5, 0.3)
+            path.write_text(path.read_text().replace("NOT RUN stopped", "NOTRUN stopped"))
+            with self.assertRaises(MeasureError):
+                read_record(path)

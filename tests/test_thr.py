@@ -83,3 +83,39 @@ class OperatingPoint(unittest.TestCase):
     def test_different_nodes_refused(self):
         with self.assertRaises(MeasureError):
             largest_difference({"a": 0.5, "b": 1.0}, {"a": 0.5, "c": 1.0})
+
+
+class SharedSearch(unittest.TestCase):
+    class Channel:
+        def __init__(self, result):
+            self.result, self.calls = result, 0
+
+        def search(self, target):
+            self.calls += 1
+            return self.result
+
+    def run_in(self, folder, channel, seed):
+        import os
+        from unittest import mock
+        from thr import shared_search
+        run = Path(folder) / f"tt_temp_-40_sample_{seed}"
+        run.mkdir(exist_ok=True)
+        with mock.patch.dict(os.environ, {"SIGNOFF_DIR": str(run), "SIGNOFF_CORNER": "tt", "SIGNOFF_SEED": seed}):
+            return shared_search(channel, 4.0)
+
+    def test_second_run_reads_the_first(self):
+        import tempfile
+        with tempfile.TemporaryDirectory() as folder:
+            first, second = self.Channel((14, 1, True)), self.Channel((3, 0, False))
+            self.assertEqual(self.run_in(folder, first, "3"), (14, 1, True, False))
+            self.assertEqual(self.run_in(folder, second, "3"), (14, 1, True, True))
+            self.assertEqual((first.calls, second.calls), (1, 0))
+            # another sample searches for itself
+            self.assertEqual(self.run_in(folder, second, "4"), (3, 0, False, False))
+
+    def test_garbled_result_refused(self):
+        import tempfile
+        with tempfile.TemporaryDirectory() as folder:
+            (Path(folder) / "search-tt-3-4.json").write_text("[14, 1")
+            with self.assertRaises(MeasureError):
+                self.run_in(folder, self.Channel((14, 1, True)), "3")

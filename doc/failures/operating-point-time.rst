@@ -29,3 +29,7 @@ Fix
   the runs go on from the deck alone as before, and ``thr`` prints how often that happened
   (``unguessed_points``). The channel bench also guesses the loops' tracking state and the expired hold
   timers.
+
+  The search then took near 3.5 of the 4.3 minutes of a ``thr`` run in CI, and the runs of one sample at
+  -40 and 125 C searched alike at 27 C and 1.8 V. The first of them now searches and the other reads its
+  code, waiting on a lock while it runs (``search_shared``).

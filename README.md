@@ -81,8 +81,12 @@ been run again on the present circuit.
 extra or out-of-order decision over every code with `rnd` 0 and 1 at the three corners with four
 mismatch samples (extracted layout), and the planted layout fault fails its LVS (`doc/tcore.rst`).
 
-`make corners` and `make mc SEEDS=40` record the threshold before and after trim at -40, 27 and 125 C
-(`results/corners.txt`, `results/mc.txt`); what those records hold is said in `signoff/pending`.
+`make corners` records the threshold before and after trim at -40, 27 and 125 C on the typical sample at
+the three corners: all nine points are within 0.5 fC, the worst 0.238 fC at ss_cold and -40 C
+(`results/corners.txt`, schematic channel, extracted core). `make mc SEEDS=40` was stopped for time;
+`results/mc.txt` and `doc/mc-histogram.png` hold the 58 samples that finished (35 at tt, 23 at ss_cold,
+none at ff_hot), all within 0.5 fC with the worst 0.473 fC (tt, 125 C), and 5 tt samples whose operating
+point failed, as listed in `signoff/pending`.
 
 ![make typ](doc/typ.png)
 
@@ -112,6 +116,7 @@ make test    # builds everything, runs the measurement tests, signoff run, and p
 | `make drift` | the trimmed threshold's change from 27 C to -40 and 125 C on the typical sample at every corner, split into the shares of the CSA, shaper, DAC, servo and discriminator, in `results/drift.txt` |
 | `make corners` | the threshold before and after trim at every corner and at -40, 27 and 125 C on the typical sample, in `results/corners.txt` |
 | `make mc SEEDS=40` | the same over SEEDS mismatch samples at every corner, in `results/mc.txt`, with the histogram `doc/mc-histogram.png` |
+| `make mc-record` | the record of a `make mc` run that was stopped, from the samples that finished, the others marked NOT RUN |
 | `make crossings` | the shortest bench of every block once at each crossing of the specification's ranges, in `results/crossings.txt` |
 
 The specification's `make model-check` and `make datasheet` are not built yet and are listed in
@@ -122,17 +127,17 @@ The specification's `make model-check` and `make datasheet` are not built yet an
 `make corners`, `make mc` and `make crossings` are too long for CI. Each writes its record with the
 command and the commit that made it, keeps every failing run in the record with its reason, and exits
 non-zero after writing when a run failed or missed. `JOBS` sets the number of ngspice runs at once (every
-core by default), and `RECORD_CORNERS` and `CROSSINGS` pick some corners for a short run. The three
-records have not been made on the current circuit yet, and the crossings stay listed in `signoff/pending`
-until they are.
+core by default), and `RECORD_CORNERS` and `CROSSINGS` pick some corners for a short run.
+`results/corners.txt` is made on the present circuit. The crossings have not been recorded on it and
+stay listed in `signoff/pending`, and what `results/mc.txt` holds is said there too.
 
 The threshold records use the command bench `thr_temps`, which has no row. It runs the trim search once
 a sample at 27 C and 1.8 V and then the charge bisection of `thr` at -40, 27 and 125 C at the corner's
 supply, all in one ngspice process, so that the mismatch sample stays the same. A run gives exactly the
 figures of `thr` at each temperature: on samples 10001 and 10002 at tt, the 125 C figures equal those of
-`thr` at 125 C and the 27 C figures those of `make trim`. A run takes about 3.6 CPU minutes at tt, against
-2 minutes for `thr` at one temperature, so `make mc SEEDS=40` takes near 430 CPU minutes, or about an
-hour on 8 cores. Each line of `results/mc.txt` is one sample at one temperature.
+`thr` at 125 C and the 27 C figures those of `make trim` (first channel). With the baseline holder a run
+takes near 6.6 CPU minutes (`make corners`: 19.7 CPU minutes for its three runs), so `make mc SEEDS=40`
+needs near 13 CPU hours, about 1.7 hours on 8 cores. Each line of `results/mc.txt` is one sample at one temperature.
 
 | column | meaning |
 |---|---|
@@ -141,7 +146,7 @@ hour on 8 cores. Each line of `results/mc.txt` is one sample at one temperature.
 | `q_untrimmed_fc` | threshold at the reset code 15 with `rnd` 1 |
 | `q_fc`, `err_fc` | threshold at the searched code, and its distance from the target |
 | `lsb_fc` | step size from the two thresholds |
-| `status` | `met`, `MISSED` (over the limit of the locked row `threshold_trimmed`), or `FAILED` with the reason |
+| `status` | `met`, `MISSED` (over the limit of the locked row `threshold_trimmed`), `FAILED` with the reason, or `NOT RUN` when the run was stopped first |
 
 The crossings are corners of `benches/crossings.toml`, which includes `signoff/channel.toml` and lies
 outside `signoff/`, so the sign-off run of CI never picks them up.
