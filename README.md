@@ -27,22 +27,18 @@ trim.
 
 ## Results
 
-Figures from `signoff run signoff/channel.toml` on 2026-12-23 at the three corners of the
+Figures from `signoff run signoff/channel.toml` as `.ci/run` ran it on a clean clone with an empty
+HOME on 2026-12-23 (the whole of CI took 31 min 23 s on 8 cores), at the three corners of the
 specification, with the drawn core `tcore` as its extracted netlist and every other block as its
 schematic, with estimated wire loads. None comes from the model, which does not exist yet. The worst
-value over corners, temperatures and mismatch samples is given. The `loops` row comes from
-`signoff sim signoff/channel.toml loops` at the three corners after its bench gained the operating
-point's guess (failure note "Shaper loop bench settling in a railed state"), and one `thr` run that gave
-no value in the full run (ss_cold, 125 C, sample 3, failure note "Operating points of the whole
-channel") was repeated by `signoff sim signoff/channel.toml thr --corner ss_cold --at temp=125
---samples 3`.
+value over corners, temperatures and mismatch samples is given.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
 | function at typical (`typ.errors`) | 0 | 0 | tt | met |
 | function at every corner (`func.errors`), with the 200 fC and 3.5 fC load trains | 0 | 0 | all three | met |
 | threshold after trim (`thr.err_fc`), 48 runs, extracted core | at most 0.5 fC | 0.465 fC | ff_hot, 125 C, sample 6 | met |
-| threshold after trim, stretch | at most 0.3 fC | 0.465 fC | 4 of 47 runs above | missed (stretch) |
+| threshold after trim, stretch | at most 0.3 fC | 0.465 fC | 5 of 48 runs above | missed (stretch) |
 | ENC (`noise.enc_e`) | at most 2500 e | 2236 e | ff_hot | met |
 | ENC, stretch | at most 1800 e | 2236 e | all three above | missed (stretch) |
 | leakage shift at 125 C (`leak.shift_fc`) | at most 0.5 fC | 0.0059 fC, one bisection step | tt | met |
@@ -56,7 +52,7 @@ channel") was repeated by `signoff sim signoff/channel.toml thr --corner ss_cold
 | other loops (`loops.min_pm_deg`) | at least 45 deg | 79.6 deg | ss_cold | met |
 | model, logic bench, flow | | | | not built |
 
-Under load (`func`, same run), the baseline moves by at most 0.0079 fC under the 200 fC train and
+Under load (`func`, same run), the baseline moves by at most 0.0080 fC under the 200 fC train and
 0.0112 fC under the 3.5 fC train (ff_hot), and returns within 0.0001 fC over the first millisecond after
 a 200 fC burst. At ff_hot the 3.5 fC trains with hold duties of 35 and 84% move it by -0.013 and +0.118
 fC, a spread of 0.131 fC against the aim of 0.05 fC, listed in `signoff/pending`. A train that holds
