@@ -171,8 +171,8 @@ Later cases
      - Risks the trimmed threshold
      - ``thr`` runs on the whole channel with the extracted core in place, at the same corners,
        temperatures and samples, held to 0.5 fC.
-     - ``thr`` at tt with the extracted core: at most 0.371 fC over 16 runs (-40 C, sample 7), against
-       0.379 fC on the schematic. Not yet: ss_cold and ff_hot. Listed as open.
+     - ``thr`` in ``signoff run`` with the extracted core at every corner: at most 0.465 fC over 48 runs
+       (ff_hot, 125 C, sample 6; clean-clone CI run of 2026-12-23).
    * - 19
      - A trim started soon after power-up decides its first bit while the baseline is still settling, and
        ``done`` rises with a wrong code.

@@ -285,19 +285,25 @@ if __name__ == "__main__":
 
 
 class StoppedRecord(unittest.TestCase):
-    def test_missing_runs_are_not_run_not_failed(self):
+    def rows(self, samples):
         entries = read_entries(CASES / "thr_temps.jsonl")[:1]
-        rows = record_rows(entries, ["tt"], TEMPS, 3, 0.5, not_run="stopped")
+        return record_rows(entries, ["tt"], TEMPS, samples, 0.5, not_run="stopped")
+
+    def written(self, folder, samples):
+        rows = self.rows(samples)
+        path = Path(folder) / "mc.txt"
+        counts = write_thr(path, 4.0, ["# written by make mc (test) at commit abc"], rows,
+                           summary_rows(rows, ["tt"], TEMPS, 0.3), 0.5, 0.3)
+        return path, counts
+
+    def test_missing_runs_are_not_run_not_failed(self):
+        rows = self.rows(3)
         self.assertEqual([row[10] for row in rows[-2:]], ["NOT RUN stopped", "NOT RUN stopped"])
         self.assertFalse(any(row[10].startswith("FAILED") for row in rows))
 
     def test_round_trip_counts_not_run_apart(self):
-        entries = read_entries(CASES / "thr_temps.jsonl")[:1]
-        rows = record_rows(entries, ["tt"], TEMPS, 3, 0.5, not_run="stopped")
-        summary = summary_rows(rows, ["tt"], TEMPS, 0.3)
         with tempfile.TemporaryDirectory() as folder:
-            path = Path(folder) / "mc.txt"
-            counts = write_thr(path, 4.0, ["# written by make mc (test) at commit abc"], rows, summary, 0.5, 0.3)
+            path, counts = self.written(folder, 3)
             text = path.read_text()
             read = read_record(path)
         self.assertEqual(counts[2], 0)
@@ -305,12 +311,8 @@ class StoppedRecord(unittest.TestCase):
         self.assertEqual(sum(row["status"].startswith("NOT RUN") for row in read), 2)
 
     def test_garbled_status_refused(self):
-        entries = read_entries(CASES / "thr_temps.jsonl")[:1]
-        rows = record_rows(entries, ["tt"], TEMPS, 2, 0.5, not_run="stopped")
-        summary = summary_rows(rows, ["tt"], TEMPS, 0.3)
         with tempfile.TemporaryDirectory() as folder:
-            path = Path(folder) / "mc.txt"
-            write_thr(path, 4.0, ["# written by make mc (test)"], rows, summary, 0.5, 0.3)
+            path, _ = self.written(folder, 2)
             path.write_text(path.read_text().replace("NOT RUN stopped", "NOTRUN stopped"))
             with self.assertRaises(MeasureError):
                 read_record(path)
