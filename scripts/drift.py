@@ -1,6 +1,9 @@
 """Temperature drift of the trimmed threshold, split into the shares of its parts.
 
-The code is searched at 27 C and 1.8 V as in thr, then held through the pins at each temperature."""
+The code is searched at 27 C and 1.8 V as in thr, then held through the pins at each temperature. The gains
+come from a pulse just under each temperature's threshold: the hold starts on the rising edge of such a
+pulse and its switching kicks the CSA input, so a smaller pulse, whose hold starts near its peak or not at
+all, gives gains that the threshold does not see."""
 
 import math
 import os
@@ -18,11 +21,18 @@ ROOT = Path(__file__).resolve().parents[1]
 TEMPS = (-40.0, 27.0, 125.0)
 REFERENCE = 27.0
 TARGET_FC = 4.0
-GAIN_FC = 2.0
 BASELINE_US = 0.5
 OPEN_LOOP_HZ = 1e3
 PARTS = ("csa", "shaper", "dac", "servo", "trip")
 PROBES = ("xchannel.csa_out", "xchannel.sh_out", "xchannel.vth", "xchannel.vref_sh", "hit")
+
+
+# steps under the threshold, in units of the bisection's resolution, for the gain pulse
+GAIN_STEPS = (1, 2, 4, 8)
+
+
+class GainPulseFired(MeasureError):
+    """The gain pulse raised hit."""
 
 
 def tag(celsius):
@@ -120,25 +130,39 @@ def buffer_probe(netlist):
     raise MeasureError("the netlist holds neither an extracted tcore nor the tdac schematic")
 
 
-def pulse_run(spice, folder, code, celsius, vdd, buffer):
-    """Levels before a GAIN_FC pulse and the gains after it, with the code forced through the pins."""
+def pulse_run(spice, folder, code, celsius, vdd, buffer, charge_fc):
+    """Levels before a pulse of charge_fc that must not fire and the gains after it, with the code forced
+    through the pins."""
     probes = PROBES[:4] + (buffer,) + PROBES[4:]
     spice.send("alterparam force=1", f"alterparam forced_code={code}", "alterparam clock_cycles=0",
-               f"alterparam pulse_at={thr.PULSE_US}e-6", "alterparam qtest=0", f"alterparam qpulse={GAIN_FC:.6f}",
+               f"alterparam pulse_at={thr.PULSE_US}e-6", "alterparam qtest=0", f"alterparam qpulse={charge_fc:.6f}",
                "alterparam ileak=10n", f"alterparam vdd={vdd}", "reset", f"option temp={celsius}")
     spice.send(f"tran 1n {thr.RUN_US}u 0 2n", "wrdata gain.dat " + " ".join(f"v({probe})" for probe in probes))
     time, (csa, shaper, vth, vref, vb, hit) = read_wrdata(folder / "gain.dat", len(probes))
     start = thr.PULSE_US * 1e-6
     if rising_edges(time, hit, 0.5 * vdd):
-        raise MeasureError(f"the {GAIN_FC:g} fC gain pulse raised hit at {celsius:g} C")
+        raise GainPulseFired(f"the {charge_fc:g} fC gain pulse raised hit at {celsius:g} C")
     before = (time >= start - BASELINE_US * 1e-6) & (time < start)
     if before.sum() < 2:
         raise MeasureError("no samples before the gain pulse")
-    row = step_response(time, csa, shaper, start, GAIN_FC)
+    row = step_response(time, csa, shaper, start, charge_fc)
     row["dac"] = (vth[before] - vref[before]).mean() * 1e3
     row["buffer"] = (vb[before] - vref[before]).mean() * 1e3
     row["servo"] = (shaper[before] - vref[before]).mean() * 1e3
     return row
+
+
+def gain_run(spice, folder, code, celsius, vdd, buffer, threshold_fc, steps=GAIN_STEPS):
+    """pulse_run just under the threshold: the bisection's midpoint lies less than its resolution above the
+    last charge that did not fire, but the gain run's finer time step can move the threshold by a little
+    more, so the pulse steps down until it does not fire."""
+    for step in steps:
+        charge = threshold_fc - step * thr.RESOLUTION_FC
+        try:
+            return pulse_run(spice, folder, code, celsius, vdd, buffer, charge)
+        except GainPulseFired:
+            continue
+    raise MeasureError(f"every gain pulse down to {charge:g} fC raised hit at {celsius:g} C")
 
 
 def open_loop_runs(folder, header, netlist):
@@ -171,8 +195,9 @@ def main():
         if not done or rnd != 1:
             raise MeasureError(f"the search ended with done {done} and rnd {rnd}")
         for celsius in TEMPS:
-            rows[celsius] = pulse_run(spice, folder, code, celsius, vdd, buffer)
-            rows[celsius]["q"] = channel.threshold(code, celsius, vdd, TARGET_FC - 2.0, TARGET_FC + 2.0)
+            charge = channel.threshold(code, celsius, vdd, TARGET_FC - 2.0, TARGET_FC + 2.0)
+            rows[celsius] = gain_run(spice, folder, code, celsius, vdd, buffer, charge)
+            rows[celsius]["q"] = charge
     except MeasureError as error:
         spice.close()
         sys.exit(f"drift: {error} (log in {folder / 'ngspice.log'})")

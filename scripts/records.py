@@ -79,6 +79,7 @@ def revision(root=ROOT):
 
 # a value, or a spread over mismatch samples such as 17..18(sigma 0.707)
 FIGURE_PAIR = re.compile(r"^[A-Za-z_][\w.\[\]()-]*=[^\s=,]+(\(sigma [^)\s]+\))?$")
+SHOWN_FIGURES = re.compile(r"^(.*?)( and (\d+) more)?$")
 ROW_LINE = re.compile(r"^row ([\w.-]+), ([^:]+): (.*)$")
 ROW_STATES = ("met", "missed", "not measured")
 
@@ -126,8 +127,13 @@ def parse_sim(text, corner, benches):
         bench, _, rest = line.partition(" ")
         where, colon, message = rest.partition(": ")
         if bench in benches and where == corner and colon:
-            if is_figures(message):
-                figures[bench] = [tuple(pair.split("=", 1)) for pair in message.split(", ")]
+            # signoff sim shows the first figures of a long list and counts the rest
+            shown, more, hidden = SHOWN_FIGURES.match(message).groups()
+            if is_figures(shown):
+                figures[bench] = [tuple(pair.split("=", 1)) for pair in shown.split(", ")]
+                if more:
+                    notes.append(f"note: signoff sim showed the first figures of {bench} and {hidden} more in "
+                                 "its run folder")
             else:
                 failures[bench] = message
             continue

@@ -158,3 +158,46 @@ class BufferProbe(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class GainRun(unittest.TestCase):
+    """The gain pulse steps down under the threshold until it does not fire."""
+
+    def run_with(self, fires_above_fc):
+        import drift
+        import thr
+
+        charges = []
+
+        def fake_pulse_run(spice, folder, code, celsius, vdd, buffer, charge_fc):
+            charges.append(charge_fc)
+            if charge_fc > fires_above_fc:
+                raise drift.GainPulseFired(f"{charge_fc} fired")
+            return {"charge": charge_fc}
+
+        original = drift.pulse_run
+        drift.pulse_run = fake_pulse_run
+        try:
+            return drift.gain_run(None, None, 14, 27.0, 1.8, "vb", 4.0), charges, thr.RESOLUTION_FC
+        finally:
+            drift.pulse_run = original
+
+    def test_first_step_when_it_does_not_fire(self):
+        row, charges, resolution = self.run_with(10.0)
+        self.assertEqual(charges, [4.0 - resolution])
+        self.assertAlmostEqual(row["charge"], 4.0 - resolution)
+
+    def test_steps_down_past_a_firing_pulse(self):
+        row, charges, resolution = self.run_with(4.0 - 1.5 * resolution_fc())
+        self.assertEqual(len(charges), 2)
+        self.assertAlmostEqual(row["charge"], 4.0 - 2 * resolution_fc())
+
+    def test_every_pulse_firing_fails(self):
+        with self.assertRaises(MeasureError):
+            self.run_with(0.0)
+
+
+def resolution_fc():
+    import thr
+
+    return thr.RESOLUTION_FC

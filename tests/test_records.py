@@ -39,6 +39,17 @@ class Printout(unittest.TestCase):
                                   "function_corners": "not measured"})
         self.assertTrue(parsed["netlists"].startswith("Schematic of csa"))
 
+    def test_long_figure_list_counts_the_rest(self):
+        text = sim_text().replace("settle_1ms_us=61.2\n", "settle_1ms_us=61.2 and 3 more\n")
+        parsed = parse_sim(text, "ff_hot_lv", BENCHES)
+        self.assertEqual(dict(parsed["figures"]["startup"])["settle_1ms_us"], "61.2")
+        self.assertNotIn("startup", parsed["failures"])
+        self.assertTrue(any("startup and 3 more" in note for note in parsed["notes"]))
+        for garbled in ("settle_1ms_us=61.2 and more\n", "settle_1ms_us=61.2 and three more\n"):
+            parsed = parse_sim(sim_text().replace("settle_1ms_us=61.2\n", garbled), "ff_hot_lv", BENCHES)
+            self.assertIn("startup", parsed["failures"])
+            self.assertNotIn("startup", parsed["figures"])
+
     def test_other_corner_is_not_understood(self):
         with self.assertRaises(MeasureError):
             parse_sim(sim_text(), "ss_cold_hv", BENCHES)
