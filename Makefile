@@ -106,6 +106,26 @@ powerup: all
 	  grep '^powerup ' build/powerup.log; } > results/powerup.txt
 	cat results/powerup.txt
 
+# the hold comparator's trip level above the held baseline at -40, 27 and 125 C, over SEEDS mismatch
+# samples at every corner
+hold-level: all
+	@mkdir -p results
+	signoff sim signoff/channel.toml hold_level --corner tt,ss_cold,ff_hot --samples $(SEEDS) -j $(JOBS) \
+	  --out build/hold_level > build/hold_level.log; status=$$?; cat build/hold_level.log; test $$status -eq 0
+	{ echo "# written by make hold-level from signoff sim signoff/channel.toml hold_level --samples $(SEEDS)"; \
+	  echo "# (schematic of the hold cell), levels in mV above the held baseline"; \
+	  grep '^hold_level ' build/hold_level.log; \
+	  echo "# samples whose level is at or below the held baseline, so that the hold trips at rest:"; \
+	  for corner in tt ss_cold ff_hot; do \
+	    cat build/hold_level/spec/hold_level/$${corner}_sample_*/command.log | awk -v corner=$$corner \
+	      '/^level_(m40|27|125)_mv = /{n[$$1]++; if ($$3 <= 0) z[$$1]++} \
+	       END{if (!n["level_m40_mv"] || !n["level_27_mv"] || !n["level_125_mv"]) exit 1; \
+	           printf "%s: -40 C %d of %d, 27 C %d of %d, 125 C %d of %d\n", corner, \
+	             z["level_m40_mv"], n["level_m40_mv"], z["level_27_mv"], n["level_27_mv"], \
+	             z["level_125_mv"], n["level_125_mv"]}' || exit 1; \
+	  done; } > results/hold_level.txt
+	cat results/hold_level.txt
+
 # drawn core: DRC, LVS and its function row, its picture, then the threshold on the extracted core at tt
 layout: all
 	signoff run signoff/tcore.toml

@@ -34,8 +34,8 @@ Plan review
      - I_LSB = V_BG / R_REF, with R_REF res_high_po of the width of R_TH.
      - ``dac`` (run by ``make test`` at every corner) prints the code 31 step at -40, 27 and 125 C and its
        largest drift from 27 C on the schematic: 0.26% at tt, 0.16% at ss_cold and 0.25% at ff_hot, after
-       the vref buffer was mended (failure note "DAC step drift at ff_hot"). ``drift`` (run by ``make test``
-       at every corner) splits the trimmed threshold's change with temperature into its shares.
+       the vref buffer was mended (failure note "DAC step drift at ff_hot"). ``make drift`` at every
+       corner splits the trimmed threshold's change with temperature into its shares.
        ``thr`` at -40 and 125 C at every corner.
    * - 3
      - A forced code had no rounding bit, so a code applied through the pins was a whole LSB off.
@@ -137,7 +137,8 @@ run. The faults below changed the plan (the baseline holder, the centred DAC and
      - ``drift`` splits the change from 27 C into the shares of the CSA and shaper gains, the DAC voltage,
        the servo offset and the discriminator's trip point. A third of the CSA bias now follows the
        bandgap over R_REF, which holds the charge gain.
-     - ``drift`` at every corner in ``make test``, and ``make mc SEEDS=40``.
+     - ``make drift`` at every corner (``results/drift.txt``), with its gains taken just under each
+       threshold (failure note "Temperature drift of the trimmed threshold"), and ``make mc SEEDS=40``.
    * - 16
      - A switch on a 50 pF integrator leaks near 46 pA at ff and 125 C, which rails a held servo when hot.
      - Blocks the load rows at 125 C if built that way
@@ -209,3 +210,14 @@ Later cases
        ``thr`` at tt and 125 C gave the same errors as the runs without the guess on the 5 samples that
        both finished.
      - The unit tests of the operating point parser, and ``thr`` in ``signoff run``.
+   * - 23
+     - The hold comparator's level, near 10 mV above the held baseline by design, spreads with mismatch
+       by 8.8 mV (one standard deviation) at tt and -40 C, so near one sample in ten trips at rest: its
+       holder times out, and the inverter after the comparator draws a standing supply current that
+       falls as a pulse rises, which the shared supply turns into charge at the CSA input.
+     - Voids the baseline holder on those samples, risks the trimmed threshold
+     - Not mended yet. Larger comparator devices with a 2 uA tail cut the spread to 3.6 mV, but left the
+       shooting of the 3.5 fC train at ff_hot without a steady state (failure note "Hold comparator on
+       its level at rest").
+     - ``make hold-level`` (``results/hold_level.txt``, 40 mismatch samples a corner); listed in
+       ``signoff/pending``.

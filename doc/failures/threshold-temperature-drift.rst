@@ -8,7 +8,8 @@ The drift bench
 ---------------
 
 ``drift`` searches the code at 27 C and 1.8 V as ``thr`` does, then at -40, 27 and 125 C, with that code
-forced, fires a 2 fC pulse that does not trip and finds the threshold by charge bisection. The threshold
+forced, finds the threshold by charge bisection and fires a pulse just under it that does not trip
+(a 2 fC pulse before the baseline holder, see "Gain pulse under the hold" below). The threshold
 is ``(dac - servo + trip) / gain``, so the change from 27 C splits exactly into five shares:
 
 .. list-table::
@@ -168,3 +169,60 @@ and on most samples shrinks toward 125 C, by up to three quarters of its size. T
 every sample therefore needs a smaller servo offset, or a smaller one in the baseline holder that
 replaces the servo, and a look at the shaper's gain against temperature under mismatch. Both are still
 open.
+
+Gain pulse under the hold
+-------------------------
+
+After the baseline holder went in, ``drift`` on the typical sample at tt split a change of -0.086 fC to
+125 C into a ``csa`` share of -0.765 fC and a ``trip`` share of +0.487 fC, and read the CSA's 10-90% fall
+as 937 ns at 125 C against 667 ns at 27 C (``make drift``, schematic channel, extracted core).
+
+Cause
+  The hold starts when the shaper output passes its level, near 15 mV. The 2 fC gain pulse peaks near
+  22 mV, so its hold started near its peak at 125 C (2.61 us against 2.03 us for 4 fC) and the switching
+  kicked the CSA output by about 0.3 mV where the step was read. A pulse near the threshold starts its
+  hold early on the rising edge, so the gains of the 2 fC pulse were not those that set the threshold,
+  and the ``trip`` share, which takes what the gains leave, held the difference.
+
+Fix
+  The gains come from a pulse just under each temperature's threshold: one bisection resolution below
+  it, stepping down to two, four and eight when the gain run's finer time step still fires. The shares
+  then describe the threshold's own pulse, hold kick included.
+
+Result with the baseline holder
+-------------------------------
+
+``make drift`` (``results/drift.txt``, schematic channel, extracted core), typical sample, in fC:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - change to -40 C
+     - csa, shaper at -40 C
+     - change to 125 C
+     - csa, shaper at 125 C
+   * - tt
+     - +0.125
+     - +0.051, +0.059
+     - -0.086
+     - -0.157, +0.092
+   * - ss_cold
+     - +0.156
+     - +0.058, +0.090
+     - -0.117
+     - -0.189, +0.086
+   * - ff_hot
+     - +0.117
+     - +0.048, +0.046
+     - -0.063
+     - -0.271, +0.217
+
+The DAC, servo and trip shares stay within 0.025 fC. The term exceeds the budget's 0.15 fC at ss_cold
+and -40 C, where before the holder it read +0.070 fC. At 125 C the CSA's step at the threshold rises by
+4 to 7%, and the shaper's ratio of peak to step takes back 45 to 80% of it.
+
+On 8 mismatch samples at tt (``signoff sim signoff/channel.toml drift --corner tt --samples 8``) the
+term reads 0.055 to 0.258 fC on seven samples, the csa share the largest on six of them (up to
+-0.310 fC), and 0.375 fC on sample 10008, whose hold comparator sits on its level at rest at 27 C
+(failure note "Hold comparator on its level at rest"). The servo share stays within 0.108 fC.

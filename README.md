@@ -60,11 +60,14 @@ the loops for good lets the held integrators drift by up to 0.027 fC per ms (ff_
 reads 13.7 to 18.7 mV, 1.6 to 1.75 fC at each corner's gain (`recov`), and the noise rectification share of the
 baseline is below 0.0001 fC (`noise`).
 
-The trimmed threshold of the typical sample at tt moves by +0.111 fC to -40 C and -0.109 fC to 125 C
-(bisection of the forced code 13 on the netlist of `drift`, schematic channel, extracted core; failure
-note "Hold logic pulling the front end's supply"). On the mismatch samples the change is larger: sample 3
-at tt reads 3.99 fC at -40 C and 4.40 fC at 125 C with the same code (`thr` above), 0.41 fC over the
-range, so the budget's temperature term of 0.15 fC holds on the typical sample only and is listed.
+`make drift` (`results/drift.txt`, schematic channel, extracted core) moves the trimmed threshold of the
+typical sample from 27 C by +0.125 and -0.086 fC at tt, +0.156 and -0.117 fC at ss_cold and +0.117 and
+-0.063 fC at ff_hot, so the budget's temperature term of 0.15 fC is missed at ss_cold and -40 C. The
+shaper's and the CSA's gains at the threshold's own pulse carry most of it. On 8 mismatch samples at tt
+the change reaches 0.055 to 0.258 fC, and 0.375 fC on a sample whose hold comparator sits on its level
+at rest. `make hold-level` (`results/hold_level.txt`, schematic of the hold cell) finds that level spread
+by 8.8 mV with mismatch, and 3 to 4 of 40 samples a corner at or below the held baseline at -40 and
+27 C (failure note "Hold comparator on its level at rest"). Both are listed in `signoff/pending`.
 
 `make trim TARGET_FC=4` at tt and 27 C gave codes 17 and 18 and thresholds of 4.090 and 4.004 fC on two
 mismatch samples (`results/trim.txt`, schematic, before the baseline holder). A detector pulse 0.01 fC
@@ -109,7 +112,8 @@ make test    # builds everything, runs the measurement tests, signoff run, and p
 | `make spacing` | the loops' periodic steady state under 4 fC test pulses 0.5 ms apart at tt, the baseline shift in `results/spacing.txt` |
 | `make unit` | the tests of the measurement code |
 | `make test` | `make`, `make unit`, the pending list, the `dac` bench at each corner (no locked row reads it, so `signoff run` leaves it out), `signoff run signoff/tcore.toml` and `signoff run signoff/channel.toml` |
-| `make drift` | the trimmed threshold's change from 27 C to -40 and 125 C on the typical sample at every corner, split into the shares of the CSA, shaper, DAC, servo and discriminator, in `results/drift.txt` |
+| `make drift` | the trimmed threshold's change from 27 C to -40 and 125 C on the typical sample at every corner, split into the shares of the CSA, shaper, DAC, servo and discriminator from a pulse just under each threshold, in `results/drift.txt` |
+| `make hold-level` | the hold comparator's trip level above the held baseline at -40, 27 and 125 C over SEEDS mismatch samples at every corner, with the samples at or below the baseline, in `results/hold_level.txt` |
 | `make corners` | the threshold before and after trim at every corner and at -40, 27 and 125 C on the typical sample, in `results/corners.txt` |
 | `make mc SEEDS=40` | the same over SEEDS mismatch samples at every corner, in `results/mc.txt`, with the histogram `doc/mc-histogram.png` |
 | `make mc-record` | the record of a `make mc` run that was stopped, from the samples that finished, the others marked NOT RUN |
