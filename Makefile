@@ -87,15 +87,17 @@ corners: all
 	python3 scripts/thr_record.py --made-by corners --corners $(RECORD_CORNERS) --target-fc $(TARGET_FC) \
 	  -j $(JOBS) --out build/corners --record results/corners.txt
 
+# MC_NAME names the record, its run folder and its histogram, so that a run of some corners keeps the others
+MC_NAME ?= mc
 mc: all
 	python3 scripts/thr.py --check-target "$(TARGET_FC)"
 	python3 scripts/thr_record.py --made-by mc --corners $(RECORD_CORNERS) --samples $(SEEDS) --target-fc $(TARGET_FC) \
-	  -j $(JOBS) --out build/mc --record results/mc.txt --plot doc/mc-histogram.png
+	  -j $(JOBS) --out build/$(MC_NAME) --record results/$(MC_NAME).txt --plot doc/$(MC_NAME)-histogram.png
 
 # the record of a make mc run that was stopped, from the samples that finished; the rest are NOT RUN
 mc-record:
 	python3 scripts/thr_record.py --made-by mc --from-lines --corners $(RECORD_CORNERS) --samples $(SEEDS) -j $(JOBS) \
-	  --target-fc $(TARGET_FC) --out build/mc --record results/mc.txt --plot doc/mc-histogram.png
+	  --target-fc $(TARGET_FC) --out build/$(MC_NAME) --record results/$(MC_NAME).txt --plot doc/$(MC_NAME)-histogram.png
 
 # time from power-up until the baseline is ready, at every corner; WAIT_CYCLES of the trim rests on it
 powerup: all

@@ -69,12 +69,12 @@ at rest. `make hold-level` (`results/hold_level.txt`, schematic of the hold cell
 by 8.8 mV with mismatch, and 3 to 4 of 40 samples a corner at or below the held baseline at -40 and
 27 C (failure note "Hold comparator on its level at rest"). Both are listed in `signoff/pending`.
 
-`make trim TARGET_FC=4` at tt and 27 C gave codes 17 and 18 and thresholds of 4.090 and 4.004 fC on two
-mismatch samples (`results/trim.txt`, schematic, before the baseline holder). A detector pulse 0.01 fC
-below the forced-code threshold, fired right after the search with the code held in the register, still
-raised `hit` on both samples. This listed miss comes from the baseline sag left by the search's own test
-pulses and is described in the failure note "Searched code reads lower than the forced code"; it has not
-been run again on the present circuit.
+`make trim TARGET_FC=4` at tt and 27 C gave codes 16 and 15 and thresholds of 3.746 and 3.957 fC on two
+mismatch samples (`results/trim.txt`, schematic channel, extracted core, 2026-12-23). A detector pulse
+0.01 fC below the forced-code threshold, fired right after the search with the code held in the
+register, still raised `hit` on both samples. This listed miss comes from the baseline sag left by the
+search's own test pulses and is described in the failure note "Searched code reads lower than the
+forced code".
 
 `signoff run signoff/tcore.toml` finds the drawn core clean in DRC, matched in LVS and without a missed,
 extra or out-of-order decision over every code with `rnd` 0 and 1 at the three corners with four
