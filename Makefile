@@ -145,10 +145,11 @@ spacing: all
 unit:
 	python3 -m unittest discover -s tests -v
 
-# the dac bench has no locked row, so signoff run leaves it out; it is run here at each corner
+# the dac and hold_level benches have no locked row, so signoff run leaves them out; they are run here at
+# each corner
 test: all unit
 	@echo "signoff/pending:" && cat signoff/pending
-	signoff sim signoff/channel.toml dac --corner tt,ss_cold,ff_hot -j 3 --out build/signoff/dac
+	signoff sim signoff/channel.toml dac hold_level --corner tt,ss_cold,ff_hot -j 3 --out build/signoff/dac
 	@# the drawn core's sign-off fills the cores that the channel's long single runs leave idle
 	signoff run signoff/tcore.toml > build/tcore-signoff.log 2>&1 & core=$$!; \
 	signoff run signoff/channel.toml; channel=$$?; \

@@ -111,7 +111,7 @@ make test    # builds everything, runs the measurement tests, signoff run, and p
 | `make powerup` | the whole channel from a 1 us supply ramp for 100 ms at every corner, the time until the baseline is ready, in `results/powerup.txt` |
 | `make spacing` | the loops' periodic steady state under 4 fC test pulses 0.5 ms apart at tt, the baseline shift in `results/spacing.txt` |
 | `make unit` | the tests of the measurement code |
-| `make test` | `make`, `make unit`, the pending list, the `dac` bench at each corner (no locked row reads it, so `signoff run` leaves it out), `signoff run signoff/tcore.toml` and `signoff run signoff/channel.toml` |
+| `make test` | `make`, `make unit`, the pending list, the `dac` and `hold_level` benches at each corner (no locked row reads them, so `signoff run` leaves them out), `signoff run signoff/tcore.toml` and `signoff run signoff/channel.toml` |
 | `make drift` | the trimmed threshold's change from 27 C to -40 and 125 C on the typical sample at every corner, split into the shares of the CSA, shaper, DAC, servo and discriminator from a pulse just under each threshold, in `results/drift.txt` |
 | `make hold-level` | the hold comparator's trip level above the held baseline at -40, 27 and 125 C over SEEDS mismatch samples at every corner, with the samples at or below the baseline, in `results/hold_level.txt` |
 | `make corners` | the threshold before and after trim at every corner and at -40, 27 and 125 C on the typical sample, in `results/corners.txt` |
