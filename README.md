@@ -82,10 +82,14 @@ mismatch samples (extracted layout), and the planted layout fault fails its LVS 
 
 `make corners` records the threshold before and after trim at -40, 27 and 125 C on the typical sample at
 the three corners: all nine points are within 0.5 fC, the worst 0.238 fC at ss_cold and -40 C
-(`results/corners.txt`, schematic channel, extracted core). `make mc SEEDS=40` was stopped for time;
-`results/mc.txt` and `doc/mc-histogram.png` hold the 58 samples that finished (35 at tt, 23 at ss_cold,
-none at ff_hot), all within 0.5 fC with the worst 0.473 fC (tt, 125 C), and 5 tt samples whose operating
-point failed, as listed in `signoff/pending`.
+(`results/corners.txt`, schematic channel, extracted core). `make mc SEEDS=40` at ff_hot
+(`results/mc-ff_hot.txt`, `doc/mc-ff_hot-histogram.png`, same netlists) misses the limit at 125 C on 3
+of 34 samples, the worst 0.606 fC, and 6 samples give no value (five operating points that do not
+converge, one threshold above 12 fC); at -40 and 27 C every sample that ran is within 0.5 fC.
+`results/mc.txt` and `doc/mc-histogram.png` hold the 58 samples that an earlier run on the same circuit
+finished before it was stopped (35 at tt, 23 at ss_cold), all within 0.5 fC with the worst 0.473 fC
+(tt, 125 C). Both are listed in `signoff/pending`. `make crossings` finds every block's rows met at all
+four crossings (`results/crossings.txt`, schematic channel, extracted core).
 
 ![make typ](doc/typ.png)
 
@@ -128,16 +132,18 @@ The specification's `make model-check` and `make datasheet` are not built yet an
 command and the commit that made it, keeps every failing run in the record with its reason, and exits
 non-zero after writing when a run failed or missed. `JOBS` sets the number of ngspice runs at once (every
 core by default), and `RECORD_CORNERS` and `CROSSINGS` pick some corners for a short run.
-`results/corners.txt` is made on the present circuit. The crossings have not been recorded on it and
-stay listed in `signoff/pending`, and what `results/mc.txt` holds is said there too.
+`MC_NAME` names a mismatch run's record, folder and histogram, so that a run of one corner keeps the
+others. `results/corners.txt`, `results/crossings.txt` and `results/mc-ff_hot.txt` are made on the
+present circuit; `results/mc.txt` comes from a stopped run on the same circuit, as `signoff/pending`
+says.
 
 The threshold records use the command bench `thr_temps`, which has no row. It runs the trim search once
 a sample at 27 C and 1.8 V and then the charge bisection of `thr` at -40, 27 and 125 C at the corner's
 supply, all in one ngspice process, so that the mismatch sample stays the same. A run gives exactly the
 figures of `thr` at each temperature: on samples 10001 and 10002 at tt, the 125 C figures equal those of
 `thr` at 125 C and the 27 C figures those of `make trim` (first channel). With the baseline holder a run
-takes near 6.6 CPU minutes (`make corners`: 19.7 CPU minutes for its three runs), so `make mc SEEDS=40`
-needs near 13 CPU hours, about 1.7 hours on 8 cores. Each line of `results/mc.txt` is one sample at one temperature.
+takes near 6.6 CPU minutes alone (`make corners`: 19.7 CPU minutes for its three runs) and near 8 minutes
+when 8 run at once, so `make mc SEEDS=40` at one corner took 62 minutes with 6 at once. Each line of `results/mc.txt` is one sample at one temperature.
 
 | column | meaning |
 |---|---|
