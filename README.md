@@ -28,7 +28,7 @@ trim.
 ## Results
 
 Figures from `signoff run signoff/channel.toml` as `.ci/run` ran it on a clean clone with an empty
-HOME on 2026-12-23 (the whole of CI took 28 min 4 s on 8 cores), at the three corners of the
+HOME on 2026-12-23 (the whole of CI took 23 min 35 s on 8 cores, commit c02935b), at the three corners of the
 specification, with the drawn core `tcore` as its extracted netlist and every other block as its
 schematic, with estimated wire loads. None comes from the model, which does not exist yet. The worst
 value over corners, temperatures and mismatch samples is given.
