@@ -15,7 +15,7 @@ from pathlib import Path
 import numpy as np
 
 import thr
-from measure import MeasureError, crossing_time, crossover, read_wrdata, rising_edges
+from measure import MeasureError, crossing_time, crossover, read_wrdata, rising_edges, run_deck
 
 ROOT = Path(__file__).resolve().parents[1]
 TEMPS = (-40.0, 27.0, 125.0)
@@ -168,14 +168,8 @@ def gain_run(spice, folder, code, celsius, vdd, buffer, threshold_fc, steps=GAIN
 def open_loop_runs(folder, header, netlist):
     """Open-loop gain of the csa at every temperature, from its own ngspice run."""
     work = folder / "csa_open_loop"
-    work.mkdir(exist_ok=True)
-    deck = work / "deck.sp"
-    deck.write_text("\n".join(["csa open loop against temperature", f'.include "{header}"', f'.include "{netlist}"',
-                               (ROOT / "benches" / "drift_csa.sp").read_text(), ".end", ""]))
-    run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=work, capture_output=True, text=True, timeout=1800)
-    (work / "run.log").write_text(run.stdout + run.stderr)
-    if run.returncode or "error" in (run.stdout + run.stderr).lower().replace("reltol", ""):
-        raise MeasureError(f"ngspice failed on the open loop, see {work / 'run.log'}")
+    run_deck(work, "csa open loop against temperature", (ROOT / "benches" / "drift_csa.sp").read_text() + "\n.end",
+             header, netlist)
     figures = {}
     for celsius in TEMPS:
         freq, (gain,) = read_wrdata(work / f"csa_open_loop_{celsius:g}.dat", 1, complex_values=True)

@@ -1,11 +1,10 @@
 """Trip level of the hold comparator above the held baseline, from the dc sweeps of the hold_level bench."""
 
 import os
-import subprocess
 import sys
 from pathlib import Path
 
-from measure import MeasureError, crossing_time, read_wrdata
+from measure import MeasureError, crossing_time, read_wrdata, run_deck
 
 ROOT = Path(__file__).resolve().parents[1]
 BASE_V = 0.4
@@ -29,14 +28,9 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     levels = {}
     try:
-        deck = folder / "hold_level.sp"
-        bench = (ROOT / "benches" / "hold_level.sp").read_text().split("\n", 1)
-        deck.write_text("\n".join([bench[0], f'.include "{os.environ["SIGNOFF_HEADER"]}"',
-                                   f'.include "{os.environ["SIGNOFF_NETLIST"]}"', f".param vdd={vdd}", bench[1]]))
-        run = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=600)
-        (folder / "hold_level.log").write_text(run.stdout + run.stderr)
-        if run.returncode or "error" in (run.stdout + run.stderr).lower():
-            raise MeasureError(f"ngspice failed, see {folder / 'hold_level.log'}")
+        title, body = (ROOT / "benches" / "hold_level.sp").read_text().split("\n", 1)
+        run_deck(folder, title, f".param vdd={vdd}\n{body}", os.environ["SIGNOFF_HEADER"],
+                 os.environ["SIGNOFF_NETLIST"], timeout=600)
         for name, _ in TEMPS:
             sense, (out2,) = read_wrdata(folder / f"level_{name}.dat", 1)
             levels[name] = trip_level_mv(sense, out2, vdd)

@@ -1,10 +1,9 @@
 import os
-import subprocess
 import sys
 from pathlib import Path
 
 from loopgain import loop_figures, print_figures
-from measure import MeasureError
+from measure import MeasureError, run_deck
 
 root = Path(__file__).resolve().parents[1]
 work = Path(os.environ["SIGNOFF_DIR"])
@@ -16,15 +15,9 @@ if not fragments:
     sys.exit("loops: no deck under benches/loops")
 for fragment in fragments:
     folder = work / fragment.stem
-    folder.mkdir(parents=True, exist_ok=True)
-    deck = folder / "deck.sp"
-    deck.write_text("\n".join([f"loop gain of {fragment.stem}", f'.include "{header}"', f'.include "{netlist}"',
-                               fragment.read_text().replace("$ROOT", str(root)), ".end", ""]))
-    run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=1800)
-    (folder / "run.log").write_text(run.stdout + run.stderr)
-    if run.returncode or "error" in (run.stdout + run.stderr).lower().replace("reltol", ""):
-        sys.exit(f"loops: ngspice failed on {fragment.name}, see {folder / 'run.log'}")
     try:
+        run_deck(folder, f"loop gain of {fragment.stem}", fragment.read_text().replace("$ROOT", str(root)) + "\n.end",
+                 header, netlist)
         found = loop_figures(folder)
         if not found:
             raise MeasureError(f"{fragment.name} wrote no loop gain")

@@ -2,6 +2,7 @@
 
 import math
 import re
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -430,3 +431,21 @@ def core_decisions(time, inp, vref, vth, hit, windows, vdd, tolerance):
     counts["lsb"] = (levels[-1] - levels[0]) / 31.5
     counts["offset"] = float(np.median(offsets)) if offsets else math.nan
     return counts
+
+
+# batch ngspice
+
+def run_deck(folder, title, body, header, netlist, timeout=1800):
+    """Write deck.sp in folder (title, the kit's header and the netlist, then body) and run it in batch.
+
+    A non-zero exit or an error in ngspice's output fails, with the output kept in run.log."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "deck.sp").write_text("\n".join([title, f'.include "{header}"', f'.include "{netlist}"',
+                                               body.rstrip("\n"), ""]))
+    run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=timeout)
+    said = run.stdout + run.stderr
+    (folder / "run.log").write_text(said)
+    if run.returncode or "error" in said.lower().replace("reltol", ""):
+        raise MeasureError(f"ngspice failed, see {folder / 'run.log'}")
+

@@ -10,13 +10,14 @@ sample 10008). The CSA's step per fC on that sample read 0.719 mV at 27 C, betwe
 Cause
   The hold comparator in ``shaper_hold`` sets its level above the held baseline by the ratio of its
   input fingers, n.UT.ln(4/3), near 10 mV at 27 C and less when cold. Its input pair is 8 and 6 um^2
-  and each diode load and mirror 4 um^2. A run of the probed sample at 27 C showed the comparator's
+  and each diode load and mirror 4 um^2. A scratch transient of the probed sample at 27 C (its ``drift`` netlist, schematic channel, extracted
+  core, a 3.9 fC pulse) showed the comparator's
   output ``out2`` at 0.96 V and ``level`` at 1.33 V before any pulse: the comparator sat on its own
   level at rest. Its longest-hold timer had expired, so the baseline holder tracked, as designed for a
   standing error, but the unstarved inverter after ``level`` drew a standing current. When the pulse
   rose, the comparator left its level and the supply current fell by 5.4 uA, which moved ``vdd``, and
   ``vdd_fe`` with it, by 2.7 uV behind the bench supply's 0.5 Ohm: the same as 0.27 fC on the 100 pF
-  detector, against the signal. With an ideal supply the same pulse gave a CSA step 8% larger.
+  detector, against the signal. The same transient with an ideal supply gave a CSA step 8% larger.
 
 The level bench
   ``hold_level`` sweeps the shaper output past a held baseline fixed at 0.4 V with the hold cell alone
@@ -46,7 +47,8 @@ Attempts
   The spread comes from every device of the comparator, each a few um^2. The attempts were judged by
   ``noise`` on 8 mismatch samples at tt, which reads the level where the hold rises under a 3 fC pulse
   (the trip point plus the comparator's delay near the pulse's slow top), by ``hold_level`` on 40
-  samples, and by ``func`` at the three corners (all schematic).
+  samples, and by ``func`` at the three corners (all ``signoff sim``, schematic channel; ``func`` and ``noise`` hold
+  the extracted core).
 
   .. list-table::
      :header-rows: 1

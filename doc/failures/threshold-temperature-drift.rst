@@ -180,7 +180,8 @@ as 937 ns at 125 C against 667 ns at 27 C (``make drift``, schematic channel, ex
 Cause
   The hold starts when the shaper output passes its level, near 15 mV. The 2 fC gain pulse peaks near
   22 mV, so its hold started near its peak at 125 C (2.61 us against 2.03 us for 4 fC) and the switching
-  kicked the CSA output by about 0.3 mV where the step was read. A pulse near the threshold starts its
+  kicked the CSA output by about 0.3 mV where the step was read (scratch transients of the ``drift``
+  netlist at tt at -40, 27 and 125 C, schematic channel, extracted core). A pulse near the threshold starts its
   hold early on the rising edge, so the gains of the 2 fC pulse were not those that set the threshold,
   and the ``trip`` share, which takes what the gains leave, held the difference.
 
