@@ -2,7 +2,7 @@ CELLS := csa lcc shaper disc tdac tcore bias
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists cosim trains typ trim test unit powerup spacing crossings corners mc mc-record layout drift
+.PHONY: all netlists cosim trains typ trim test unit powerup spacing crossings corners mc mc-record layout drift flow
 all: netlists cosim trains build/layout/tcore.gds
 
 netlists: $(NETLISTS)
@@ -165,3 +165,15 @@ drift: all
 	  for corner in tt ss_cold ff_hot; do echo "[$$corner]"; cat build/drift/spec/drift/$$corner/command.log || exit 1; done; \
 	} > results/drift.txt
 	cat results/drift.txt
+
+# trim logic through the kit's stock OpenROAD flow, and a picture of the routed block
+FLOW_REPORTS := build/flow/reports/sky130hd/trim/base
+flow:
+	@mkdir -p results build
+	python3 scripts/flow.py --work $(CURDIR)/build/flow > build/flow-figures.txt || { cat build/flow-figures.txt; exit 1; }
+	{ echo "# written by make flow from scripts/flow.py (stock OpenROAD flow, sky130hd, ss_100C_1v60 and ff_n40C_1v95)"; \
+	  echo "# power_uw is the larger corner total of the flow's report_power at its default input activity"; \
+	  cat build/flow-figures.txt; } > results/flow.txt
+	python3 -c "from PIL import Image; Image.open('$(FLOW_REPORTS)/final_routing.webp.png').convert('RGB') \
+	  .resize((550, 550), Image.LANCZOS).quantize(colors=64).save('doc/trim-flow.png', optimize=True)"
+	cat results/flow.txt

@@ -1,0 +1,3 @@
+set_timing_derate -early 0.9500
+set_timing_derate -late 1.0500
+set_timing_derate -late 1.1000 [get_cells {_123_}]

@@ -122,6 +122,7 @@ make test    # builds everything, runs the measurement tests, signoff run, and p
 | `make mc SEEDS=40` | the same over SEEDS mismatch samples at every corner, in `results/mc.txt`, with the histogram `doc/mc-histogram.png` |
 | `make mc-record` | the record of a `make mc` run that was stopped, from the samples that finished, the others marked NOT RUN |
 | `make crossings` | the shortest bench of every block once at each crossing of the specification's ranges, in `results/crossings.txt` |
+| `make flow` | the trim logic through the kit's stock OpenROAD flow (`flow/run.sh`, slow and fast Liberty corners, 5% derate), its routing and antenna violations, slack, power and area in `results/flow.txt`, and `doc/trim-flow.png` of the routed block; the flow's `make lvs` fails as installed and is not run |
 
 The specification's `make model-check` and `make datasheet` are not built yet and are listed in
 `signoff/pending`.
