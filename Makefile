@@ -2,7 +2,7 @@ CELLS := csa lcc shaper disc tdac tcore bias
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists cosim trains typ trim test unit powerup spacing crossings corners mc mc-record layout drift flow
+.PHONY: all netlists cosim trains typ trim test unit powerup spacing crossings corners mc mc-record layout drift flow hold-level datasheet
 all: netlists cosim trains build/layout/tcore.gds
 
 netlists: $(NETLISTS)
@@ -177,3 +177,14 @@ flow:
 	python3 -c "from PIL import Image; Image.open('$(FLOW_REPORTS)/final_routing.webp.png').convert('RGB') \
 	  .resize((550, 550), Image.LANCZOS).quantize(colors=64).save('doc/trim-flow.png', optimize=True)"
 	cat results/flow.txt
+
+# datasheet from its template, the last signoff run's table, the records in results/ and its own short runs
+# of the pulse and noise benches; the table comes from make test, or from a whole signoff run here
+SIGNOFF_TABLE := build/signoff/channel/spec/table.md
+$(SIGNOFF_TABLE):
+	signoff run signoff/channel.toml
+
+datasheet: all $(SIGNOFF_TABLE)
+	signoff sim signoff/channel.toml pulse --corner tt,ss_cold,ff_hot -j 3 --out build/datasheet/pulse
+	signoff sim signoff/channel.toml noise --corner tt,ss_cold,ff_hot -j 3 --out build/datasheet/noise
+	python3 scripts/datasheet.py --table $(SIGNOFF_TABLE) --runs build/datasheet

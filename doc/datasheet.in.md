@@ -1,0 +1,164 @@
+# weskit-trigger datasheet
+
+weskit-trigger is a hit-trigger channel for one silicon strip or PIN detector of about 100 pF, delivered
+as a hard macro on SKY130. It integrates the detector's charge, shapes it to a 1 us CR-RC pulse and
+raises `hit` while the pulse exceeds a threshold of 4 fC. The threshold is trimmed once, at 27 C and
+1.8 V, by an on-chip binary search of a 5-bit DAC code, and is held within 0.5 fC of 4 fC from -40 to
+125 C, from 1.62 to 1.98 V and with 0 to 10 nA of detector leakage.
+
+The threshold is a DAC voltage developed across a res_high_po resistor by a current set by the bandgap
+voltage over a second res_high_po resistor, so the resistors' temperature coefficient cancels and the
+threshold in charge follows one bandgap voltage and one MIM capacitance. A baseline holder keeps the
+shaper's baseline where it is between pulses and does not follow the mean of the signal, so pulses
+10 us apart move the threshold by hundredths of a fC.
+
+## Block diagram
+
+```
+            vdd
+             |
+ detector  +-----+   csa_out  +--------+  sh_out  +------+  hit   +------+
+ 100 pF ---| csa |------------| shaper |----------| disc |--------| trim |--- code, rnd, done
+ 0-10 nA   +-----+            +--------+          +------+        +------+
+   in  |      |  ^                 | vref_sh          | vth        |  tp (to the tester's pulser)
+       |    +-----+                |                  |            |
+       +----| lcc |   bias ---- currents and references to every block
+            +-----+               +------+ code, rnd  |
+                                  | tdac |------------+
+                                  +------+
+```
+
+| block | function |
+|---|---|
+| `csa` | folded-cascode charge-sensitive amplifier, PMOS input in weak inversion, Cf 1 pF with Rf 4 MOhm |
+| `lcc` | leakage compensation, a slow transconductor that sinks the detector's DC current at `in` |
+| `shaper` | pole-zero network and CR-RC shaper of 1 us peaking, with the baseline holder and the hold logic of both slow loops |
+| `disc` | differential preamplifier into a hysteretic comparator and an output buffer |
+| `tdac` | 5-bit binary current-steering DAC with a half-LSB rounding cell, into R_TH on top of `vref_sh` |
+| `bias` | Banba bandgap with start-up, PTAT currents and the DAC's reference current |
+| `trim` | binary search of the code, code register with pin override (SystemVerilog, placed and routed on sky130_fd_sc_hd) |
+
+`disc` and `tdac` form the drawn core `tcore`. The other analog blocks are simulated as schematics.
+
+## Pins
+
+| pin | direction | description |
+|---|---|---|
+| `in` | in | detector node, DC coupled; positive charge flows in |
+| `vdd`, `vss` | supply | 1.62 to 1.98 V |
+| `vdd_fe` | supply | source of the CSA input device, tied to `vdd` on the board |
+| `clk` | in | 10 MHz trim clock; may stop after the trim |
+| `rst_n` | in | asynchronous reset of the trim logic, active low |
+| `trim_start` | in | starts the search (test mode) |
+| `tp` | out | test-pulse strobe, one clock wide, that fires the tester's calibrated charge injector |
+| `hit` | out | hit flag, active high, asynchronous |
+| `force_en`, `force_code[4:0]` | in | override of the trim register |
+| `code[4:0]`, `rnd`, `done` | out | the code and rounding bit applied to the DAC, and end of search |
+
+## Operating conditions
+
+| parameter | min | typ | max | unit |
+|---|---|---|---|---|
+| supply `vdd` | 1.62 | 1.8 | 1.98 | V |
+| temperature | -40 | 27 | 125 | C |
+| detector capacitance | | 100 | | pF |
+| detector leakage | 0 | | 10 | nA |
+| input charge for function | 0 | | 200 | fC |
+| spacing of input pulses | 10 | | | us |
+| trim clock | | 10 | | MHz |
+
+## Trim procedure and test mode
+
+After reset the register holds code 15 with `rnd` 1 and `done` 0. The tester holds the channel at 27 C
+and 1.8 V, connects its charge injector to `in` and pulses `trim_start`. The logic waits WAIT_CYCLES
+clocks for the baseline to settle after power-up, then tests each bit from the top down. For each bit
+it raises `tp` N_PULSES times, GAP_CYCLES clocks apart; the tester injects the target charge (4 fC) on
+each strobe. The bit is kept when `hit` answered at least half of the strobes. `hit` is synchronised by
+two flip-flops and counted at most once a strobe. The search runs with `rnd` 0 and ends on the highest
+code whose threshold lies below the target. `rnd` then returns to 1, which adds half a step and centres
+the quantisation error, and `done` is asserted.
+
+| parameter | value | time at 10 MHz |
+|---|---|---|
+| WAIT_CYCLES | 1000000 | 100 ms |
+| N_PULSES | 64 | |
+| GAP_CYCLES | 5000 | 0.5 ms |
+| whole search | | 260 ms |
+
+WAIT_CYCLES covers the time from power-up until the baseline is ready, which `make powerup` gives as
+{{powerup}} (schematic channel, extracted core). `force_en` with `force_code` overrides the code at
+any time, during and after a search, and the forced code is rounded like a searched one. The code
+register keeps its value until the next reset or search. Store the searched code off chip and force
+it after each power-up when the search is not to be repeated.
+
+## Electrical characteristics
+
+{{characteristics}}
+
+{{stamp}}
+
+## Threshold against temperature, supply and mismatch
+
+The typical sample, searched at 27 C and 1.8 V and then bisected in charge at each corner's supply and
+at -40, 27 and 125 C (`make corners`, schematic channel, extracted core):
+
+{{corners}}
+
+![threshold against temperature](threshold-temperature.png)
+
+The mismatch record of `make mc SEEDS=40` is in the histograms below (schematic channel, extracted
+core). The record at tt and ss_cold is partial, and the ff_hot record misses the limit on 3 of 34
+samples at 125 C.
+
+![threshold histogram, tt and ss_cold](mc-histogram.png)
+
+![threshold histogram, ff_hot](mc-ff_hot-histogram.png)
+
+## Pulse response
+
+From the `pulse` bench with code 16 forced, at each corner (schematic channel, extracted core):
+
+{{pulse}}
+
+![pulse response](pulse-response.png)
+
+A pulse above the hold level starts the baseline holder's hold on its rising edge, and the hold's
+switching adds a small charge to the CSA input. A 2 fC pulse, whose hold starts near its peak, reads a
+higher gain than the 4 and 20 fC pulses for that reason. The threshold's own pulse includes the kick,
+so the trim takes it out.
+
+## Noise
+
+ENC shares at each corner, the largest devices alone, from the `noise` bench (`.noise` on the
+schematic channel, extracted core):
+
+{{noise}}
+
+![ENC shares](enc-shares.png)
+
+## Model
+
+The real-number model in `model/` is the channel in SystemVerilog, one module a block, with its
+parameters fitted at each corner by the `model` bench. Its threshold against the transistors' at
+the same corner and code (`make model-check`):
+
+{{model}}
+
+## Trim logic
+
+The logic runs through the PDK's stock OpenROAD flow on sky130_fd_sc_hd with the slow and fast corners
+and a 5% on-chip variation derate (`make flow`):
+
+{{flow}}
+
+## Layout
+
+![drawn core](tcore-layout.png)
+
+The drawn core `tcore` is clean in DRC and matched in LVS (`signoff run signoff/tcore.toml`).
+
+## Open items
+
+These figures are not met or not yet made. Each stands in the project's pending list with its reason.
+
+{{pending}}
