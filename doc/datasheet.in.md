@@ -151,6 +151,12 @@ and a 5% on-chip variation derate (`make flow`):
 
 {{flow}}
 
+The power is the flow's report at its default input activity, so it is an upper estimate of the
+logic's power while it searches. After the search the clock may stop. The flow's own LVS step fails as
+installed and is not run.
+
+![routed trim logic](trim-flow.png)
+
 ## Layout
 
 ![drawn core](tcore-layout.png)
