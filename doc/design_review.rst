@@ -44,7 +44,9 @@ Plan review
      - ``thr`` checks ``rnd`` at the end of the search and the code and ``rnd`` that reach the DAC under
        force in every bisection run. ``make trim`` probes the register-held code 0.01 fC either side of
        the forced threshold: both probes fired, a listed miss caused by the sag of the search's own test
-       pulses. Not yet: the logic bench case on reset and force.
+       pulses. The ``logic`` bench checks the reset values, ``rnd`` at every test pulse and after the search,
+       and the override before, during and after a search and in reset, and its Icarus test counts unknown
+       outputs after reset.
    * - 4
      - A bias that never starts has flat outputs and read as settled at once.
      - Risks bias start-up (false pass)
