@@ -71,9 +71,7 @@ def model_bench(folder):
     parameters = (ROOT / PARAMETERS).read_text()
     (folder / "quiet.params").write_text(without_noise(parameters))
 
-    # without -fno-localize, Verilator 5.046 turns the seed that $dist_normal updates into a temporary in the
-    # model's noise generator, which then repeats one value for good
-    run(["verilator", "--binary", "--timing", "-O2", "-fno-localize", "-Wno-fatal", "--timescale", "1ns/1ps",
+    run(["verilator", "--binary", "--timing", "-O2", "-Wno-fatal", "--timescale", "1ns/1ps",
          "--top-module", "trim_tb", "--build-jobs", "2", "-Mdir", "obj", "-o", "trim_tb"]
         + [str(ROOT / name) for name in BENCH] + [str(path) for path in sources],
         folder, "build.log")

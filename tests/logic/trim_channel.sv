@@ -122,8 +122,11 @@ module trim_channel #(
     always @(posedge clk) begin
         if (tp && rnd)
             fail("test pulse with rnd high");
-        if (tp && !force_en && code !== expected)
+        // follow the logic after a wrong step, so that later steps are judged on their own
+        if (tp && !force_en && code !== expected) begin
             fail($sformatf("code %0d on a test pulse, %0d expected", code, expected));
+            expected = code;
+        end
         if (done && !rnd)
             fail("done with rnd low");
         if (force_en && code !== force_code)
