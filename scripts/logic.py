@@ -76,16 +76,13 @@ def model_bench(folder):
         + [str(ROOT / name) for name in BENCH] + [str(path) for path in sources],
         folder, "build.log")
 
-    # the noisy cases take the threshold formula from the quiet run
-    quiet = run(["obj/trim_tb", f"+model_params={folder / 'quiet.params'}", f"+model_seed={SEED}",
-                 "+cases=quiet"], folder, "quiet.log")
-    failures = read_count(quiet, "failures")
-    q_os = read_figure(quiet, "q_os_fc")
-    lsb = read_figure(quiet, "lsb_fc")
+    # the noisy cases take the thresholds that the quiet run measured
+    thresholds = folder / "thresholds.txt"
+    quiet = run(["obj/trim_tb", f"+model_params={folder / 'quiet.params'}", f"+model_seed={SEED}", "+cases=quiet",
+                 f"+thresholds={thresholds}"], folder, "quiet.log")
     noisy = run(["obj/trim_tb", f"+model_params={ROOT / PARAMETERS}", f"+model_seed={SEED}", "+cases=noisy",
-                 f"+q_os_fc={q_os:.6f}", f"+lsb_fc={lsb:.6f}"], folder, "noisy.log")
-    failures += read_count(noisy, "failures")
-    return failures, q_os, lsb
+                 f"+thresholds={thresholds}"], folder, "noisy.log")
+    return read_count(quiet, "failures") + read_count(noisy, "failures")
 
 
 def reset_test(folder):
@@ -97,12 +94,10 @@ def reset_test(folder):
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     try:
-        failures, q_os, lsb = model_bench(folder)
+        failures = model_bench(folder)
         unknowns = reset_test(folder)
     except (BenchError, OSError) as error:
         sys.exit(f"logic: {error}")
-    print(f"q_os_fc = {q_os:.4f}")
-    print(f"lsb_fc = {lsb:.4f}")
     print(f"failures = {failures}")
     print(f"reset_unknowns = {unknowns}")
 

@@ -17,6 +17,7 @@ module trim_channel #(
     logic [4:0] force_code = '0;
     logic bench_hit = 1'b0;
     logic probe = 1'b0;
+    logic rnd_low = 1'b0;
     real charge_fc = 0.0;
 
     logic tp;
@@ -51,7 +52,7 @@ module trim_channel #(
             .charge_fc(charge_fc),
             .leakage_na(0.0),
             .code(code),
-            .rnd(rnd),
+            .rnd(rnd && !rnd_low),
             .hit(hit)
         );
     end else begin : pattern
@@ -197,7 +198,7 @@ module trim_channel #(
         finish(result);
     endtask
 
-    // single probes at the forced or the held code
+    // single probes at the forced or the held code, spaced as the test pulses of a search with one pulse a step
     logic probe_hit = 1'b0;
 
     always @(posedge hit)
@@ -210,17 +211,19 @@ module trim_channel #(
         probe = 1'b1;
         @(negedge clk);
         probe = 1'b0;
-        repeat (GAP_CYCLES) @(posedge clk);
+        repeat (2 * GAP_CYCLES) @(posedge clk);
         fired = probe_hit;
     endtask
 
-    task automatic threshold(input bit forced, input logic [4:0] at_code, output real charge);
-        real low = -2.0;
-        real high = 20.0;
+    // rnd reaches the channel as the logic drives it, or held low by the bench
+    task automatic threshold(input bit forced, input logic [4:0] at_code, input bit round, output real charge);
+        real low = -1.0;
+        real high = 12.0;
         bit fired;
         @(negedge clk);
         force_en = forced;
         force_code = at_code;
+        rnd_low = !round;
         fires(low, fired);
         if (fired)
             fail($sformatf("code %0d fires at %.2f fC", code, low));
@@ -238,6 +241,7 @@ module trim_channel #(
         charge = 0.5 * (low + high);
         @(negedge clk);
         force_en = 1'b0;
+        rnd_low = 1'b0;
     endtask
 
     // hits from the bench in the first pattern[step] windows of each step, at a clock phase that moves

@@ -6,13 +6,14 @@ module trim_tb;
 
     always #50 clk = ~clk;
 
-    // one test pulse a step for the range, the full 64 pulses, and hits driven by the bench
+    // one test pulse a step for the range, the full 64 pulses, and hits driven by the bench; the 64 pulses
+    // keep the silicon spacing of 0.5 ms, because at 20 us the channel's loops move the threshold by
+    // several tenths of an lsb over a step
     trim_channel #(.N_PULSES(1), .GAP_CYCLES(200), .WAIT_CYCLES(200)) fast (.clk(clk));
-    trim_channel #(.N_PULSES(64), .GAP_CYCLES(200), .WAIT_CYCLES(200)) wide (.clk(clk));
+    trim_channel #(.N_PULSES(64), .GAP_CYCLES(5000), .WAIT_CYCLES(200)) wide (.clk(clk));
     trim_channel #(.N_PULSES(64), .GAP_CYCLES(16), .WAIT_CYCLES(4), .MODEL(1'b0)) bare (.clk(clk));
 
-    real q_os_fc;
-    real lsb_fc;
+    real threshold_fc [32];
     int failures = 0;
 
     function automatic void fail(input string what);
@@ -20,8 +21,13 @@ module trim_tb;
         $display("FAIL at %0t: %s", $realtime, what);
     endfunction
 
-    function automatic real target(input real steps);
-        return q_os_fc + steps * lsb_fc;
+    // a target between the thresholds of code k and k + 1, or half a step beyond either end
+    function automatic real between(input int k);
+        if (k < 0)
+            return threshold_fc[0] - 0.5 * (threshold_fc[1] - threshold_fc[0]);
+        if (k > 30)
+            return threshold_fc[31] + 0.5 * (threshold_fc[31] - threshold_fc[30]);
+        return 0.5 * (threshold_fc[k] + threshold_fc[k + 1]);
     endfunction
 
     function automatic void expect_code(input string what, input logic [4:0] result, input int want);
@@ -29,36 +35,56 @@ module trim_tb;
             fail($sformatf("%s: code %0d, %0d expected", what, result, want));
     endfunction
 
-    // threshold formula, from the forced codes 0 and 31 with rnd 1
-    task automatic characterise();
-        real low_code;
-        real high_code;
-        fast.threshold(1'b1, 5'd0, low_code);
-        fast.threshold(1'b1, 5'd31, high_code);
-        lsb_fc = (high_code - low_code) / 31.0;
-        q_os_fc = low_code - 0.5 * lsb_fc;
-        $display("q_os_fc = %.5f", q_os_fc);
-        $display("lsb_fc = %.5f", lsb_fc);
-        if (!(lsb_fc > 0.0))
-            $fatal(1, "the threshold does not rise with the code");
+    // the threshold of every code with rnd 0, through the pins, written for the noisy run
+    task automatic characterise(input string path);
+        int file;
+        foreach (threshold_fc[k]) begin
+            fast.threshold(1'b1, 5'(k), 1'b0, threshold_fc[k]);
+            $display("code %0d: threshold %.4f fC", k, threshold_fc[k]);
+            if (k > 0 && !(threshold_fc[k] > threshold_fc[k - 1]))
+                fail($sformatf("threshold of code %0d not above that of code %0d", k, k - 1));
+        end
+        file = $fopen(path, "w");
+        if (file == 0)
+            $fatal(1, "cannot write %s", path);
+        foreach (threshold_fc[k])
+            $fdisplay(file, "%0d %.6f", k, threshold_fc[k]);
+        $fclose(file);
     endtask
 
-    // targets half an lsb above each code's threshold, and one beyond either end
+    task automatic read_thresholds(input string path);
+        int file;
+        int code;
+        real value;
+        file = $fopen(path, "r");
+        if (file == 0)
+            $fatal(1, "cannot read %s", path);
+        foreach (threshold_fc[k]) begin
+            if ($fscanf(file, "%d %f", code, value) != 2 || code != k)
+                $fatal(1, "%s: no threshold of code %0d", path, k);
+            threshold_fc[k] = value;
+        end
+        $fclose(file);
+    endtask
+
+    // each code between its own threshold and the next, and one target beyond either end
     task automatic range();
         logic [4:0] result;
         real trimmed;
-        for (int k = -1; k <= 32; k++) begin
+        real step;
+        for (int k = -1; k <= 31; k++) begin
             int want;
-            want = k < 0 ? 0 : k > 31 ? 31 : k;
-            fast.charge_fc = target(k + 0.5);
+            want = k < 0 ? 0 : k;
+            fast.charge_fc = between(k);
             fast.search(result);
-            expect_code($sformatf("target %.3f fC", target(k + 0.5)), result, want);
+            expect_code($sformatf("target %.3f fC", between(k)), result, want);
             if (k == 0 || k == 15 || k == 31) begin
-                fast.threshold(1'b0, 5'd0, trimmed);
-                $display("target %.4f fC: code %0d, trimmed threshold %.4f fC", target(k + 0.5), result, trimmed);
-                if (trimmed - target(k + 0.5) > 0.5 * lsb_fc || target(k + 0.5) - trimmed > 0.5 * lsb_fc)
-                    fail($sformatf("trimmed threshold %.4f fC more than half an lsb from %.4f fC", trimmed,
-                                   target(k + 0.5)));
+                step = k < 31 ? threshold_fc[k + 1] - threshold_fc[k] : threshold_fc[31] - threshold_fc[30];
+                fast.threshold(1'b0, 5'd0, 1'b1, trimmed);
+                $display("target %.4f fC: code %0d, trimmed threshold %.4f fC", between(k), result, trimmed);
+                if (trimmed - between(k) > 0.5 * step || between(k) - trimmed > 0.5 * step)
+                    fail($sformatf("trimmed threshold %.4f fC more than half a step from %.4f fC", trimmed,
+                                   between(k)));
             end
         end
     endtask
@@ -69,7 +95,7 @@ module trim_tb;
         int forced [4] = '{0, 31, 10, 21};
 
         // after a search
-        fast.charge_fc = target(20.5);
+        fast.charge_fc = between(20);
         fast.search(held);
         expect_code("before the override", held, 20);
         foreach (forced[i]) begin
@@ -125,7 +151,7 @@ module trim_tb;
         logic [4:0] result;
 
         // during the first wait and after the second pulse
-        fast.charge_fc = target(12.5);
+        fast.charge_fc = between(12);
         fast.press();
         repeat (20) @(posedge clk);
         fast.press();
@@ -153,7 +179,7 @@ module trim_tb;
         expect_code("start pressed again after the search", result, 12);
 
         // reset during the third step
-        fast.charge_fc = target(20.5);
+        fast.charge_fc = between(20);
         fast.press();
         wait (fast.pulses == 3);
         repeat (50) @(posedge clk);
@@ -179,38 +205,30 @@ module trim_tb;
         expect_code("hits 31 32 64 0 32 of 64, two a window", result, 13);
     endtask
 
-    task automatic quiet();
+    task automatic quiet(input string path);
         logic [4:0] result;
-        characterise();
+        characterise(path);
         range();
         override();
         restart();
         occupancy();
-        wide.charge_fc = target(9.5);
+        wide.charge_fc = between(9);
         wide.search(result);
         expect_code("64 pulses a step", result, 9);
     endtask
 
     // targets on a code's own threshold, so that its step sees an occupancy near one half
-    task automatic noisy();
+    task automatic noisy(input string path);
         logic [4:0] result;
-        string text;
         int codes [5] = '{16, 8, 24, 4, 28};
-        if (!$value$plusargs("q_os_fc=%s", text))
-            $fatal(1, "+q_os_fc missing");
-        q_os_fc = text.atoreal();
-        if (!$value$plusargs("lsb_fc=%s", text))
-            $fatal(1, "+lsb_fc missing");
-        lsb_fc = text.atoreal();
-        if (!(lsb_fc > 0.0))
-            $fatal(1, "+lsb_fc=%s is not a step", text);
+        read_thresholds(path);
         foreach (codes[i]) begin
-            wide.charge_fc = target(codes[i]);
+            wide.charge_fc = threshold_fc[codes[i]];
             wide.search(result);
-            $display("target %.4f fC with noise: code %0d", target(codes[i]), result);
+            $display("target %.4f fC with noise: code %0d", threshold_fc[codes[i]], result);
             if (int'(result) < codes[i] - 1 || int'(result) > codes[i] + 1)
-                fail($sformatf("target %.4f fC with noise: code %0d, %0d expected within one", target(codes[i]),
-                               result, codes[i]));
+                fail($sformatf("target %.4f fC with noise: code %0d, %0d expected within one",
+                               threshold_fc[codes[i]], result, codes[i]));
         end
         $display("steps just above one half = %0d", wide.near_kept);
         $display("steps just below one half = %0d", wide.near_dropped);
@@ -220,18 +238,21 @@ module trim_tb;
 
     initial begin
         string cases;
+        string path;
         $timeformat(-6, 3, " us", 0);
         if (!$value$plusargs("cases=%s", cases))
             $fatal(1, "+cases=quiet or +cases=noisy missing");
+        if (!$value$plusargs("thresholds=%s", path))
+            $fatal(1, "+thresholds=PATH missing");
         fork
             fast.reset();
             wide.reset();
             bare.reset();
         join
         if (cases == "quiet")
-            quiet();
+            quiet(path);
         else if (cases == "noisy")
-            noisy();
+            noisy(path);
         else
             $fatal(1, "unknown +cases=%s", cases);
         $display("failures = %0d", failures + fast.failures + wide.failures + bare.failures);
@@ -240,8 +261,8 @@ module trim_tb;
 
     // runaway guard
     initial begin
-        #200ms;
-        $fatal(1, "bench still running at 200 ms");
+        #1s;
+        $fatal(1, "bench still running at 1 s");
     end
 
 endmodule
