@@ -1,9 +1,10 @@
 Logic bench searches moved by their own test pulses
 ===================================================
 
-The first runs of the ``logic`` bench on the channel model (noise off) ended the 64-pulse search one code low, and with noise the step at a code's own threshold saw 19 hits
-of 64 where the single probes put it near one half (``signoff sim signoff/channel.toml logic --corner tt``,
-the model's fit at tt). The one-pulse searches ended on the expected code.
+The first runs of the ``logic`` bench on the channel model (noise off) ended the 64-pulse search one code
+low, and with noise the step at a code's own threshold saw 19 hits of 64 where the single probes put it near
+one half (``signoff sim signoff/channel.toml logic --corner tt``, the model's fit at tt). The one-pulse
+searches ended on the expected code.
 
 Cause
   The 64-pulse search ran with ``GAP_CYCLES`` of 200, so its test pulses came 20 us apart. In the model the
