@@ -2,8 +2,8 @@ CELLS := csa lcc shaper disc tdac tcore bias
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists cosim trains typ trim test unit powerup spacing crossings corners mc mc-record layout drift
-all: netlists cosim trains build/layout/tcore.gds
+.PHONY: all netlists cosim model trains typ trim test unit powerup spacing crossings corners mc mc-record layout drift
+all: netlists cosim model trains build/layout/tcore.gds
 
 netlists: $(NETLISTS)
 
@@ -35,6 +35,18 @@ build/cosim/trim_bench.so: rtl/trim.sv rtl/trim_cosim.sv
 	mv build/cosim/.so $@
 
 cosim: build/cosim/trim_bench.so
+
+# real-number model of the channel and its pulse harness
+MODEL_SOURCES := model/model_params.sv model/csa_model.sv model/leakage_loop_model.sv model/shaper_model.sv \
+  model/hold_model.sv model/dac_model.sv model/noise_model.sv model/discriminator_model.sv model/channel_model.sv
+
+build/model/pulse_tb: $(MODEL_SOURCES) model/pulse_tb.sv
+	@mkdir -p build/model
+	verilator --binary --timing -O2 --timescale 1ns/1ps -Wno-fatal -Wno-lint -Wno-style --top-module pulse_tb \
+	  -Mdir build/model/obj $^ > build/model/verilator.log 2>&1 || { tail -20 build/model/verilator.log; exit 1; }
+	cp build/model/obj/Vpulse_tb $@
+
+model: build/model/pulse_tb
 
 # detector pulse trains of the channel benches (generated, committed)
 TYP_TRAIN := 120 12 1 2 3 5 8 12 20 50 100 200 2 8 150 3 60 5 200 1

@@ -9,10 +9,10 @@ module channel_model (
     output logic       hit
 );
   localparam real STEP_NS = 10.0;
-  localparam string POSITIVE [18] = '{
+  localparam string POSITIVE [19] = '{
     "csa_gain_mv_fc", "csa_rise_ns", "csa_decay_ns", "shaper_gain_mv_fc", "shaper_tau_ns", "shaper_pz_ns",
     "shaper_clip_mv", "servo_tau_ns", "servo_slew_mv_us", "hold_level_mv", "hold_base_ns", "hold_extension_ns",
-    "hold_longest_ns", "freeze_extension_ns", "lcc_tau_ns", "lcc_sense_ns", "lcc_slew_na_us", "dac_step_mv"
+    "hold_kick_ns", "hold_longest_ns", "freeze_extension_ns", "lcc_tau_ns", "lcc_sense_ns", "lcc_slew_na_us", "dac_step_mv"
   };
 
   real parameter_value[string];
@@ -23,12 +23,12 @@ module channel_model (
   real csa_gain_mv_fc, csa_rise_ns, csa_decay_ns;
   real shaper_gain_mv_fc, shaper_tau_ns, shaper_pz_ns, shaper_clip_mv, baseline_mv, shaper_scale;
   real servo_tau_ns, servo_slew_mv_us;
-  real hold_level_mv, hold_base_ns, hold_extension_ns, hold_longest_ns, freeze_extension_ns;
+  real hold_level_mv, hold_kick_fc, hold_kick_ns, hold_base_ns, hold_extension_ns, hold_longest_ns, freeze_extension_ns;
   real lcc_tau_ns, lcc_sense_ns, lcc_slew_na_us, rf_mohm;
   real dac_pedestal_mv, dac_step_mv, dac_half_mv;
   real disc_trip_mv, disc_hysteresis_mv, disc_tau_ns, enc_e;
 
-  real csa_mv, shaper_mv, sink_na, vth_mv, noise_mv, input_na;
+  real switched_fc, csa_mv, shaper_mv, sink_na, vth_mv, noise_fc, pulse_fc, input_na;
   logic hold, freeze;
   real step_ns = STEP_NS;
 
@@ -70,6 +70,8 @@ module channel_model (
     servo_tau_ns = parameter_value["servo_tau_ns"];
     servo_slew_mv_us = parameter_value["servo_slew_mv_us"];
     hold_level_mv = parameter_value["hold_level_mv"];
+    hold_kick_fc = parameter_value["hold_kick_fc"];
+    hold_kick_ns = parameter_value["hold_kick_ns"];
     hold_base_ns = parameter_value["hold_base_ns"];
     hold_extension_ns = parameter_value["hold_extension_ns"];
     hold_longest_ns = parameter_value["hold_longest_ns"];
@@ -93,14 +95,15 @@ module channel_model (
   end
 
   assign input_na = leakage_na - sink_na;
+  assign pulse_fc = charge_fc + noise_fc;
 
   csa_model csa (
-      .step, .step_ns, .inject, .charge_fc, .current_na(input_na),
+      .step, .step_ns, .inject, .charge_fc(pulse_fc), .current_na(input_na), .switched_fc,
       .gain_mv_fc(csa_gain_mv_fc), .rise_ns(csa_rise_ns), .decay_ns(csa_decay_ns), .out_mv(csa_mv));
 
   leakage_loop_model leakage_loop (
       .step, .step_ns, .csa_mv, .freeze, .leakage_na, .rf_mohm, .tau_ns(lcc_tau_ns),
-      .sense_ns(lcc_sense_ns), .slew_na_us(lcc_slew_na_us), .sink_na);
+      .sense_ns(lcc_sense_ns), .slew_na_us(lcc_slew_na_us), .kick_fc(hold_kick_fc), .kick_ns(hold_kick_ns), .sink_na, .switched_fc);
 
   shaper_model shaper (
       .step, .step_ns, .in_mv(csa_mv), .hold, .scale(shaper_scale), .tau_ns(shaper_tau_ns), .pz_ns(shaper_pz_ns),
@@ -113,11 +116,9 @@ module channel_model (
   dac_model dac (
       .code, .rnd, .pedestal_mv(dac_pedestal_mv), .step_mv(dac_step_mv), .half_mv(dac_half_mv), .level_mv(vth_mv));
 
-  noise_model noise (
-      .step, .step_ns, .enabled(noise_enabled), .seed, .enc_e, .gain_mv_fc(shaper_gain_mv_fc),
-      .tau_ns(shaper_tau_ns), .noise_mv);
+  noise_model noise (.inject, .enabled(noise_enabled), .seed, .enc_e, .noise_fc);
 
   discriminator_model discriminator (
-      .step, .step_ns, .shaper_mv, .noise_mv, .level_mv(vth_mv), .trip_mv(disc_trip_mv),
+      .step, .step_ns, .shaper_mv, .level_mv(vth_mv), .trip_mv(disc_trip_mv),
       .hysteresis_mv(disc_hysteresis_mv), .tau_ns(disc_tau_ns), .hit);
 endmodule

@@ -5,6 +5,7 @@ module csa_model (
     input  logic inject,
     input  real  charge_fc,
     input  real  current_na,   // leakage less the sink, into the input
+    input  real  switched_fc,  // charge of the hold switches in this step
     input  real  gain_mv_fc,
     input  real  rise_ns,
     input  real  decay_ns,
@@ -22,7 +23,7 @@ module csa_model (
     rise = $exp(-step_ns * $ln(9.0) / rise_ns);
 
     // 1 nA is 1e-3 fC/ns
-    held_fc = held_fc * decay + current_na * 1e-3 * decay_ns * (1.0 - decay) + pending_fc;
+    held_fc = held_fc * decay + current_na * 1e-3 * decay_ns * (1.0 - decay) + pending_fc + switched_fc;
     pending_fc = 0.0;
     ideal_mv = -gain_mv_fc * held_fc;
     out_mv <= ideal_mv + (out_mv - ideal_mv) * rise;

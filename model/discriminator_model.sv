@@ -4,7 +4,6 @@ module discriminator_model (
     input  logic step,
     input  real  step_ns,
     input  real  shaper_mv,
-    input  real  noise_mv,
     input  real  level_mv,
     input  real  trip_mv,
     input  real  hysteresis_mv,
@@ -15,7 +14,7 @@ module discriminator_model (
   bit started = 0;
 
   always @(posedge step) begin
-    difference = shaper_mv + noise_mv - level_mv;
+    difference = shaper_mv - level_mv;
     if (!started || tau_ns <= 0.0) amplified_mv = difference;
     else amplified_mv = difference + (amplified_mv - difference) * $exp(-step_ns / tau_ns);
     started = 1;

@@ -10,15 +10,35 @@ module leakage_loop_model (
     input  real  tau_ns,
     input  real  sense_ns,
     input  real  slew_na_us,
-    output real  sink_na
+    input  real  kick_fc,
+    input  real  kick_ns,
+    output real  sink_na,
+    output real  switched_fc
 );
   real sink = 0.0, sense_mv = 0.0, error, largest;
   bit started = 0;
+  logic frozen = 0;
+  real kick_left = -1.0;
 
   // the loop starts settled on the leakage that is present at its first step
+  initial switched_fc = 0.0;
+
   assign sink_na = started ? sink : leakage_na;
 
   always @(posedge step) begin
+    // the hold's edges couple a charge onto the input, which leaves it again kick_ns later
+    if (freeze && !frozen) begin
+      switched_fc <= kick_fc;
+      kick_left = kick_ns;
+    end else if (kick_left >= 0.0 && kick_left < step_ns) begin
+      switched_fc <= -kick_fc;
+      kick_left = -1.0;
+    end else begin
+      switched_fc <= 0.0;
+      if (kick_left >= 0.0) kick_left = kick_left - step_ns;
+    end
+    frozen <= freeze;
+
     if (!started) begin
       sink <= leakage_na;
       started <= 1;

@@ -1,12 +1,12 @@
 package model_params;
 
   // every name that a parameter file must give, exactly once
-  localparam int COUNT = 25;
+  localparam int COUNT = 27;
   localparam string NAMES [COUNT] = '{
     "csa_gain_mv_fc", "csa_rise_ns", "csa_decay_ns",
     "shaper_gain_mv_fc", "shaper_tau_ns", "shaper_pz_ns", "shaper_clip_mv", "baseline_mv",
     "servo_tau_ns", "servo_slew_mv_us",
-    "hold_level_mv", "hold_base_ns", "hold_extension_ns", "hold_longest_ns", "freeze_extension_ns",
+    "hold_level_mv", "hold_kick_fc", "hold_kick_ns", "hold_base_ns", "hold_extension_ns", "hold_longest_ns", "freeze_extension_ns",
     "lcc_tau_ns", "lcc_sense_ns", "lcc_slew_na_us",
     "dac_pedestal_mv", "dac_step_mv", "dac_half_mv",
     "disc_trip_mv", "disc_hysteresis_mv", "disc_tau_ns", "enc_e"

@@ -1,34 +1,28 @@
-// output noise of the shaper, rms enc_e times the peak gain, correlated over the shaping time so that
-// the S-curve's width at the threshold is the ENC
+// noise as an input charge of rms enc_e on every pulse, so that the S-curve's width at the threshold is
+// the ENC; the draw for the next pulse is made as the present one ends
 module noise_model (
-    input  logic step,
-    input  real  step_ns,
-    input  bit   enabled,
+    input  logic   inject,
+    input  bit     enabled,
     input  integer seed,
-    input  real  enc_e,
-    input  real  gain_mv_fc,
-    input  real  tau_ns,
-    output real  noise_mv
+    input  real    enc_e,
+    output real    noise_fc
 );
   localparam real ELECTRON_FC = 1.602176634e-4;
   localparam int SCALE = 1000000;
 
-  integer state;
-  bit seeded = 0;
-  real sigma_mv, memory, normal;
+  // at -O2, release 5.046 of Verilator drops the update of the seed by $dist_normal when nothing else reads
+  // it, so every draw repeated the first; marked public, it is kept
+  integer state /* verilator public */;
 
-  always @(posedge step) begin
-    if (!seeded) state = seed;
-    sigma_mv = enc_e * ELECTRON_FC * gain_mv_fc;
-    normal = real'($dist_normal(state, 0, SCALE)) / SCALE;
-    memory = $exp(-step_ns / tau_ns);
+  function automatic real draw();
+    return enabled ? enc_e * ELECTRON_FC * real'($dist_normal(state, 0, SCALE)) / SCALE : 0.0;
+  endfunction
 
-    // exact update of a first-order process: the rms stays sigma_mv
-    if (!enabled) noise_mv <= 0.0;
-    else if (!seeded) noise_mv <= sigma_mv * normal;
-    else noise_mv <= noise_mv * memory + sigma_mv * $sqrt(1.0 - memory * memory) * normal;
-    seeded = 1;
+  initial begin
+    noise_fc = 0.0;
+    #1 state = seed;
+    noise_fc = draw();
   end
 
-  initial noise_mv = 0.0;
+  always @(negedge inject) noise_fc = draw();
 endmodule

@@ -13,9 +13,9 @@ PULSE_AT = 2e-6
 TEST_CHARGE = 3e-15
 SHOWN = 10
 
-folder = Path(os.environ["SIGNOFF_DIR"])
-
-try:
+def enc_figures(folder, vdd):
+    """Gain, output noise, ENC, input current, hold level and the device shares from the noise bench's files."""
+    folder = Path(folder)
     input_ua = printed_value((folder / "input.txt").read_text(), "i(vfront)") * 1e6
     time, (shaper, hold) = read_wrdata(folder / "gain.dat", 2)
     before = (time > PULSE_AT - 0.5e-6) & (time < PULSE_AT)
@@ -24,7 +24,6 @@ try:
     baseline = np.mean(shaper[before])
     swing = shaper[time > PULSE_AT].max() - baseline
     gain = swing / TEST_CHARGE
-    vdd = float(os.environ["SIGNOFF_VDD"])
     held = crossing_time(time, hold, 0.5 * vdd)
     if held is None or held < PULSE_AT:
         raise MeasureError("the gain pulse did not raise the hold")
@@ -35,22 +34,34 @@ try:
     if abs(output_rms / printed_total - 1) > 0.05:
         raise MeasureError(f"integrated noise {output_rms:.4g} V and ngspice's total {printed_total:.4g} V disagree")
     enc = enc_electrons(output_rms, gain)
-except (MeasureError, OSError) as error:
-    sys.exit(f"enc: {error}")
+    return {"gain": gain, "output_rms": output_rms, "enc": enc, "input_ua": input_ua, "level": level,
+            "devices": devices}
 
-print(f"gain_mv_per_fc = {gain * 1e-12:.4g}")
-print(f"noise_uv = {output_rms * 1e6:.4g}")
-print(f"enc_e = {enc:.4g}")
-print(f"input_ua = {input_ua:.4g}")
 
-# noise above the hold level is hidden from the servo, which moves the baseline by the mean of what it sees
-print(f"hold_level_mv = {level * 1e3:.4g}")
-print(f"rectified_fc = {rectified_shift(output_rms, level) / gain * 1e15:.4g}")
+def main():
+    try:
+        figures = enc_figures(os.environ["SIGNOFF_DIR"], float(os.environ["SIGNOFF_VDD"]))
+    except (MeasureError, OSError) as error:
+        sys.exit(f"enc: {error}")
+    gain, output_rms, level = figures["gain"], figures["output_rms"], figures["level"]
 
-# largest shares, as ENC in electrons of each device alone
-ranked = sorted(devices.items(), key=lambda item: item[1], reverse=True)
-for instance, level in ranked[:SHOWN]:
-    name = instance.removeprefix("xchannel.").replace(".", "_")
-    print(f"share_{name}_e = {level / gain / ELECTRON:.4g}")
-rest = np.sqrt(sum(level ** 2 for _, level in ranked[SHOWN:]))
-print(f"share_others_e = {rest / gain / ELECTRON:.4g}")
+    print(f"gain_mv_per_fc = {gain * 1e-12:.4g}")
+    print(f"noise_uv = {output_rms * 1e6:.4g}")
+    print(f"enc_e = {figures['enc']:.4g}")
+    print(f"input_ua = {figures['input_ua']:.4g}")
+
+    # noise above the hold level is hidden from the servo, which moves the baseline by the mean of what it sees
+    print(f"hold_level_mv = {level * 1e3:.4g}")
+    print(f"rectified_fc = {rectified_shift(output_rms, level) / gain * 1e15:.4g}")
+
+    # largest shares, as ENC in electrons of each device alone
+    ranked = sorted(figures["devices"].items(), key=lambda item: item[1], reverse=True)
+    for instance, share in ranked[:SHOWN]:
+        name = instance.removeprefix("xchannel.").replace(".", "_")
+        print(f"share_{name}_e = {share / gain / ELECTRON:.4g}")
+    rest = np.sqrt(sum(share ** 2 for _, share in ranked[SHOWN:]))
+    print(f"share_others_e = {rest / gain / ELECTRON:.4g}")
+
+
+if __name__ == "__main__":
+    main()
