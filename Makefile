@@ -2,7 +2,7 @@ CELLS := csa lcc shaper disc tdac tcore bias
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists cosim model trains typ trim test unit powerup spacing crossings corners mc mc-record layout drift
+.PHONY: all netlists cosim model trains typ trim test unit powerup spacing crossings corners mc mc-record layout drift model-check model-scurve
 all: netlists cosim model trains build/layout/tcore.gds
 
 netlists: $(NETLISTS)
@@ -177,3 +177,21 @@ drift: all
 	  for corner in tt ss_cold ff_hot; do echo "[$$corner]"; cat build/drift/spec/drift/$$corner/command.log || exit 1; done; \
 	} > results/drift.txt
 	cat results/drift.txt
+
+# the model's threshold against the transistors' at every corner, in results/model_check.txt; each run
+# holds two ngspice processes, so the corners run one at a time, and the tt fit becomes model/typical.params
+model-check: all
+	@mkdir -p results
+	rm -rf build/model-check
+	signoff sim signoff/channel.toml model --corner tt,ss_cold,ff_hot -j 1 --out build/model-check \
+	  > build/model-check.log; status=$$?; cat build/model-check.log; \
+	python3 scripts/model_check.py --out build/model-check/spec --corners tt,ss_cold,ff_hot \
+	  --record results/model_check.txt || exit 1; test $$status -eq 0
+	{ sed -n 1p build/model-check/spec/model/tt/model.params; \
+	  echo "# copied from the tt run of make model-check"; \
+	  sed 1d build/model-check/spec/model/tt/model.params; } > model/typical.params
+
+# the model's S-curve at the threshold that its own search trims to at 4 fC, from model/typical.params
+model-scurve: model
+	@mkdir -p results
+	python3 scripts/model_scurve.py --target-fc $(TARGET_FC) --record results/model_scurve.txt

@@ -21,6 +21,9 @@ module noise_model (
   initial begin
     noise_fc = 0.0;
     #1 state = seed;
+
+    // the first draws of neighbouring seeds lie close together, so they are thrown away
+    repeat (16) void'($dist_normal(state, 0, SCALE));
     noise_fc = draw();
   end
 

@@ -9,6 +9,8 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
 
 import model_run  # noqa: E402
+from model_check import COLUMNS, read_figures, record  # noqa: E402
+from model_scurve import scurve_width  # noqa: E402
 from measure import MeasureError  # noqa: E402
 from model import DESIGN, csa_fit, csa_response, dac_fit, kick_fit, shaper_fit, shaper_tau, trip_fit  # noqa: E402
 
@@ -310,6 +312,64 @@ class TripFit(unittest.TestCase):
     def test_no_trip_refused(self):
         with self.assertRaises(MeasureError):
             trip_fit(core_ramp(0.5e3, trip=30e-3), core_ramp(24e3, low=-30e-3, high=90e-3), 1.8)
+
+
+class ScurveWidth(unittest.TestCase):
+    def curve(self, centre=4.0, width=0.3):
+        charges = centre + 0.3 * np.linspace(-3, 3, 13)
+        return charges, [0.5 * (1 + math.erf((q - centre) / (width * math.sqrt(2)))) for q in charges]
+
+    def test_known_answers(self):
+        centre, width = scurve_width(*self.curve())
+        self.assertAlmostEqual(centre, 4.0, delta=0.01)
+        self.assertAlmostEqual(width, 0.3, delta=0.015)
+        centre, width = scurve_width(*self.curve(centre=4.1, width=0.6))
+        self.assertAlmostEqual(centre, 4.1, delta=0.02)
+        self.assertAlmostEqual(width, 0.6, delta=0.03)
+
+    def test_garbled_refused(self):
+        charges, occupancies = self.curve()
+        with self.assertRaises(MeasureError):
+            scurve_width(charges[::-1], occupancies[::-1])
+        with self.assertRaises(MeasureError):
+            scurve_width(charges, [value * 0.5 for value in occupancies])
+        with self.assertRaises(MeasureError):
+            scurve_width(charges, [value * 1.5 for value in occupancies])
+
+
+class ModelCheck(unittest.TestCase):
+    def log(self, err=0.05):
+        return "".join(f"{name} = {index + 1.5}\n" for index, name in enumerate(COLUMNS) if name != "err_fc") + \
+            f"err_fc = {err}\nrunning text\n"
+
+    def test_figures_read(self):
+        text = self.log().replace("running text\n", "")
+        figures = read_figures(text)
+        self.assertEqual(figures["q_model_fc"], 1.5)
+        self.assertEqual(figures["err_fc"], 0.05)
+
+    def test_garbled_or_missing_refused(self):
+        with self.assertRaises(MeasureError):
+            read_figures(self.log())
+        with self.assertRaises(MeasureError):
+            read_figures("err_fc = 0.1\n")
+
+    def test_record_judges_each_corner(self):
+        with tempfile.TemporaryDirectory() as folder:
+            for corner, err in (("tt", 0.05), ("ss_cold", 0.35)):
+                log = Path(folder) / "model" / corner / "command.log"
+                log.parent.mkdir(parents=True)
+                log.write_text(self.log(err).replace("running text\n", ""))
+            lines, good = record(folder, ["tt", "ss_cold", "ff_hot"])
+        self.assertFalse(good)
+        self.assertTrue(lines[1].startswith("tt ") and lines[1].endswith(" met"))
+        self.assertTrue(lines[2].endswith(" MISSED"))
+        self.assertIn("FAILED", lines[3])
+        with tempfile.TemporaryDirectory() as folder:
+            log = Path(folder) / "model" / "tt" / "command.log"
+            log.parent.mkdir(parents=True)
+            log.write_text(self.log(0.05).replace("running text\n", ""))
+            self.assertTrue(record(folder, ["tt"])[1])
 
 
 if __name__ == "__main__":

@@ -1,0 +1,124 @@
+Real-number model
+=================
+
+The model of the channel is plain SystemVerilog with ``real`` signals in ``model/``, one block a file.
+Every block steps on a fixed 10 ns clock with exact exponential updates, in mV, ns, fC and nA. The top
+module ``channel_model`` takes the tester's charge on each rising edge of ``inject`` and raises ``hit``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 8 50
+
+   * - port
+     - type
+     - description
+   * - ``inject``
+     - in
+     - each rising edge puts ``charge_fc`` into the input within 10 ns
+   * - ``charge_fc``
+     - real
+     - test charge in fC
+   * - ``leakage_na``
+     - real
+     - detector leakage in nA
+   * - ``code``, ``rnd``
+     - in
+     - DAC code and rounding bit
+   * - ``hit``
+     - out
+     - hit flag
+
+Blocks
+------
+
+``csa_model``
+  The charge on Cf decays with Rf.Cf (``csa_decay_ns``) and is read out at ``csa_gain_mv_fc`` through
+  a first-order rise whose 10-90% time is ``csa_rise_ns``. The leakage less the sink current flows
+  into the same node.
+
+``shaper_model``
+  The pole-zero network (s.tau + tau/tau_pz)/(1 + s.tau) is followed by one integrating stage with the
+  same tau (``shaper_tau_ns``), so the chain is CR-RC when ``shaper_pz_ns`` equals the CSA's decay. The
+  top scales the stage so that the chain's peak is ``shaper_gain_mv_fc`` per fC. The output clips at
+  ``shaper_clip_mv``. The servo integrates the error from ``baseline_mv`` with ``servo_tau_ns``,
+  limited to ``servo_slew_mv_us``, and stops while the hold is asserted.
+
+``hold_model``
+  The held baseline follows ``sh_out`` with ``hold_base_ns`` while the loops track. The hold is
+  asserted when ``sh_out`` is ``hold_level_mv`` above it, and lasts until ``sh_out`` is back under the
+  level plus ``hold_extension_ns``. Time above the level beyond ``hold_longest_ns`` releases the hold
+  until the next crossing. ``freeze`` follows the hold and lasts ``freeze_extension_ns`` longer.
+
+``leakage_loop_model``
+  The voltage across Rf is sensed through a ``lcc_sense_ns`` copy, held while frozen, and the sink
+  current integrates toward the leakage with ``lcc_tau_ns``, limited to ``lcc_slew_na_us``. The hold's
+  onset couples ``hold_kick_fc`` onto the input, which leaves again ``hold_kick_ns`` later.
+
+``dac_model``
+  vth - vref_sh is ``dac_pedestal_mv`` + code x ``dac_step_mv`` + rnd x ``dac_half_mv``.
+
+``discriminator_model``
+  The preamplifier is one pole (``disc_tau_ns``). ``hit`` rises ``disc_trip_mv`` above vth and falls
+  ``disc_hysteresis_mv`` below that.
+
+``noise_model``
+  Each pulse gets an input charge drawn by ``$dist_normal`` with an rms of ``enc_e``, so the S-curve's
+  width at the threshold is the ENC. ``+model_seed=N`` seeds it and ``+model_noise_off`` turns it off.
+
+Noiseless, the threshold of a pulse that starts no hold, with no preamplifier lag, is
+(vth - vref_sh - ``baseline_mv`` + ``disc_trip_mv``) / ``shaper_gain_mv_fc``, which the tests check to
+0.02 fC.
+
+Parameters
+----------
+
+The parameters are read at time 0 from the file named by ``+model_params=PATH``, one ``name value`` a
+line, with ``#`` starting a comment. A missing file, a missing, repeated or unknown name, or a line that
+does not parse ends the run with ``$fatal``. ``scripts/model.py`` fits them at the run's corner from the
+blocks that signoff gives (schematic blocks, extracted ``tcore``). ``model/typical.params`` is the tt fit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 50
+
+   * - parameters
+     - source
+   * - CSA gain, rise and decay, shaper peak gain and peaking time, baseline
+     - the channel with its code pins driven (trim logic replaced by 2 kOhm drivers) at code 16 with
+       ``rnd`` 1, a 1 fC pulse that starts no hold, 14 us transient
+   * - ``shaper_tau_ns``
+     - the model's own chain, bisected to the measured peaking time
+   * - ``shaper_pz_ns``
+     - the CSA's decay, because Rpz is made of the Rf unit
+   * - ``hold_kick_fc``, ``hold_kick_ns``
+     - the CSA output of a 2 fC pulse, which starts a hold, less twice that of the 1 fC pulse, fitted
+       near the hold's edge
+   * - DAC pedestal, step and half step
+     - vth - vref_sh at the channel's operating point at code 0 rnd 0, code 15 rnd 0 and code 0 rnd 1
+   * - ``disc_trip_mv``, ``disc_hysteresis_mv``
+     - the drawn core alone on ``benches/core.sp``'s circuit, a 0.5 mV/us ramp at code 0 rnd 0
+   * - ``disc_tau_ns``
+     - the shift of the rising trip point between that ramp and a 24 mV/us ramp
+   * - ``enc_e``, ``hold_level_mv``
+     - the ``noise`` bench's ``.noise`` run and gain pulse
+   * - clip, servo, hold timers, leakage loop
+     - design values of the schematics (``DESIGN`` in ``scripts/model.py``), not fitted yet
+
+The 2 fC pulse starts a hold near its peak. The hold's switching couples near 0.5 fC onto the CSA
+input for about 0.3 us, so the gains of that pulse read 14% high at tt. The gains therefore come from
+1 fC, and the kick is a parameter of its own. A pulse at the threshold starts its hold on the rising
+edge, where the kick adds to the peak and lowers the threshold.
+
+Model bench
+-----------
+
+The ``model`` command bench fits the parameters, writes ``model.params`` in its run folder, and bisects
+the model's threshold at code 16 with ``rnd`` 1 (noise off, 0.002 fC) and the transistors' threshold at
+the same code and corner (``thr``'s bisection, 0.008 fC). It prints ``err_fc``, the distance between the
+two, held by ``model_agreement`` to 0.3 fC, with both thresholds and every fitted parameter. Code 16 is
+used because the DAC step is fitted on bits 0 to 3, so a fault of the top bit in the drawn core shows
+as a disagreement.
+
+``make model-check`` runs the bench at the three corners one at a time and writes
+``results/model_check.txt``. ``scripts/model_run.py`` builds the pulse harness ``model/pulse_tb.sv``
+once under ``build/model/`` (``make model``) and bisects the model's threshold.

@@ -30,7 +30,7 @@ trim.
 Figures from `signoff run signoff/channel.toml` as `.ci/run` ran it on a clean clone with an empty
 HOME on 2026-12-23 (the whole of CI took 23 min 35 s on 8 cores, commit c02935b), at the three corners of the
 specification, with the drawn core `tcore` as its extracted netlist and every other block as its
-schematic, with estimated wire loads. None comes from the model, which does not exist yet. The worst
+schematic, with estimated wire loads. None comes from the model, which that run did not hold yet. The worst
 value over corners, temperatures and mismatch samples is given.
 
 | row | limit | worst | where | status |
@@ -50,7 +50,11 @@ value over corners, temperatures and mismatch samples is given.
 | bias start-up (`startup.settle_us`) | at most 50 us | 27.3 us | ss_cold, 1 ms ramp | met |
 | power at typical (`power.uw`) | at most 600 uW | 378 uW | tt | met |
 | other loops (`loops.min_pm_deg`) | at least 45 deg | 79.6 deg | ss_cold | met |
-| model, logic bench, flow | | | | not built |
+| logic bench, flow | | | | not built |
+
+The model bench (`make model-check`, `results/model_check.txt`, schematic blocks with the extracted
+core, not yet part of a CI run) puts the model's threshold at code 16 with `rnd` 1 within MODEL_WORST
+of the transistors' at every corner, against the 0.3 fC of `model_agreement` (`doc/model.rst`).
 
 Under load (`func`, same run), the baseline moves by at most 0.0080 fC under the 200 fC train and
 0.0112 fC under the 3.5 fC train (ff_hot), and returns within 0.0001 fC over the first millisecond after
@@ -108,7 +112,7 @@ make test    # builds everything, runs the measurement tests, signoff run, and p
 
 | target | what it does |
 |---|---|
-| `make` | netlists of the leaf cells from xschem, the drawn core, the trim logic for d_cosim, the detector pulse trains |
+| `make` | netlists of the leaf cells from xschem, the drawn core, the trim logic for d_cosim, the model's pulse harness under `build/model/` (`make model`), the detector pulse trains |
 | `make typ` | the whole channel at tt with the trim and a pulse train up to 200 fC, figures and `doc/typ.png` |
 | `make trim TARGET_FC=4` | the trim search at tt and 27 C through d_cosim and Verilator on two mismatch samples (signoff draws at least two), then the threshold by charge bisection and a probe of the register-held code, one line a sample in `results/trim.txt`; a target that is not a number from 0.5 to 8 fC is refused and nothing is written |
 | `make layout` | the drawn core from `layout/tcore.tcl`, `signoff run signoff/tcore.toml`, `doc/tcore-layout.png`, and `thr` at tt on the channel with the extracted core |
@@ -116,6 +120,7 @@ make test    # builds everything, runs the measurement tests, signoff run, and p
 | `make spacing` | the loops' periodic steady state under 4 fC test pulses 0.5 ms apart at tt, the baseline shift in `results/spacing.txt` |
 | `make unit` | the tests of the measurement code |
 | `make test` | `make`, `make unit`, the pending list, the `dac` and `hold_level` benches at each corner (no locked row reads them, so `signoff run` leaves them out), `signoff run signoff/tcore.toml` and `signoff run signoff/channel.toml` |
+| `make model-check` | the model bench at every corner, one at a time: the model's threshold at code 16 with `rnd` 1 against the transistors' and the fitted parameters, in `results/model_check.txt`, and the tt fit as `model/typical.params` |
 | `make drift` | the trimmed threshold's change from 27 C to -40 and 125 C on the typical sample at every corner, split into the shares of the CSA, shaper, DAC, servo and discriminator from a pulse just under each threshold, in `results/drift.txt` |
 | `make hold-level` | the hold comparator's trip level above the held baseline at -40, 27 and 125 C over SEEDS mismatch samples at every corner, with the samples at or below the baseline, in `results/hold_level.txt` |
 | `make corners` | the threshold before and after trim at every corner and at -40, 27 and 125 C on the typical sample, in `results/corners.txt` |
@@ -123,8 +128,7 @@ make test    # builds everything, runs the measurement tests, signoff run, and p
 | `make mc-record` | the record of a `make mc` run that was stopped, from the samples that finished, the others marked NOT RUN |
 | `make crossings` | the shortest bench of every block once at each crossing of the specification's ranges, in `results/crossings.txt` |
 
-The specification's `make model-check` and `make datasheet` are not built yet and are listed in
-`signoff/pending`.
+The specification's `make datasheet` is not built yet and is listed in `signoff/pending`.
 
 ## Recorded runs
 
@@ -188,7 +192,7 @@ the crossing itself, so a second flag after 200 fC counts as well.
 | xschem | netlists of the leaf cells |
 | Magic | the drawn core from the PDK's device generators |
 | KLayout (Python module) | the picture of the drawn core |
-| Verilator (through `ngspice vlnggen`) | the trim logic inside ngspice through d_cosim |
+| Verilator (through `ngspice vlnggen`, and `--binary` for the model) | the trim logic inside ngspice through d_cosim, and the real-number model of the channel |
 | Python 3 with NumPy, Matplotlib | measurement scripts, the plot of `make typ` |
 | signoff | the project's sign-off: runs every bench at every corner and holds each figure to the specification |
 | SKY130 PDK under `$PDK_ROOT` | sky130_fd_pr devices and their xschem symbols |
@@ -208,6 +212,7 @@ failing item is on the pending list in `signoff/pending`.
 | `bias` | `xschem/bias*.sch` | Banba bandgap with start-up, PTAT currents, V_BG, `vref_sh` and I_REF |
 | `tcore` | `xschem/tcore.sch`, `layout/tcore.tcl` | `disc` and `tdac` drawn as one cell, simulated extracted in the channel |
 | `channel` | `spice/channel.spice` | the blocks with `tcore`, the trim logic and the estimated wire loads |
+| model | `model/*.sv` | real-number model of the channel, `channel_model` at its top, with the pulse harness `model/pulse_tb.sv` (`doc/model.rst`) |
 | `trim` | `rtl/trim.sv` | binary search, rounding bit, pin override; `rtl/trim_cosim.sv` wraps it for d_cosim |
 
 Benches are in `benches/`, their measurement scripts in `scripts/`, the sign-off configuration in
