@@ -122,3 +122,49 @@ as a disagreement.
 ``make model-check`` runs the bench at the three corners one at a time and writes
 ``results/model_check.txt``. ``scripts/model_run.py`` builds the pulse harness ``model/pulse_tb.sv``
 once under ``build/model/`` (``make model``) and bisects the model's threshold.
+
+Results
+-------
+
+From ``make model-check`` (``results/model_check.txt``, schematic blocks with the extracted core) and
+``make model-scurve`` (``results/model_scurve.txt``, the model with the tt fit).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 14 16 12 14 14
+
+   * - corner
+     - model (fC)
+     - transistors (fC)
+     - ``err_fc``
+     - ``hold_kick_fc``
+     - ``disc_tau_ns``
+   * - tt
+     - 4.567
+     - 4.526
+     - 0.041
+     - 0.54
+     - 267
+   * - ss_cold
+     - 5.331
+     - 5.259
+     - 0.073
+     - 0.08
+     - 300
+   * - ff_hot
+     - 3.735
+     - 3.917
+     - 0.182
+     - 3.26 (100 ns)
+     - 230
+
+The ff_hot figure is above the aim of 0.15 fC. There the hold's onset kicks the CSA output by 1.5 mV
+(near 1.7 fC) for about 0.2 us on the 2 fC pulse, and the fit takes it as 3.26 fC that stays 100 ns. The
+model's threshold depends on how that kick is taken. At each corner the model without the kick lies
+0.14 to 0.17 fC above the transistors, and without the kick and the preamplifier's lag 0.05 to 0.06 fC
+below them, so the kick that the 2 fC pulse shows at ff_hot is larger than what the pulse at the
+threshold sees.
+
+The model's own search at 4 fC with 64 pulses a step ends on code 14 at tt, the code of the
+transistors' search on the typical sample (``make drift``). Its S-curve at that code with ``rnd`` 1
+has a width of 0.334 fC against an ENC of 0.334 fC, centred at 4.13 fC against the noiseless 4.10 fC.

@@ -53,8 +53,9 @@ value over corners, temperatures and mismatch samples is given.
 | logic bench, flow | | | | not built |
 
 The model bench (`make model-check`, `results/model_check.txt`, schematic blocks with the extracted
-core, not yet part of a CI run) puts the model's threshold at code 16 with `rnd` 1 within MODEL_WORST
-of the transistors' at every corner, against the 0.3 fC of `model_agreement` (`doc/model.rst`).
+core, not yet part of a CI run) puts the model's threshold at code 16 with `rnd` 1 within 0.041 fC of the
+transistors' at tt, 0.073 fC at ss_cold and 0.182 fC at ff_hot, against the 0.3 fC of `model_agreement`
+(`doc/model.rst`).
 
 Under load (`func`, same run), the baseline moves by at most 0.0080 fC under the 200 fC train and
 0.0112 fC under the 3.5 fC train (ff_hot), and returns within 0.0001 fC over the first millisecond after
@@ -121,6 +122,7 @@ make test    # builds everything, runs the measurement tests, signoff run, and p
 | `make unit` | the tests of the measurement code |
 | `make test` | `make`, `make unit`, the pending list, the `dac` and `hold_level` benches at each corner (no locked row reads them, so `signoff run` leaves them out), `signoff run signoff/tcore.toml` and `signoff run signoff/channel.toml` |
 | `make model-check` | the model bench at every corner, one at a time: the model's threshold at code 16 with `rnd` 1 against the transistors' and the fitted parameters, in `results/model_check.txt`, and the tt fit as `model/typical.params` |
+| `make model-scurve` | the model's own trim search at `TARGET_FC` from `model/typical.params`, then its S-curve (hit occupancy against charge, noise on) at the trimmed code, in `results/model_scurve.txt` |
 | `make drift` | the trimmed threshold's change from 27 C to -40 and 125 C on the typical sample at every corner, split into the shares of the CSA, shaper, DAC, servo and discriminator from a pulse just under each threshold, in `results/drift.txt` |
 | `make hold-level` | the hold comparator's trip level above the held baseline at -40, 27 and 125 C over SEEDS mismatch samples at every corner, with the samples at or below the baseline, in `results/hold_level.txt` |
 | `make corners` | the threshold before and after trim at every corner and at -40, 27 and 125 C on the typical sample, in `results/corners.txt` |
