@@ -91,8 +91,9 @@ blocks that signoff gives (schematic blocks, extracted ``tcore``). ``model/typic
    * - ``shaper_pz_ns``
      - the CSA's decay, because Rpz is made of the Rf unit
    * - ``hold_kick_fc``, ``hold_kick_ns``
-     - the CSA output of a 2 fC pulse, which starts a hold, less twice that of the 1 fC pulse, fitted
-       near the hold's edge
+     - the CSA output of a pulse at 0.9 of the threshold that the fitted levels and gain give without
+       kick or lag, less the 1 fC pulse's scaled to the same charge, fitted over 0.6 us from the hold's
+       edge
    * - DAC pedestal, step and half step
      - vth - vref_sh at the channel's operating point at code 0 rnd 0, code 15 rnd 0 and code 0 rnd 1
    * - ``disc_trip_mv``, ``disc_hysteresis_mv``
@@ -104,10 +105,12 @@ blocks that signoff gives (schematic blocks, extracted ``tcore``). ``model/typic
    * - clip, servo, hold timers, leakage loop
      - design values of the schematics (``DESIGN`` in ``scripts/model.py``), not fitted yet
 
-The 2 fC pulse starts a hold near its peak. The hold's switching couples near 0.5 fC onto the CSA
-input for about 0.3 us, so the gains of that pulse read 14% high at tt. The gains therefore come from
-1 fC, and the kick is a parameter of its own. A pulse at the threshold starts its hold on the rising
-edge, where the kick adds to the peak and lowers the threshold.
+A 2 fC pulse starts a hold near its peak. The hold's switching couples near 0.5 fC onto the CSA input
+for about 0.3 us, so the gains of that pulse read 14% high at tt. The gains therefore come from 1 fC,
+and the kick is a parameter of its own. A pulse at the threshold starts its hold on the rising edge,
+where the kick adds to the peak and lowers the threshold. The kick also depends on how fast ``sh_out``
+crosses the hold level. At ff_hot it moves the CSA output by 1.4 mV for 2 fC, where the hold trips
+near the peak, and by 0.55 mV for 3.85 fC, so it is fitted on a pulse just under the threshold.
 
 Model bench
 -----------
@@ -131,40 +134,41 @@ From ``make model-check`` (``results/model_check.txt``, schematic blocks with th
 
 .. list-table::
    :header-rows: 1
-   :widths: 12 14 16 12 14 14
+   :widths: 12 14 16 12 14 14 14
 
    * - corner
      - model (fC)
      - transistors (fC)
      - ``err_fc``
+     - kick pulse (fC)
      - ``hold_kick_fc``
      - ``disc_tau_ns``
    * - tt
-     - 4.567
+     - 4.599
      - 4.526
-     - 0.041
-     - 0.54
+     - 0.073
+     - 4.02
+     - 0.21 (500 ns)
      - 267
    * - ss_cold
-     - 5.331
+     - 5.345
      - 5.259
-     - 0.073
-     - 0.08
+     - 0.086
+     - 4.68
+     - 0.15 (550 ns)
      - 300
    * - ff_hot
-     - 3.735
+     - 3.920
      - 3.917
-     - 0.182
-     - 3.26 (100 ns)
+     - 0.003
+     - 3.48
+     - 2.18 (80 ns)
      - 230
 
-The ff_hot figure is above the aim of 0.15 fC. There the hold's onset kicks the CSA output by 1.5 mV
-(near 1.7 fC) for about 0.2 us on the 2 fC pulse, and the fit takes it as 3.26 fC that stays 100 ns. The
-model's threshold depends on how that kick is taken. At each corner the model without the kick lies
-0.14 to 0.17 fC above the transistors, and without the kick and the preamplifier's lag 0.05 to 0.06 fC
-below them, so the kick that the 2 fC pulse shows at ff_hot is larger than what the pulse at the
-threshold sees.
+With the kick taken from a 2 fC pulse instead, the errors are 0.041, 0.073 and 0.182 fC.
+At each corner the model without the kick lies 0.14 to 0.17 fC above the transistors, and without the
+kick and the preamplifier's lag 0.05 to 0.06 fC below them.
 
 The model's own search at 4 fC with 64 pulses a step ends on code 14 at tt, the code of the
 transistors' search on the typical sample (``make drift``). Its S-curve at that code with ``rnd`` 1
-has a width of 0.334 fC against an ENC of 0.334 fC, centred at 4.13 fC against the noiseless 4.10 fC.
+has a width of 0.334 fC against an ENC of 0.334 fC, centred at 4.17 fC against the noiseless 4.14 fC.

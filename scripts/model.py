@@ -21,8 +21,9 @@ ROOT = Path(__file__).resolve().parents[1]
 CODE = 16
 RND = 1
 GAIN_CHARGE_FC = 1.0
-KICK_CHARGE_FC = 2.0
-KICK_SPAN_US = 1.2
+KICK_SHARE = 0.9
+KICK_RUN_US = 8.0
+KICK_SPAN_US = 0.6
 PULSE_US = 1.5
 BASELINE_US = 0.5
 RUN_US = 14.0
@@ -194,6 +195,20 @@ def kick_fit(time, small, large, hold, start, small_fc, large_fc, csa):
     return {"hold_kick_fc": charge, "hold_kick_ns": stay * 1e9, "hold_kick_onset_ns": onset * 1e9}
 
 
+def kick_charge(fitted, code=CODE, rnd=RND):
+    """Charge for the kick's pulse: KICK_SHARE of the threshold that the fitted levels and gain give without
+    the kick or the preamplifier's lag, so that the pulse starts its hold on the rising edge as a pulse at
+    the threshold does and stays under the threshold."""
+    level = fitted["dac_pedestal_mv"] + code * fitted["dac_step_mv"] + rnd * fitted["dac_half_mv"]
+    estimate = (level - fitted["baseline_mv"] + fitted["disc_trip_mv"]) / fitted["shaper_gain_mv_fc"]
+    if not estimate > 0:
+        raise MeasureError("the fitted levels put the threshold at or below zero")
+    charge = KICK_SHARE * estimate
+    if not charge * fitted["shaper_gain_mv_fc"] > fitted["hold_level_mv"]:
+        raise MeasureError(f"a {charge:.3g} fC pulse stays under the hold level")
+    return charge
+
+
 def dac_fit(levels):
     """Pedestal, step and half step in mV from vth - vref_sh in volts at (0, 0), (15, 0) and (0, 1)."""
     missing = [point for point in DAC_POINTS if point not in levels]
@@ -287,29 +302,52 @@ def channel_fits(folder, header, netlist, temp, vdd):
                 raise MeasureError(f"the channel's operating point at code {code} rnd {rnd} failed")
             levels[(code, rnd)] = printed_value(printed, "v(xchannel.vth)") - printed_value(printed,
                                                                                              "v(xchannel.vref_sh)")
-        for name, charge in (("gain", GAIN_CHARGE_FC), ("kick", KICK_CHARGE_FC)):
-            spice.send(f"alterparam dac_code={CODE}", f"alterparam dac_rnd={RND}", f"alterparam qpulse={charge}",
-                       "alterparam ileak=10n", "alterparam clock_cycles=0", f"alterparam vdd={vdd}", "reset",
-                       f"option temp={temp}")
-            spice.send(f"tran 5n {RUN_US}u 0 20n", f"wrdata {name}.dat v(xchannel.csa_out) v(xchannel.sh_out) "
-                       "v(xchannel.vref_sh) v(xchannel.xshaper.hold) v(hit)")
+        pulse_run(spice, "gain", GAIN_CHARGE_FC, RUN_US, temp, vdd)
     finally:
         spice.close()
-    runs = {}
-    for name, charge in (("gain", GAIN_CHARGE_FC), ("kick", KICK_CHARGE_FC)):
-        runs[name] = read_wrdata(folder / f"{name}.dat", 5)
-        if np.max(runs[name][1][4]) > 0.5 * vdd:
-            raise MeasureError(f"the {charge:g} fC pulse raised hit")
-    time, (csa, shaper, vref, hold, _) = runs["gain"]
+    time, (csa, shaper, vref, hold, _) = read_pulse(folder, "gain", GAIN_CHARGE_FC, vdd)
     start = PULSE_US * 1e-6
     if np.max(hold) > 0.5 * vdd:
         raise MeasureError(f"the {GAIN_CHARGE_FC:g} fC gain pulse started a hold")
     fitted = {**dac_fit(levels), **csa_fit(time, csa, start, GAIN_CHARGE_FC),
               **shaper_fit(time, shaper, vref, start, GAIN_CHARGE_FC)}
-    large_time, (large, *_, large_hold, _) = runs["kick"]
-    large, large_hold = np.interp(time, large_time, large), np.interp(time, large_time, large_hold)
-    fitted.update(kick_fit(time, csa, large, large_hold, start, GAIN_CHARGE_FC, KICK_CHARGE_FC, fitted))
     return fitted
+
+
+def pulse_run(spice, name, charge, length_us, temp, vdd):
+    spice.send(f"alterparam dac_code={CODE}", f"alterparam dac_rnd={RND}", f"alterparam qpulse={charge:.6f}",
+               "alterparam ileak=10n", "alterparam clock_cycles=0", f"alterparam vdd={vdd}", "reset",
+               f"option temp={temp}")
+    spice.send(f"tran 5n {length_us}u 0 20n", f"wrdata {name}.dat v(xchannel.csa_out) v(xchannel.sh_out) "
+               "v(xchannel.vref_sh) v(xchannel.xshaper.hold) v(hit)")
+
+
+def read_pulse(folder, name, charge, vdd):
+    time, columns = read_wrdata(folder / f"{name}.dat", 5)
+    if np.max(columns[4]) > 0.5 * vdd:
+        raise MeasureError(f"the {charge:.4g} fC pulse raised hit")
+    return time, columns
+
+
+def kick_fits(folder, fitted, temp, vdd):
+    """The hold's kick, from a pulse that starts its hold on the rising edge, against the 1 fC gain pulse.
+
+    The kick grows when the hold trips slowly near a pulse's peak (1.4 mV on the csa for 2 fC at ff_hot
+    against 0.55 mV for 3.85 fC), so it is taken from a pulse just under the estimated threshold."""
+    charge = kick_charge(fitted)
+    spice = thr.Spice(folder / "fit.sp", folder, folder / "ngspice_kick.log")
+    try:
+        pulse_run(spice, "kick", charge, KICK_RUN_US, temp, vdd)
+    finally:
+        spice.close()
+    time, (csa, *_) = read_wrdata(folder / "gain.dat", 5)
+    large_time, (large, _, _, large_hold, _) = read_pulse(folder, "kick", charge, vdd)
+    inside = time <= large_time[-1]
+    time, csa = time[inside], csa[inside]
+    large, large_hold = np.interp(time, large_time, large), np.interp(time, large_time, large_hold)
+    found = kick_fit(time, csa, large, large_hold, PULSE_US * 1e-6, GAIN_CHARGE_FC, charge, fitted)
+    found["hold_kick_pulse_fc"] = charge
+    return found
 
 
 def core_fits(folder, header, netlist, vdd):
@@ -353,6 +391,7 @@ def fit_all(folder, header, netlist, temp, vdd):
     fitted = channel_fits(folder / "channel", header, netlist, temp, vdd)
     fitted.update(core_fits(folder / "core", header, netlist, vdd))
     fitted.update(noise_fits(folder / "noise", header, netlist, vdd))
+    fitted.update(kick_fits(folder / "channel", fitted, temp, vdd))
 
     # Rpz is made of the csa's Rf unit, so the network's zero follows the csa's own decay
     fitted["shaper_pz_ns"] = fitted["csa_decay_ns"]
@@ -394,6 +433,7 @@ def main():
     print(f"q_transistors_fc = {q_transistors:.4f}")
     print(f"shaper_peak_ns = {fitted['shaper_peak_ns']:.4g}")
     print(f"hold_kick_onset_ns = {fitted['hold_kick_onset_ns']:.4g}")
+    print(f"hold_kick_pulse_fc = {fitted['hold_kick_pulse_fc']:.4g}")
     for name in model_run.NAMES:
         if name in fitted:
             print(f"{name} = {fitted[name]:.5g}")

@@ -55,7 +55,7 @@ def main():
     arguments = parser.parse_args()
     corners = arguments.corners.split(",")
     lines, good = record(arguments.out, corners)
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
+    commit = subprocess.run(["git", "describe", "--always", "--dirty"], capture_output=True, text=True).stdout.strip()
     text = "\n".join([
         f"# written by make model-check (scripts/model_check.py) from signoff sim signoff/channel.toml model "
         f"--corner {arguments.corners}, commit {commit or 'unknown'}",

@@ -12,7 +12,7 @@ import model_run  # noqa: E402
 from model_check import COLUMNS, read_figures, record  # noqa: E402
 from model_scurve import scurve_width  # noqa: E402
 from measure import MeasureError  # noqa: E402
-from model import DESIGN, csa_fit, csa_response, dac_fit, kick_fit, shaper_fit, shaper_tau, trip_fit  # noqa: E402
+from model import DESIGN, csa_fit, csa_response, dac_fit, kick_charge, kick_fit, shaper_fit, shaper_tau, trip_fit  # noqa: E402
 
 START = 1.5e-6
 
@@ -216,6 +216,19 @@ class KickFit(unittest.TestCase):
             kick_fit(time, small, large, np.full_like(hold, 1.8), START, 1.0, 2.0, CSA)
         with self.assertRaises(MeasureError):
             kick_fit(time, small, large, hold, START, 2.0, 1.0, CSA)
+
+
+class KickCharge(unittest.TestCase):
+    def test_share_of_the_closed_form(self):
+        # 8 + 32 + 1 - 0.5 + 2.5 = 43 mV over 10 mV/fC, nine tenths of it
+        self.assertAlmostEqual(kick_charge(KNOWN), 0.9 * 4.3, delta=1e-9)
+        self.assertAlmostEqual(kick_charge({**KNOWN, "shaper_gain_mv_fc": 20.0}), 0.9 * 2.15, delta=1e-9)
+
+    def test_below_the_hold_or_zero_refused(self):
+        with self.assertRaises(MeasureError):
+            kick_charge({**KNOWN, "hold_level_mv": 40.0})
+        with self.assertRaises(MeasureError):
+            kick_charge({**KNOWN, "dac_pedestal_mv": -60.0})
 
 
 class ShaperFit(unittest.TestCase):

@@ -53,8 +53,8 @@ value over corners, temperatures and mismatch samples is given.
 | logic bench, flow | | | | not built |
 
 The model bench (`make model-check`, `results/model_check.txt`, schematic blocks with the extracted
-core, not yet part of a CI run) puts the model's threshold at code 16 with `rnd` 1 within 0.041 fC of the
-transistors' at tt, 0.073 fC at ss_cold and 0.182 fC at ff_hot, against the 0.3 fC of `model_agreement`
+core, not yet part of a CI run) puts the model's threshold at code 16 with `rnd` 1 within 0.073 fC of the
+transistors' at tt, 0.086 fC at ss_cold and 0.003 fC at ff_hot, against the 0.3 fC of `model_agreement`
 (`doc/model.rst`).
 
 Under load (`func`, same run), the baseline moves by at most 0.0080 fC under the 200 fC train and
