@@ -2,8 +2,8 @@ CELLS := csa lcc shaper disc tdac tcore bias
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists cosim trains typ trim test unit powerup spacing crossings corners mc mc-record layout drift flow hold-level datasheet
-all: netlists cosim trains build/layout/tcore.gds
+.PHONY: all netlists cosim model trains typ trim test unit powerup spacing crossings corners mc mc-record layout drift flow hold-level datasheet model-check model-scurve
+all: netlists cosim model trains build/layout/tcore.gds
 
 netlists: $(NETLISTS)
 
@@ -35,6 +35,18 @@ build/cosim/trim_bench.so: rtl/trim.sv rtl/trim_cosim.sv
 	mv build/cosim/.so $@
 
 cosim: build/cosim/trim_bench.so
+
+# real-number model of the channel and its pulse harness
+MODEL_SOURCES := model/model_params.sv model/csa_model.sv model/leakage_loop_model.sv model/shaper_model.sv \
+  model/hold_model.sv model/dac_model.sv model/noise_model.sv model/discriminator_model.sv model/channel_model.sv
+
+build/model/pulse_tb: $(MODEL_SOURCES) model/pulse_tb.sv
+	@mkdir -p build/model
+	verilator --binary --timing -O2 --timescale 1ns/1ps -Wno-fatal -Wno-lint -Wno-style --top-module pulse_tb \
+	  -Mdir build/model/obj $^ > build/model/verilator.log 2>&1 || { tail -20 build/model/verilator.log; exit 1; }
+	cp build/model/obj/Vpulse_tb $@
+
+model: build/model/pulse_tb
 
 # detector pulse trains of the channel benches (generated, committed)
 TYP_TRAIN := 120 12 1 2 3 5 8 12 20 50 100 200 2 8 150 3 60 5 200 1
@@ -188,3 +200,21 @@ datasheet: all $(SIGNOFF_TABLE)
 	signoff sim signoff/channel.toml pulse --corner tt,ss_cold,ff_hot -j 3 --out build/datasheet/pulse
 	signoff sim signoff/channel.toml noise --corner tt,ss_cold,ff_hot -j 3 --out build/datasheet/noise
 	python3 scripts/datasheet.py --table $(SIGNOFF_TABLE) --runs build/datasheet
+
+# the model's threshold against the transistors' at every corner, in results/model_check.txt; each run
+# holds two ngspice processes, so the corners run one at a time, and the tt fit becomes model/typical.params
+model-check: all
+	@mkdir -p results
+	rm -rf build/model-check
+	signoff sim signoff/channel.toml model --corner tt,ss_cold,ff_hot -j 1 --out build/model-check \
+	  > build/model-check.log; status=$$?; cat build/model-check.log; \
+	python3 scripts/model_check.py --out build/model-check/spec --corners tt,ss_cold,ff_hot \
+	  --record results/model_check.txt || exit 1; test $$status -eq 0
+	{ sed -n 1p build/model-check/spec/model/tt/model.params; \
+	  echo "# copied from the tt run of make model-check"; \
+	  sed 1d build/model-check/spec/model/tt/model.params; } > model/typical.params
+
+# the model's S-curve at the threshold that its own search trims to at 4 fC, from model/typical.params
+model-scurve: model
+	@mkdir -p results
+	python3 scripts/model_scurve.py --target-fc $(TARGET_FC) --record results/model_scurve.txt
