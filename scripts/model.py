@@ -22,6 +22,8 @@ CODE = 16
 RND = 1
 GAIN_CHARGE_FC = 1.0
 KICK_SHARE = 0.9
+# the kick's pulse runs at the top code, which it cannot reach, so the fit never rests on the compared code
+KICK_CODE = 31
 KICK_RUN_US = 8.0
 KICK_SPAN_US = 0.6
 PULSE_US = 1.5
@@ -314,8 +316,8 @@ def channel_fits(folder, header, netlist, temp, vdd):
     return fitted
 
 
-def pulse_run(spice, name, charge, length_us, temp, vdd):
-    spice.send(f"alterparam dac_code={CODE}", f"alterparam dac_rnd={RND}", f"alterparam qpulse={charge:.6f}",
+def pulse_run(spice, name, charge, length_us, temp, vdd, code=CODE):
+    spice.send(f"alterparam dac_code={code}", f"alterparam dac_rnd={RND}", f"alterparam qpulse={charge:.6f}",
                "alterparam ileak=10n", "alterparam clock_cycles=0", f"alterparam vdd={vdd}", "reset",
                f"option temp={temp}")
     spice.send(f"tran 5n {length_us}u 0 20n", f"wrdata {name}.dat v(xchannel.csa_out) v(xchannel.sh_out) "
@@ -337,7 +339,7 @@ def kick_fits(folder, fitted, temp, vdd):
     charge = kick_charge(fitted)
     spice = thr.Spice(folder / "fit.sp", folder, folder / "ngspice_kick.log")
     try:
-        pulse_run(spice, "kick", charge, KICK_RUN_US, temp, vdd)
+        pulse_run(spice, "kick", charge, KICK_RUN_US, temp, vdd, KICK_CODE)
     finally:
         spice.close()
     time, (csa, *_) = read_wrdata(folder / "gain.dat", 5)
