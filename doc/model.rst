@@ -122,6 +122,13 @@ two, held by ``model_agreement`` to 0.3 fC, with both thresholds and every fitte
 used because the DAC step is fitted on bits 0 to 3, so a fault of the top bit in the drawn core shows
 as a disagreement.
 
+The kick's pulse runs with the code at 31, where a pulse near the threshold at code 16 cannot raise
+``hit``, so no fault of the DAC can make the fit fail instead of the comparison.
+
+The planted fault ``tests/faults/top_bit_short.patch`` draws the top bit with the unit count of bit 3.
+With it, ``signoff sim signoff/channel.toml model --corner tt`` gave a transistor threshold of
+2.687 fC against the model's 4.589 fC, an ``err_fc`` of 1.903 fC, and ``model_agreement`` missed.
+
 ``make model-check`` runs the bench at the three corners one at a time and writes
 ``results/model_check.txt``. ``scripts/model_run.py`` builds the pulse harness ``model/pulse_tb.sv``
 once under ``build/model/`` (``make model``) and bisects the model's threshold.
