@@ -2,7 +2,7 @@ CELLS := csa lcc shaper disc tdac tcore bias
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists cosim model trains typ trim test unit powerup spacing crossings corners mc mc-record layout drift flow hold-level datasheet model-check model-scurve
+.PHONY: all netlists cosim model trains typ trim test unit powerup spacing crossings corners mc mc-record layout drift flow hold-level datasheet model-check model-scurve model-trim model-rate model-burst
 all: netlists cosim model trains build/layout/tcore.gds
 
 netlists: $(NETLISTS)
@@ -46,7 +46,21 @@ build/model/pulse_tb: $(MODEL_SOURCES) model/pulse_tb.sv
 	  -Mdir build/model/obj $^ > build/model/verilator.log 2>&1 || { tail -20 build/model/verilator.log; exit 1; }
 	cp build/model/obj/Vpulse_tb $@
 
-model: build/model/pulse_tb
+build/model/train_tb: $(MODEL_SOURCES) model/train_tb.sv
+	@mkdir -p build/model
+	verilator --binary --timing -O2 --timescale 1ns/1ps -Wno-fatal -Wno-lint -Wno-style --top-module train_tb \
+	  -Mdir build/model/train $^ > build/model/train.log 2>&1 || { tail -20 build/model/train.log; exit 1; }
+	cp build/model/train/Vtrain_tb $@
+
+# the trim search around the model at the silicon spacing and at 20 us
+build/model/trim_%: $(MODEL_SOURCES) rtl/trim.sv model/trim_model_tb.sv
+	@mkdir -p build/model
+	verilator --binary --timing -O2 --timescale 1ns/1ps -Wno-fatal -Wno-lint -Wno-style --top-module trim_model_tb \
+	  -GGAP_CYCLES=$* -Mdir build/model/trim_$*.obj $^ > build/model/trim_$*.log 2>&1 \
+	  || { tail -20 build/model/trim_$*.log; exit 1; }
+	cp build/model/trim_$*.obj/Vtrim_model_tb $@
+
+model: build/model/pulse_tb build/model/train_tb build/model/trim_5000 build/model/trim_200
 
 # detector pulse trains of the channel benches (generated, committed)
 TYP_TRAIN := 120 12 1 2 3 5 8 12 20 50 100 200 2 8 150 3 60 5 200 1
@@ -218,3 +232,28 @@ model-check: all
 model-scurve: model
 	@mkdir -p results
 	python3 scripts/model_scurve.py --target-fc $(TARGET_FC) --record results/model_scurve.txt
+
+# long records on the model with model/typical.params: the trim search with the loops active and frozen,
+# the baseline shift against hit rate, and the return after a burst of 200 fC pulses
+model-trim: model
+	@mkdir -p results
+	python3 scripts/model_load.py trim --out build/model-trim --target-fc $(TARGET_FC) --record-file results/model_trim.txt
+
+# the transistors' func bench at tt prints the loops' shift of its 3.5 fC train, set beside the model's;
+# an existing printout is reused, so remove it after a change of the transistor circuit
+FUNC_LOG ?= build/model-rate-func.log
+build/model-rate-func.log:
+	$(MAKE) all
+	rm -rf build/model-rate/func
+	signoff sim signoff/channel.toml func --corner tt -j 2 --out build/model-rate/func > $@.part; \
+	  grep -q 'shift_3p5fc_fc = ' $@.part || { cat $@.part; exit 1; }
+	mv $@.part $@
+
+model-rate: model $(FUNC_LOG)
+	@mkdir -p results
+	python3 scripts/model_load.py rate --out build/model-rate --plot doc/model-rate.png \
+	  --func-log $(FUNC_LOG) --record-file results/model_rate.txt
+
+model-burst: model
+	@mkdir -p results
+	python3 scripts/model_load.py burst --out build/model-burst --record-file results/model_burst.txt

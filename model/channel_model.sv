@@ -18,6 +18,7 @@ module channel_model (
   real parameter_value[string];
   logic step = 0;
   bit noise_enabled = 1;
+  bit loops_frozen = 0;
   integer seed = 1;
 
   real csa_gain_mv_fc, csa_rise_ns, csa_decay_ns;
@@ -54,6 +55,7 @@ module channel_model (
     model_params::load(path, parameter_value);
     void'($value$plusargs("model_seed=%d", seed));
     noise_enabled = !$test$plusargs("model_noise_off");
+    loops_frozen = $test$plusargs("model_loops_frozen");
 
     // gains, times and levels that must be positive; offsets, dac levels and the enc may be zero or signed
     foreach (POSITIVE[i])
@@ -102,11 +104,11 @@ module channel_model (
       .gain_mv_fc(csa_gain_mv_fc), .rise_ns(csa_rise_ns), .decay_ns(csa_decay_ns), .out_mv(csa_mv));
 
   leakage_loop_model leakage_loop (
-      .step, .step_ns, .csa_mv, .freeze, .leakage_na, .rf_mohm, .tau_ns(lcc_tau_ns),
+      .step, .step_ns, .csa_mv, .freeze, .stopped(loops_frozen), .leakage_na, .rf_mohm, .tau_ns(lcc_tau_ns),
       .sense_ns(lcc_sense_ns), .slew_na_us(lcc_slew_na_us), .kick_fc(hold_kick_fc), .kick_ns(hold_kick_ns), .sink_na, .switched_fc);
 
   shaper_model shaper (
-      .step, .step_ns, .in_mv(csa_mv), .hold, .scale(shaper_scale), .tau_ns(shaper_tau_ns), .pz_ns(shaper_pz_ns),
+      .step, .step_ns, .in_mv(csa_mv), .hold, .stopped(loops_frozen), .scale(shaper_scale), .tau_ns(shaper_tau_ns), .pz_ns(shaper_pz_ns),
       .clip_mv(shaper_clip_mv), .baseline_mv, .servo_tau_ns, .servo_slew_mv_us, .out_mv(shaper_mv));
 
   hold_model holder (

@@ -5,6 +5,7 @@ module leakage_loop_model (
     input  real  step_ns,
     input  real  csa_mv,
     input  logic freeze,
+    input  bit   stopped,     // sink stopped for good
     input  real  leakage_na,
     input  real  rf_mohm,
     input  real  tau_ns,
@@ -46,7 +47,7 @@ module leakage_loop_model (
       sense_mv = csa_mv + (sense_mv - csa_mv) * $exp(-step_ns / sense_ns);
       error = -sense_mv / rf_mohm * (1.0 - $exp(-step_ns / tau_ns));
       largest = slew_na_us * step_ns * 1e-3;
-      sink <= sink + (error > largest ? largest : error < -largest ? -largest : error);
+      if (!stopped) sink <= sink + (error > largest ? largest : error < -largest ? -largest : error);
     end
   end
 endmodule

@@ -4,6 +4,7 @@ module shaper_model (
     input  real  step_ns,
     input  real  in_mv,
     input  logic hold,
+    input  bit   stopped,       // servo stopped for good
     input  real  scale,         // peak of out_mv per fC of csa charge, over the csa gain; set by the top
     input  real  tau_ns,
     input  real  pz_ns,
@@ -29,7 +30,7 @@ module shaper_model (
     level = shaped - servo + baseline_mv;
 
     // servo: an integrator on the error from the held baseline, limited by its tail current
-    if (!hold) begin
+    if (!hold && !stopped) begin
       error = level - baseline_mv;
       largest = servo_slew_mv_us * step_ns * 1e-3;
       error = error * (1.0 - $exp(-step_ns / servo_tau_ns));

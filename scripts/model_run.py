@@ -64,13 +64,14 @@ def read_params(path):
     return values
 
 
-def pulse(params, charge_fc, code, rnd, leakage_na=10.0, seed=None, binary=BINARY):
+def pulse(params, charge_fc, code, rnd, leakage_na=10.0, seed=None, binary=BINARY, extra=()):
     """Hit edges after one pulse of charge_fc, and the time of the first in ns after the pulse.
 
     Without a seed the noise is off. A hit before the pulse, a failed run or an unread figure fails."""
     arguments = [str(binary), f"+model_params={params}", f"+charge_fc={charge_fc:.6f}", f"+code={code}",
                  f"+rnd={rnd}", f"+leakage_na={leakage_na:.6g}"]
     arguments.append(f"+model_seed={seed}" if seed is not None else "+model_noise_off")
+    arguments += list(extra)
     run = subprocess.run(arguments, capture_output=True, text=True, timeout=120)
     said = run.stdout + run.stderr
     if run.returncode or "%Fatal" in said or "%Error" in said:
@@ -86,7 +87,9 @@ def pulse(params, charge_fc, code, rnd, leakage_na=10.0, seed=None, binary=BINAR
     return int(figures["hits"]), figures["first_ns"]
 
 
-def threshold(params, code, rnd, low=0.0, high=20.0, leakage_na=10.0, resolution=RESOLUTION_FC, binary=BINARY):
+def threshold(params, code, rnd, low=0.0, high=20.0, leakage_na=10.0, resolution=RESOLUTION_FC, binary=BINARY,
+              extra=()):
     """The model's threshold in fC, noise off, by the same bisection as the transistors'."""
-    return bisect_threshold(lambda charge: pulse(params, charge, code, rnd, leakage_na, binary=binary)[0] > 0,
-                            low, high, resolution)
+    return bisect_threshold(
+        lambda charge: pulse(params, charge, code, rnd, leakage_na, binary=binary, extra=extra)[0] > 0,
+        low, high, resolution)
