@@ -60,7 +60,7 @@ build/model/trim_%: $(MODEL_SOURCES) rtl/trim.sv model/trim_model_tb.sv
 	  || { tail -20 build/model/trim_$*.log; exit 1; }
 	cp build/model/trim_$*.obj/Vtrim_model_tb $@
 
-model: build/model/pulse_tb build/model/train_tb build/model/trim_5000 build/model/trim_200
+model: build/model/pulse_tb
 
 # detector pulse trains of the channel benches (generated, committed)
 TYP_TRAIN := 120 12 1 2 3 5 8 12 20 50 100 200 2 8 150 3 60 5 200 1
@@ -235,7 +235,7 @@ model-scurve: model
 
 # long records on the model with model/typical.params: the trim search with the loops active and frozen,
 # the baseline shift against hit rate, and the return after a burst of 200 fC pulses
-model-trim: model
+model-trim: build/model/pulse_tb build/model/trim_5000 build/model/trim_200
 	@mkdir -p results
 	python3 scripts/model_load.py trim --out build/model-trim --target-fc $(TARGET_FC) --record-file results/model_trim.txt
 
@@ -246,14 +246,14 @@ build/model-rate-func.log:
 	$(MAKE) all
 	rm -rf build/model-rate/func
 	signoff sim signoff/channel.toml func --corner tt -j 2 --out build/model-rate/func > $@.part; \
-	  grep -q 'shift_3p5fc_fc = ' $@.part || { cat $@.part; exit 1; }
+	  grep -q 'shift_3p5fc_fc' $@.part || { cat $@.part; exit 1; }
 	mv $@.part $@
 
-model-rate: model $(FUNC_LOG)
+model-rate: build/model/train_tb $(FUNC_LOG)
 	@mkdir -p results
 	python3 scripts/model_load.py rate --out build/model-rate --plot doc/model-rate.png \
 	  --func-log $(FUNC_LOG) --record-file results/model_rate.txt
 
-model-burst: model
+model-burst: build/model/train_tb
 	@mkdir -p results
 	python3 scripts/model_load.py burst --out build/model-burst --record-file results/model_burst.txt

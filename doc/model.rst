@@ -65,6 +65,10 @@ Blocks
   Each pulse gets an input charge drawn by ``$dist_normal`` with an rms of ``enc_e``, so the S-curve's
   width at the threshold is the ENC. ``+model_seed=N`` seeds it and ``+model_noise_off`` turns it off.
 
+``+model_loops_frozen`` stops the servo and the leakage loop's sink from integrating for the whole run.
+Everything else, the hold, the kick and the sense copy included, runs as without it. Both loops start
+settled on the quiet state, so a frozen run shows the chain without any loop action.
+
 Noiseless, the threshold of a pulse that starts no hold, with no preamplifier lag, is
 (vth - vref_sh - ``baseline_mv`` + ``disc_trip_mv``) / ``shaper_gain_mv_fc``, which the tests check to
 0.02 fC.
@@ -172,3 +176,76 @@ kick and the preamplifier's lag 0.05 to 0.06 fC below them.
 The model's own search at 4 fC with 64 pulses a step ends on code 14 at tt, the code of the
 transistors' search on the typical sample (``make drift``). Its S-curve at that code with ``rnd`` 1
 has a width of 0.334 fC against an ENC of 0.334 fC, centred at 4.17 fC against the noiseless 4.14 fC.
+
+Long records
+------------
+
+Three targets run the model with ``model/typical.params`` for tens to hundreds of milliseconds,
+noiseless unless stated, at 10 nA of leakage. ``scripts/model_load.py`` runs them and writes the
+records. The loop constants (servo, hold timers, leakage loop, clamp) in that file are design values of
+the schematics, not fits, so these records show the loops as drawn, not as measured. The shift is
+``sh_out`` just before a pulse against its quiet level, over the shaper gain, so a negative shift raises
+the threshold.
+
+``make model-trim`` (``results/model_trim.txt``) runs the trim logic (``rtl/trim.sv``, 64 pulses a step)
+around the model at a 4 fC target, with the loops active and with ``+model_loops_frozen``, built by
+``model/trim_model_tb.sv`` with ``GAP_CYCLES`` 5000 (0.5 ms, the silicon spacing) and 200 (20 us).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 14 12 12 16 18
+
+   * - spacing
+     - noise
+     - active
+     - frozen
+     - threshold (fC)
+     - shift, last step (fC)
+   * - 0.5 ms
+     - off
+     - 13
+     - 13
+     - 3.904
+     - -0.0000
+   * - 0.5 ms
+     - seeds 1 to 4
+     - 13, 13, 13, 13
+     - 14, 13, 13, 13
+     - 3.904, 4.136
+     - -0.0001
+   * - 20 us
+     - off, seed 1
+     - 13, 13
+     - 13, 13
+     - 3.904
+     - -0.061
+
+The threshold is the model's at the final code with ``rnd`` 1. At the silicon spacing the test pulses
+move the baseline by 0.0001 fC, and the noiseless searches end on the same code. At 20 us they sag
+the baseline by 0.061 fC in the last step, which lowers the hits at code 14 from 24 to 19 of 64 with
+seed 1. With noise, the step at code 14 decides on an occupancy near one half. The loops' integration
+on the leading edge of each pulse, before the hold is asserted, raises a single pulse's threshold at
+code 14 with ``rnd`` 0 from 4.0216 to 4.0240 fC, and with seed 1 two of its 64 draws fall in that gap,
+so the active and frozen searches part at that step. The other three seeds agree.
+
+``make model-rate`` (``results/model_rate.txt``, ``doc/model-rate.png``) runs periodic trains of 4, 20
+and 200 fC from 1 to 100 kHz for 40 ms each, well past the leakage loop's 3.2 ms, and checks that the
+mean over the last 5 ms has stopped moving. Each train is run again with the loops frozen, which leaves
+only the tails of earlier pulses, so the loops' share is the difference.
+
+.. image:: model-rate.png
+
+The loops' share is largest where the hold is released for a few microseconds between pulses, with
+-0.067 fC at 50 kHz for 4 fC and -0.046 fC for 20 fC. Above about 70 kHz the 13 us extension keeps the
+hold asserted from one pulse to the next, the loops never integrate, and the shift is the tail of the
+pulse before (0.25 fC for 200 fC at 100 kHz). A 3.5 fC train every 10 us run for 200 ms is held the
+whole time and ends with a loops' share of -0.0021 fC. The transistors' ``func`` bench at tt gives
+0.0025 fC for the same train from its periodic steady state, also with a hold duty of 1, so both lie
+far inside 0.05 fC. That bench also prints a drift of the held integrators of 0.011 fC/ms, which the
+model does not have, because its held loops do not move. A train that keeps the hold asserted for
+milliseconds can therefore move the transistors' baseline more than the model shows.
+
+``make model-burst`` (``results/model_burst.txt``) runs 100 pulses of 200 fC every 10 us, then 100 ms
+of quiet sampled every 10 us. The hold stays asserted through the burst, so the loops do not take up
+any of its signal. The baseline is back within 0.1 fC 0.02 ms after the last pulse, where the last
+pulse's own tail (0.25 fC at 10 us) has decayed, and stays within 0.001 fC from 0.05 ms on.

@@ -125,7 +125,8 @@ def run(binary, arguments, folder, name):
 
 
 def build():
-    made = subprocess.run(["make", "-s", "-C", str(ROOT), "model"], capture_output=True, text=True)
+    binaries = [str(BUILD.relative_to(ROOT) / name) for name in ("train_tb", "trim_5000", "trim_200")]
+    made = subprocess.run(["make", "-s", "-C", str(ROOT), *binaries], capture_output=True, text=True)
     if made.returncode:
         raise MeasureError(f"the model did not build: {(made.stdout + made.stderr).strip()[-2000:]}")
     model_run.build()
@@ -216,18 +217,21 @@ def train_shift(folder, charge_fc, spacing_ns, run_ns, frozen=False):
     return shift, drift, held_shift
 
 
-def read_func(path):
-    """The shift that the transistors' shooting bench prints for its 3.5 fC train, or None without a log."""
+def read_func(path, name="shift_3p5fc_fc"):
+    """A figure that the transistors' shooting bench prints for its trains, such as the loops' shift of the
+    3.5 fC train, or None without a log.
+
+    signoff sim prints the figures as name=value, separated by commas; the bench itself prints name = value."""
     if path is None:
         return None
     text = Path(path).read_text()
-    values = re.findall(r"\bshift_3p5fc_fc = (\S+)", text)
+    values = re.findall(rf"\b{re.escape(name)} ?= ?([^,\s]+)", text)
     if len(values) != 1:
-        raise MeasureError(f"{path}: {len(values)} lines of shift_3p5fc_fc, one expected")
+        raise MeasureError(f"{path}: {len(values)} lines of {name}, one expected")
     try:
         return float(values[0])
     except ValueError:
-        raise MeasureError(f"{path}: shift_3p5fc_fc = {values[0]} is not a number") from None
+        raise MeasureError(f"{path}: {name} = {values[0]} is not a number") from None
 
 
 def rate_record(folder, plot, func_log):
@@ -252,9 +256,12 @@ def rate_record(folder, plot, func_log):
     lines += [f"# {LONG_CHARGE_FC:g} fC every 10 us for {LONG_RUN_NS / 1e6:g} ms",
               f"long_train_shift_fc = {long[0]:.4f}", f"long_train_drift_fc = {long[1]:.4f}",
               f"long_train_tail_fc = {long_tail[0]:.4f}", f"long_train_loops_fc = {long[0] - long_tail[0]:.4f}"]
-    func = read_func(func_log)
-    if func is not None:
-        lines.append(f"func_tt_shift_fc = {func:.4f}")
+    if func_log is not None:
+        lines += ["# the transistors at tt (signoff func bench, schematic blocks with the drawn core): the loops' share",
+                  "# of the 3.5 fC train's shift from its periodic steady state, and the drift of the held integrators",
+                  f"func_tt_shift_3p5fc_fc = {read_func(func_log):.4f}",
+                  f"func_tt_held_drift_3p5fc_fc_per_ms = {read_func(func_log, 'held_drift_3p5fc_fc_per_ms'):.4f}",
+                  f"func_tt_duty_3p5fc = {read_func(func_log, 'duty_3p5fc'):.3f}"]
 
     import matplotlib
     matplotlib.use("Agg")

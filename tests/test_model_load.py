@@ -107,6 +107,9 @@ class Func(unittest.TestCase):
             path = Path(folder) / "func.log"
             path.write_text("errors = 0\nshift_200fc_fc = 0.0400\nshift_3p5fc_fc = -0.0123\n")
             self.assertEqual(read_func(path), -0.0123)
+            path.write_text("func tt: errors=0, shift_200fc_fc=0.0017, shift_3p5fc_fc=0.0025, errors_3p5fc=0\n")
+            self.assertEqual(read_func(path), 0.0025)
+            self.assertEqual(read_func(path, "shift_200fc_fc"), 0.0017)
             for garbled in ("errors = 0\n", "shift_3p5fc_fc = n/a\n", "shift_3p5fc_fc = 1\nshift_3p5fc_fc = 2\n"):
                 path.write_text(garbled)
                 with self.assertRaises(MeasureError):
