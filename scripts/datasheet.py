@@ -158,6 +158,44 @@ def figure_table(text, labels):
     return markdown(rows)
 
 
+def scurve_points(text):
+    """Charge and occupancy of the model's S-curve record, from its `charge_fc occupancy` table."""
+    lines = text.splitlines()
+    try:
+        start = next(index for index, line in enumerate(lines) if line.split() == ["charge_fc", "occupancy"])
+    except StopIteration:
+        raise MeasureError("the S-curve record has no charge_fc occupancy table") from None
+    points = []
+    for line in lines[start + 1:]:
+        if not line.strip() or line.startswith("#"):
+            break
+        fields = line.split()
+        try:
+            charge, occupancy = (float(field) for field in fields)
+        except ValueError:
+            raise MeasureError(f"the S-curve line {line!r} is not two numbers") from None
+        if not 0 <= occupancy <= 1:
+            raise MeasureError(f"the occupancy {occupancy} lies outside 0 to 1")
+        points.append((charge, occupancy))
+    if len(points) < 3:
+        raise MeasureError("the S-curve record has fewer than three points")
+    return points
+
+
+def plot_scurve(points, centre, width, target):
+    charge, occupancy = zip(*points)
+    figure, axis = plt.subplots(figsize=(6, 3.5))
+    axis.plot(charge, occupancy, marker="o")
+    axis.axvline(centre, color="grey", lw=0.8, ls="--")
+    axis.set_xlabel("charge (fC)")
+    axis.set_ylabel("hit occupancy")
+    axis.grid(alpha=0.3)
+    axis.set_title(f"make model-scurve: model, tt fit, centre {centre:.2f} fC, width {width:.3f} fC", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(target, dpi=80)
+    plt.close(figure)
+
+
 def pending_table(text):
     rows = [["item", "reason"]]
     for line in text.splitlines():
@@ -215,6 +253,13 @@ def main():
                             key=lambda item: -item[1])[:3]
             noise_table.append([corner, f"{figures['enc']:.0f}", *(f"{name} {value:.0f} e" for name, value in ranked)])
 
+        scurve = (ROOT / "results" / "model_scurve.txt").read_text()
+        plot_scurve(scurve_points(scurve), printed_value(scurve, "centre_fc"), printed_value(scurve, "width_fc"),
+                    doc / "model-scurve.png")
+        scurve_figures = figure_table(scurve, {"code": "searched code at 4 fC", "centre_fc": "centre (fC)",
+                                               "width_fc": "width, one standard deviation (fC)",
+                                               "enc_fc": "ENC of the tt fit (fC)"})
+
         values = {
             "powerup": powerup_sentence((ROOT / "results" / "powerup.txt").read_text()),
             "characteristics": characteristics,
@@ -225,6 +270,10 @@ def main():
             "pulse": markdown(pulse_rows),
             "noise": markdown(noise_table),
             "model": markdown(record_table((ROOT / "results" / "model_check.txt").read_text())),
+            "scurve": scurve_figures,
+            "rate": markdown(record_table((ROOT / "results" / "model_rate.txt").read_text())),
+            "trim": markdown(record_table((ROOT / "results" / "model_trim.txt").read_text())),
+            "burst": markdown(record_table((ROOT / "results" / "model_burst.txt").read_text())),
             "flow": figure_table((ROOT / "results" / "flow.txt").read_text(), FLOW_FIGURES),
             "pending": pending_table((ROOT / "signoff" / "pending").read_text()),
         }

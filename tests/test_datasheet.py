@@ -5,7 +5,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
 
-from datasheet import (corner_curves, figure_table, fill, noise_rows, pending_table, powerup_sentence, record_table,  # noqa: E402
+from datasheet import (corner_curves, figure_table, fill, noise_rows, pending_table, powerup_sentence, record_table,
+                       scurve_points,  # noqa: E402
                        signoff_table)
 from measure import MeasureError  # noqa: E402
 
@@ -78,6 +79,16 @@ class Sources(unittest.TestCase):
         self.assertIn("| area | 7598.61 |", table)
         with self.assertRaises(MeasureError):
             figure_table("slack_slow_ns = 0.625\n", {"slack_fast_ns": "fast slack"})
+
+    def test_scurve(self):
+        text = "# record\ncode = 14\ncharge_fc occupancy\n3.8 0.1\n4.1 0.5\n4.4 0.9\n"
+        self.assertEqual(scurve_points(text), [(3.8, 0.1), (4.1, 0.5), (4.4, 0.9)])
+        with self.assertRaises(MeasureError):
+            scurve_points("code = 14\n")
+        with self.assertRaises(MeasureError):
+            scurve_points("charge_fc occupancy\n3.8 1.5\n4.1 0.5\n4.4 0.9\n")
+        with self.assertRaises(MeasureError):
+            scurve_points("charge_fc occupancy\n3.8 x\n4.1 0.5\n4.4 0.9\n")
 
     def test_pending(self):
         table = pending_table("model the model is not built\nflow the flow | is not run\n")

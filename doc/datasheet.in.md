@@ -144,6 +144,50 @@ the same corner and code (`make model-check`):
 
 {{model}}
 
+The records below run on the model with the tt fit (`model/typical.params`). Its servo, hold timers,
+leakage loop and clamp take the design values of the schematics, not fits, so the loops' share in
+them rests on those values.
+
+### S-curve
+
+The model's own search at 4 fC, then the hit occupancy against charge at the searched code with
+`rnd` 1 and the noise on, 200 pulses a point (`make model-scurve`):
+
+{{scurve}}
+
+![S-curve](model-scurve.png)
+
+### Threshold against hit rate
+
+Periodic trains of 4, 20 and 200 fC from the quiet state, 40 ms each, 10 nA leakage (`make model-rate`).
+The shift is `sh_out` just before a pulse against the quiet level, over the shaper gain, so a lower
+baseline (negative shift) raises the threshold by the same charge. The tail column is the same run with
+the loops frozen, the previous pulses' own tails, and the loops column is the rest.
+
+![threshold shift against hit rate](model-rate.png)
+
+{{rate}}
+
+Between 30 and 50 kHz the hold releases for a few microseconds in each period and the loops follow
+part of each pulse, so 4 fC pulses at 50 kHz move the baseline by -0.067 fC. Above about 70 kHz the
+model's hold does not release. The transistors' held integrators drift by about 0.011 fC/ms at tt
+(`func`), which the model leaves out, so trains at these rates lasting milliseconds can move the
+threshold by more than the model shows.
+
+### Trim with the loops active and frozen
+
+The trim logic with 64 test pulses a step at 4 fC, 0.5 ms and 20 us apart, around the model with its
+loops active and with them frozen (`make model-trim`):
+
+{{trim}}
+
+### Return after a burst
+
+100 pulses of 200 fC, 10 us apart, then quiet (`make model-burst`). Time is counted from the last
+pulse.
+
+{{burst}}
+
 ## Trim logic
 
 The logic runs through the PDK's stock OpenROAD flow on sky130_fd_sc_hd with the slow and fast corners
