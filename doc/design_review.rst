@@ -25,9 +25,10 @@ Plan review
      - Blocks the trimmed threshold in silicon
      - Test pulses at least 0.5 ms apart in silicon: ``GAP_CYCLES`` of ``trim`` is 5000 clock cycles by
        default and 100 in transistor benches, where one pulse a step gives 20 us between pulses.
-     - Logic side: the ``GAP_CYCLES`` parameter, run in ``typ``, ``func`` and ``thr``. Not yet: the model
-       trim with loops active and frozen (the model), and the transistor pulse train at the silicon
-       spacing (a recorded make target).
+     - Logic side: the ``GAP_CYCLES`` parameter, run in ``typ``, ``func`` and ``thr``. ``make model-trim``
+       (the model): 64 pulses a step 0.5 ms apart give code 13 with the loops active and frozen when
+       noiseless and on three of four noise seeds; the fourth ends on 13 and 14 (listed in
+       ``signoff/pending``). ``make spacing``: the transistor pulse train at the silicon spacing.
    * - 2
      - A zero-TC DAC current makes the threshold follow res_high_po, 0.57 fC in the worst sum.
      - Risks the trimmed threshold
@@ -117,8 +118,9 @@ run. The faults below changed the plan (the baseline holder, the centred DAC and
      - Blocks the threshold rows after bursts
      - ``freeze`` holds the leakage loop for near 16 us after the shaper's hold, the longest time above the
        level is near 25 us, and the level follows the held baseline ``base``.
-     - ``func``: the baseline over the first millisecond after a 200 fC burst (``burst_return_fc``). The
-       rest of the return is left for the model.
+     - ``func``: the baseline over the first millisecond after a 200 fC burst (``burst_return_fc``).
+       ``make model-burst`` (the model): within 0.1 fC 0.02 ms after the last pulse and within 0.001 fC
+       over the rest of 100 ms.
    * - 13
      - A level of 1 fC alone left the tail of a 3.5 fC pulse visible to the servo.
      - Risks the trimmed threshold in use
@@ -131,8 +133,9 @@ run. The faults below changed the plan (the baseline holder, the centred DAC and
      - The shots measure the Jacobian of the map over two periods by perturbing each integrator, and stop
        on the predicted remaining error, with abstol 1e-15, vntol 1e-9 and reltol 1e-5. A loop held
        through the whole train has no fixed point, so its drift per millisecond is printed instead.
-     - ``func`` prints the contraction of each loop per period and the predicted error. The check
-       against a long model run is left for the model.
+     - ``func`` prints the contraction of each loop per period and the predicted error. ``make
+       model-rate`` runs the 3.5 fC train for 200 ms on the model (loops' share -0.0021 fC) beside
+       ``func``'s shift at tt (0.0025 fC, with the hold asserted for the whole train).
    * - 15
      - The temperature term of the trimmed threshold was at least 0.27 fC against a budget line of 0.15 fC.
      - Risks the trimmed threshold

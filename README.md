@@ -50,12 +50,13 @@ value over corners, temperatures and mismatch samples is given.
 | bias start-up (`startup.settle_us`) | at most 50 us | 27.3 us | ss_cold, 1 ms ramp | met |
 | power at typical (`power.uw`) | at most 600 uW | 378 uW | tt | met |
 | other loops (`loops.min_pm_deg`) | at least 45 deg | 79.6 deg | ss_cold | met |
-| logic bench, flow | | | | not built |
-
-The model bench (`make model-check`, `results/model_check.txt`, schematic blocks with the extracted
-core, not yet part of a CI run) puts the model's threshold at code 16 with `rnd` 1 within 0.073 fC of the
-transistors' at tt, 0.086 fC at ss_cold and 0.003 fC at ff_hot, against the 0.3 fC of `model_agreement`
-(`doc/model.rst`).
+| model against the transistors (`model.err_fc`), code 16, `rnd` 1 | at most 0.3 fC | 0.086 fC | ss_cold | met |
+| logic bench failures (`logic.failures`), model | 0 | 0 | no corner | met |
+| unknown outputs after reset in Icarus (`logic.reset_unknowns`) | 0 | 0 | no corner | met |
+| routing violations of the trim logic (`flow.violations`) | 0 | 0 | no corner | met |
+| slack at the slow corner, 5% derate (`flow.slack_slow_ns`) | at least 0 ns | 0.625 ns | ss_100C_1v60 | met |
+| slack at the fast corner, 5% derate (`flow.slack_fast_ns`) | at least 0 ns | 0.155 ns | ff_n40C_1v95 | met |
+| derate in the flow's timing (`flow.derate_pct`) | at least 5% | 5% | both | met |
 
 Under load (`func`, same run), the baseline moves by at most 0.0080 fC under the 200 fC train and
 0.0112 fC under the 3.5 fC train (ff_hot), and returns within 0.0001 fC over the first millisecond after
@@ -107,7 +108,7 @@ make typ     # the whole channel at typical, its figures and doc/typ.png
 make test    # builds everything, runs the measurement tests, signoff run, and prints signoff/pending
 ```
 
-`.ci/run` installs the Python packages, checks the tools and runs `make test`.
+`.ci/run` installs the Python packages, checks the tools, runs `make test` and then `make datasheet`.
 
 ## Make targets
 
@@ -129,9 +130,12 @@ make test    # builds everything, runs the measurement tests, signoff run, and p
 | `make mc SEEDS=40` | the same over SEEDS mismatch samples at every corner, in `results/mc.txt`, with the histogram `doc/mc-histogram.png` |
 | `make mc-record` | the record of a `make mc` run that was stopped, from the samples that finished, the others marked NOT RUN |
 | `make crossings` | the shortest bench of every block once at each crossing of the specification's ranges, in `results/crossings.txt` |
+| `make model-trim` | the trim logic with 64 test pulses a step around the model, 0.5 ms and 20 us apart, with the loops active and frozen, noiseless and on four noise seeds, in `results/model_trim.txt` |
+| `make model-rate` | the model's baseline shift under 4, 20 and 200 fC trains from 1 to 100 kHz, split into the previous pulses' tails and the loops' share, and a 3.5 fC train for 200 ms beside the transistors' `func` figure, in `results/model_rate.txt` and `doc/model-rate.png` |
+| `make model-burst` | the model's baseline after 100 pulses of 200 fC 10 us apart, over 100 ms of quiet, in `results/model_burst.txt` |
+| `make datasheet` | `doc/datasheet.md` from `doc/datasheet.in.md`, the table of the last `signoff run signoff/channel.toml` (from `make test`, or a whole run when there is none), the records in `results/` and its own runs of the `pulse` and `noise` benches at every corner, with its plots |
 | `make flow` | the trim logic through the kit's stock OpenROAD flow (`flow/run.sh`, slow and fast Liberty corners, 5% derate), its routing and antenna violations, slack, power and area in `results/flow.txt`, and `doc/trim-flow.png` of the routed block; the flow's `make lvs` fails as installed and is not run |
 
-The specification's `make datasheet` is not built yet and is listed in `signoff/pending`.
 
 ## Recorded runs
 
@@ -196,7 +200,9 @@ the crossing itself, so a second flag after 200 fC counts as well.
 | Magic | the drawn core from the PDK's device generators |
 | KLayout (Python module) | the picture of the drawn core |
 | Verilator (through `ngspice vlnggen`, and `--binary` for the model) | the trim logic inside ngspice through d_cosim, and the real-number model of the channel |
-| Python 3 with NumPy, Matplotlib | measurement scripts, the plot of `make typ` |
+| Python 3 with NumPy, Matplotlib, Pillow | measurement scripts, the plot of `make typ` |
+| Icarus Verilog | the reset test of the trim logic |
+| OpenROAD flow scripts under `$FLOW_HOME` with Yosys | the trim logic's synthesis, placement and routing on sky130_fd_sc_hd |
 | signoff | the project's sign-off: runs every bench at every corner and holds each figure to the specification |
 | SKY130 PDK under `$PDK_ROOT` | sky130_fd_pr devices and their xschem symbols |
 
