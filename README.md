@@ -92,7 +92,9 @@ the three corners: all nine points are within 0.5 fC, the worst 0.238 fC at ss_c
 (`results/mc-ff_hot.txt`, `doc/mc-ff_hot-histogram.png`, same netlists) misses the limit at 125 C on 3
 of 34 samples, the worst 0.606 fC, and 6 samples give no value (five operating points that do not
 converge, one threshold above 12 fC); at -40 and 27 C every sample that ran is within 0.5 fC.
-`results/mc.txt` and `doc/mc-histogram.png` hold the 58 samples that an earlier run on the same circuit
+`make mc SEEDS=40` at ss_cold (`results/mc-ss_cold.txt`, `doc/mc-ss_cold-histogram.png`) finds 39 of 40
+samples within 0.5 fC at every temperature, the worst 0.441 fC at -40 C, with codes 6 to 16; sample
+10018 did not finish within signoff's 30 minutes. `results/mc.txt` and `doc/mc-histogram.png` hold the 58 samples that an earlier run on the same circuit
 finished before it was stopped (35 at tt, 23 at ss_cold), all within 0.5 fC with the worst 0.473 fC
 (tt, 125 C). Both are listed in `signoff/pending`. `make crossings` finds every block's rows met at all
 four crossings (`results/crossings.txt`, schematic channel, extracted core).

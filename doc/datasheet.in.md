@@ -107,10 +107,14 @@ at -40, 27 and 125 C (`make corners`, schematic channel, extracted core):
 ![threshold against temperature](threshold-temperature.png)
 
 The mismatch record of `make mc SEEDS=40` is in the histograms below (schematic channel, extracted
-core). The record at tt and ss_cold is partial, and the ff_hot record misses the limit on 3 of 34
-samples at 125 C.
+core). At ss_cold 39 of 40 samples are within 0.5 fC at every temperature, the worst 0.441 fC at
+-40 C, and one sample did not finish. The tt record holds the 35 samples of an earlier run that
+finished, all within the limit (the first histogram, with 23 ss_cold samples of the same run). The
+ff_hot record misses the limit on 3 of 34 samples at 125 C.
 
-![threshold histogram, tt and ss_cold](mc-histogram.png)
+![threshold histogram, tt and part of ss_cold](mc-histogram.png)
+
+![threshold histogram, ss_cold](mc-ss_cold-histogram.png)
 
 ![threshold histogram, ff_hot](mc-ff_hot-histogram.png)
 
