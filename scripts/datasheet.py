@@ -31,12 +31,11 @@ FLOW_FIGURES = {
 
 
 def record_table(text):
-    """The first table of a results record: comment lines skipped, a header line, rows up to a blank line."""
+    """The first table of a results record: comment lines skipped, a header line, rows up to a blank,
+    comment or `name = value` line."""
     rows = []
     for line in text.splitlines():
-        if line.startswith("#"):
-            continue
-        if not line.strip():
+        if not line.strip() or line.startswith("#") or re.match(r"\S+ = ", line):
             if rows:
                 break
             continue
@@ -264,8 +263,10 @@ def main():
             "powerup": powerup_sentence((ROOT / "results" / "powerup.txt").read_text()),
             "characteristics": characteristics,
             "stamp": (f"From the table that `signoff run signoff/channel.toml` left in {arguments.table.parent.parent} "
-                      f"(this file was generated at commit {commit}). The Status column says whether each figure "
-                      "comes from the schematic or the extracted core."),
+                      f"(this file was generated at commit {commit}). Every transistor row runs on the schematic "
+                      "blocks with the drawn core `tcore` as its extracted netlist, which signoff's Status column "
+                      "calls the schematic. The model row compares the model with those transistors, the logic "
+                      "rows come from RTL simulation and the flow rows from the routed trim logic."),
             "corners": markdown(corners),
             "pulse": markdown(pulse_rows),
             "noise": markdown(noise_table),

@@ -17,6 +17,8 @@ corner temp q_untrimmed_fc q_fc
 tt     125  4.2 3.9
 tt     -40  4.4 4.2
 ff_hot 27   3.8 4.0
+# a later record
+name = value
 
 corner runs
 tt 1
@@ -28,6 +30,10 @@ class Record(unittest.TestCase):
         rows = record_table(RECORD)
         self.assertEqual(rows[0], ["corner", "temp", "q_untrimmed_fc", "q_fc"])
         self.assertEqual(len(rows), 4)
+
+    def test_figure_line_ends_the_table(self):
+        rows = record_table("a b c\n1 2 3\nsame_code = yes\n4 5 6\n")
+        self.assertEqual(rows, [["a", "b", "c"], ["1", "2", "3"]])
 
     def test_ragged_row_fails(self):
         with self.assertRaises(MeasureError):

@@ -110,7 +110,8 @@ make typ     # the whole channel at typical, its figures and doc/typ.png
 make test    # builds everything, runs the measurement tests, signoff run, and prints signoff/pending
 ```
 
-`.ci/run` installs the Python packages, checks the tools, runs `make test` and then `make datasheet`.
+`.ci/run` installs the Python packages, checks the tools and runs `make test`. `make datasheet` after it
+writes the datasheet from that run's table.
 
 ## Make targets
 
