@@ -389,17 +389,16 @@ def noise_fits(folder, header, netlist, vdd):
     return {"enc_e": figures["enc"], "hold_level_mv": figures["level"] * 1e3}
 
 
-def core_and_noise_fits(folder, header, netlist, vdd):
-    return {**core_fits(folder / "core", header, netlist, vdd), **noise_fits(folder / "noise", header, netlist, vdd)}
-
-
 def fit_all(folder, header, netlist, temp, vdd):
-    # the core and noise runs need nothing from the channel's, so they run beside them in a process of their own
+    # the core and noise runs need nothing from the channel's, so they run beside them one after the other;
+    # the kick's pulse needs the core's trip point and the hold level
     with ThreadPoolExecutor(max_workers=1) as pool:
-        others = pool.submit(core_and_noise_fits, folder, header, netlist, vdd)
+        core = pool.submit(core_fits, folder / "core", header, netlist, vdd)
+        noise = pool.submit(noise_fits, folder / "noise", header, netlist, vdd)
         fitted = channel_fits(folder / "channel", header, netlist, temp, vdd)
-        fitted.update(kick_fits(folder / "channel", fitted, temp, vdd))
-        fitted.update(others.result())
+        fitted.update(core.result())
+        fitted.update(noise.result())
+    fitted.update(kick_fits(folder / "channel", fitted, temp, vdd))
 
     # Rpz is made of the csa's Rf unit, so the network's zero follows the csa's own decay
     fitted["shaper_pz_ns"] = fitted["csa_decay_ns"]
