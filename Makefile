@@ -175,15 +175,12 @@ unit:
 # each corner
 test: all unit
 	@echo "signoff/pending:" && cat signoff/pending
-	@# the drawn core's sign-off and the benches without a row fill the cores that the channel's long single
-	@# runs leave idle
-	signoff sim signoff/channel.toml dac hold_level --corner tt,ss_cold,ff_hot -j 3 --out build/signoff/dac \
-	  > build/dac-sim.log 2>&1 & sims=$$!; \
+	signoff sim signoff/channel.toml dac hold_level --corner tt,ss_cold,ff_hot -j 3 --out build/signoff/dac
+	@# the drawn core's sign-off fills the cores that the channel's long single runs leave idle
 	signoff run signoff/tcore.toml > build/tcore-signoff.log 2>&1 & core=$$!; \
 	signoff run signoff/channel.toml; channel=$$?; \
-	wait $$sims; sims_status=$$?; cat build/dac-sim.log; \
 	wait $$core; core_status=$$?; cat build/tcore-signoff.log; \
-	test $$channel -eq 0 && test $$core_status -eq 0 && test $$sims_status -eq 0
+	test $$channel -eq 0 && test $$core_status -eq 0
 
 # the trimmed threshold's change from 27 C to -40 and 125 C, split into the shares of its parts, on
 # the typical sample at every corner
