@@ -28,10 +28,12 @@ trim.
 ## Results
 
 Figures from `signoff run signoff/channel.toml` as `.ci/run` ran it on a clean clone with an empty
-HOME on 2026-12-23 (the whole of CI took 23 min 35 s on 8 cores, commit c02935b), at the three corners of the
-specification, with the drawn core `tcore` as its extracted netlist and every other block as its
-schematic, with estimated wire loads. None comes from the model, which that run did not hold yet. The worst
-value over corners, temperatures and mismatch samples is given.
+HOME on 2026-12-23 (commit 44524d3, the same circuit, model and logic as now; the whole of CI took
+32 min 54 s on 8 cores, over the 30 minutes aimed at), at the three corners of the specification, with the
+drawn core `tcore` as its extracted netlist and every other block as its schematic, with estimated wire
+loads. The verdict was SIGNOFF PASS. The model row compares the model with those transistors, the logic
+rows come from RTL simulation and the flow rows from the routed trim logic. The worst value over
+corners, temperatures and mismatch samples is given.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
@@ -50,12 +52,12 @@ value over corners, temperatures and mismatch samples is given.
 | bias start-up (`startup.settle_us`) | at most 50 us | 27.3 us | ss_cold, 1 ms ramp | met |
 | power at typical (`power.uw`) | at most 600 uW | 378 uW | tt | met |
 | other loops (`loops.min_pm_deg`) | at least 45 deg | 79.6 deg | ss_cold | met |
-| model against the transistors (`model.err_fc`), code 16, `rnd` 1 | at most 0.3 fC | 0.086 fC | ss_cold | met |
+| model against the transistors (`model.err_fc`), code 16, `rnd` 1 | at most 0.3 fC | 0.0873 fC | ss_cold | met |
 | logic bench failures (`logic.failures`), model | 0 | 0 | no corner | met |
 | unknown outputs after reset in Icarus (`logic.reset_unknowns`) | 0 | 0 | no corner | met |
 | routing violations of the trim logic (`flow.violations`) | 0 | 0 | no corner | met |
 | slack at the slow corner, 5% derate (`flow.slack_slow_ns`) | at least 0 ns | 0.625 ns | ss_100C_1v60 | met |
-| slack at the fast corner, 5% derate (`flow.slack_fast_ns`) | at least 0 ns | 0.155 ns | ff_n40C_1v95 | met |
+| slack at the fast corner, 5% derate (`flow.slack_fast_ns`) | at least 0 ns | 0.1546 ns | ff_n40C_1v95 | met |
 | derate in the flow's timing (`flow.derate_pct`) | at least 5% | 5% | both | met |
 
 Under load (`func`, same run), the baseline moves by at most 0.0080 fC under the 200 fC train and
@@ -98,6 +100,8 @@ samples within 0.5 fC at every temperature, the worst 0.441 fC at -40 C, with co
 finished before it was stopped (35 at tt, 23 at ss_cold), all within 0.5 fC with the worst 0.473 fC
 (tt, 125 C). Both are listed in `signoff/pending`. `make crossings` finds every block's rows met at all
 four crossings (`results/crossings.txt`, schematic channel, extracted core).
+
+The datasheet is `doc/datasheet.md`, written by `make datasheet` from a CI run's table and the records.
 
 ![make typ](doc/typ.png)
 
