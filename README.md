@@ -28,8 +28,8 @@ trim.
 ## Results
 
 Figures from `signoff run signoff/channel.toml` as `.ci/run` ran it on a clean clone with an empty
-HOME on 2026-12-23 (commit 44524d3, the same circuit, model and logic as now; the whole of CI took
-32 min 54 s on 8 cores, over the 30 minutes aimed at), at the three corners of the specification, with the
+HOME on 2026-12-23 (commit 979de8f, the same circuit, model and logic as now; the whole of CI took
+35 min 27 s on 8 cores, over the 30 minutes aimed at), at the three corners of the specification, with the
 drawn core `tcore` as its extracted netlist and every other block as its schematic, with estimated wire
 loads. The verdict was SIGNOFF PASS. The model row compares the model with those transistors, the logic
 rows come from RTL simulation and the flow rows from the routed trim logic. The worst value over
