@@ -15,11 +15,14 @@
 * and the two integrators near their values at tt; the leakage loop can also settle with its gate at a rail
 .nodeset v(xchannel.xlcc.gate)=0.5 v(xchannel.xshaper.servo)=0.95 v(xchannel.csa_out)=1.05 v(xchannel.sh_out)=0.4
 
-* supply and front-end pin
+* supply, and the front-end pin from its own source and bond; vfront reads its current
 vsupply vdd_source 0 pwl(0 {vdd*(1-powerup)} 1u {vdd})
 rsupply vdd_source vdd 0.5
 cdecouple vdd 0 100p
-vfront vdd vdd_fe 0
+vsupply_fe fe_source 0 pwl(0 {vdd*(1-powerup)} 1u {vdd})
+rsupply_fe fe_source fe_bond 0.5
+vfront fe_bond vdd_fe 0
+cdecouple_fe vdd_fe 0 100p
 
 * clock, reset, start and code pins through their drivers
 * clock_cycles=0 leaves the clock stopped low
