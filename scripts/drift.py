@@ -23,6 +23,7 @@ REFERENCE = 27.0
 TARGET_FC = 4.0
 BASELINE_US = 0.5
 OPEN_LOOP_HZ = 1e3
+SHAPING_HZ = 160e3
 PARTS = ("csa", "shaper", "dac", "servo", "trip")
 PROBES = ("xchannel.csa_out", "xchannel.sh_out", "xchannel.vth", "xchannel.vref_sh", "hit")
 
@@ -40,7 +41,8 @@ def tag(celsius):
 
 
 def step_response(time, csa, shaper, start, charge_fc):
-    """CSA gain and shaper peak gain in mV/fC, and the 10-90% fall time of the CSA output in ns.
+    """CSA gain and shaper peak gain in mV/fC, the 10-90% fall time of the CSA output in ns, and the
+    shaper's peaking time from the pulse in us.
 
     The CSA output falls for positive charge, and the shaper output rises."""
     time, csa, shaper = (np.asarray(values, float) for values in (time, csa, shaper))
@@ -53,7 +55,8 @@ def step_response(time, csa, shaper, start, charge_fc):
     csa_base, shaper_base = csa[before].mean(), shaper[before].mean()
     lowest = int(np.argmin(np.where(after, csa, np.inf)))
     swing = csa_base - csa[lowest]
-    peak = np.max(shaper[after]) - shaper_base
+    top = int(np.argmax(np.where(after, shaper, -np.inf)))
+    peak = shaper[top] - shaper_base
     if not swing > 0:
         raise MeasureError("the csa output does not fall after the pulse")
     if not peak > 0:
@@ -63,7 +66,8 @@ def step_response(time, csa, shaper, start, charge_fc):
     last = crossing_time(time[window], csa[window], csa_base - 0.9 * swing, rising=False)
     if first is None or last is None:
         raise MeasureError("the csa output has no clean 10-90% edge")
-    return {"csa": swing * 1e3 / charge_fc, "rise": (last - first) * 1e9, "shaper": peak * 1e3 / charge_fc}
+    return {"csa": swing * 1e3 / charge_fc, "rise": (last - first) * 1e9, "shaper": peak * 1e3 / charge_fc,
+            "peaking": (time[top] - start) * 1e6}
 
 
 def open_loop(freq, gain, at_hz=OPEN_LOOP_HZ):
@@ -173,7 +177,7 @@ def open_loop_runs(folder, header, netlist):
     figures = {}
     for celsius in TEMPS:
         freq, (gain,) = read_wrdata(work / f"csa_open_loop_{celsius:g}.dat", 1, complex_values=True)
-        figures[celsius] = open_loop(freq, gain)
+        figures[celsius] = open_loop(freq, gain) + open_loop(freq, gain, SHAPING_HZ)[:1]
     return figures
 
 
@@ -205,13 +209,15 @@ def main():
     print(f"code = {code}")
     for celsius, row in rows.items():
         name = tag(celsius)
-        gain_db, unity_hz = loops[celsius]
+        gain_db, unity_hz, shaping_db = loops[celsius]
         print(f"csa_gain_{name}_mv_fc = {row['csa']:.5g}")
         print(f"csa_open_loop_{name}_db = {gain_db:.4g}")
+        print(f"csa_open_loop_shaping_{name}_db = {shaping_db:.4g}")
         print(f"csa_unity_{name}_mhz = {unity_hz / 1e6:.4g}")
         print(f"csa_rise_{name}_ns = {row['rise']:.4g}")
         print(f"shaper_gain_{name}_mv_fc = {row['shaper']:.5g}")
         print(f"shaper_ratio_{name} = {row['shaper'] / row['csa']:.5g}")
+        print(f"shaper_peaking_{name}_us = {row['peaking']:.4g}")
         print(f"dac_{name}_mv = {row['dac']:.5g}")
         print(f"buffer_{name}_mv = {row['buffer']:.4g}")
         print(f"servo_{name}_mv = {row['servo']:.4g}")

@@ -113,6 +113,42 @@ def duty(time, state):
     return float(np.sum(np.diff(time) * state[:-1]) / (time[-1] - time[0]))
 
 
+def hold_edges(time, hold, vdd):
+    """First rising edge of the hold and the falling edge after it."""
+    time, hold = np.asarray(time, float), np.asarray(hold, float)
+    rises = rising_edges(time, hold, 0.5 * vdd)
+    if not rises:
+        raise MeasureError("the hold never rises")
+    falls = [edge for edge in rising_edges(time, -hold, -0.5 * vdd) if edge > rises[0]]
+    if not falls:
+        raise MeasureError("the hold never falls after it rises")
+    return rises[0], falls[0]
+
+
+def engage_delay(time, shaper, baseline, level, rise):
+    """Time from the shaper output's first rise above baseline plus level to the hold's rising edge.
+
+    Negative when the hold rises before the output reaches that level."""
+    time, shaper = np.asarray(time, float), np.asarray(shaper, float)
+    above = np.nonzero(shaper > baseline + level)[0]
+    if len(above) == 0:
+        raise MeasureError("the shaper output never reaches the level")
+    index = above[0]
+    if index == 0:
+        raise MeasureError("the shaper output starts above the level")
+    fraction = (baseline + level - shaper[index - 1]) / (shaper[index] - shaper[index - 1])
+    crossing = time[index - 1] + fraction * (time[index] - time[index - 1])
+    return rise - crossing
+
+
+def change_across(time, values, at, before, after):
+    """Change of a waveform from a time before an edge to a time after it."""
+    time, values = np.asarray(time, float), np.asarray(values, float)
+    if not time[0] <= at - before < at + after <= time[-1]:
+        raise MeasureError("the window around the edge lies outside the run")
+    return float(np.interp(at + after, time, values) - np.interp(at - before, time, values))
+
+
 # the bench
 
 class Load:
@@ -225,7 +261,8 @@ class Load:
         # the loops' share of the baseline, from the integrators one period into the steady state
         shift_fc = float(np.dot(sensitivity, begin - self.initial)) / gain_mv_per_fc
         return {"state": state, "lambda": factors, "error_fc": error, "duty": held_share, "drift_v": drift,
-                "drift_fc_per_ms": drift_fc_per_ms, "held": held_loops(jacobian), "shift_fc": shift_fc}
+                "drift_fc_per_ms": drift_fc_per_ms, "held": held_loops(jacobian), "shift_fc": shift_fc,
+                "sensitivity": sensitivity}
 
     def check(self, state, code, train_fc, threshold_fc):
         """Flags of the train from its steady state, with probes 0.5 fC either side of the threshold.
@@ -294,6 +331,27 @@ class Load:
         if len(before) == 0:
             raise MeasureError("no baseline before the gain pulse")
         return (peak - before[-1]) * 1e3 / charge_fc
+
+
+    def edges(self, state, code, gain_mv_per_fc, sensitivity, charge_fc=4.0, level_fc=1.0):
+        """Engage delay of the hold, and the baseline moved by each hold edge, from one pulse on the quiet channel.
+
+        The moves are the integrators' changes across each edge, as baseline in fC: at the rise, from the
+        pulse to 50 ns after the edge (the leading edge that the servo took in), and at the release, from
+        50 ns before to 500 ns after it (the charge that the release couples)."""
+        at = 8.0
+        time, shaper, _, hold, integrators, _ = self.run(state, code, at + 25.0, probes=[(at, charge_fc)], step_ns=5)
+        before = shaper[time < at * 1e-6]
+        if len(before) == 0:
+            raise MeasureError("no baseline before the edge pulse")
+        rise, fall = hold_edges(time, hold, self.vdd)
+        delay = engage_delay(time, shaper, before[-1], level_fc * gain_mv_per_fc * 1e-3, rise)
+        moves = {}
+        for name, edge, start, end in (("rise", rise, rise - at * 1e-6, 50e-9), ("release", fall, 50e-9, 500e-9)):
+            volts = [change_across(time, integrators[index], edge, start, end) for index in range(2)]
+            moves[name] = float(np.dot(sensitivity, volts)) / gain_mv_per_fc
+        return {"engage_delay_ns": delay * 1e9, "rise_fc": moves["rise"], "release_fc": moves["release"],
+                "hold_us": (fall - rise) * 1e6}
 
 
 def fc(volts, gain_mv_per_fc):

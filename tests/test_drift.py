@@ -30,6 +30,13 @@ class Step(unittest.TestCase):
         self.assertAlmostEqual(figures["shaper"], 10.0, delta=0.05)
         # single pole: 10-90% is tau ln 9
         self.assertAlmostEqual(figures["rise"], 100 * math.log(9), delta=3)
+        self.assertAlmostEqual(figures["peaking"], 1.0, delta=0.002)
+
+    def test_later_peak_reads_later(self):
+        time, csa, shaper = pulse()
+        late = np.clip(time - START, 0, None)
+        slow = 0.4 + 0.02 * (late / 1.3e-6) * np.exp(1 - late / 1.3e-6)
+        self.assertAlmostEqual(step_response(time, csa, slow, START, 2.0)["peaking"], 1.3, delta=0.002)
 
     def test_slower_edge_reads_slower(self):
         fast = step_response(*pulse(rise=50e-9), START, 2.0)["rise"]

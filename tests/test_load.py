@@ -101,6 +101,55 @@ class Checks(unittest.TestCase):
             flag_count_errors(-1, 4.0, 3.5, 4.5)
 
 
+class Edges(unittest.TestCase):
+    def test_hold_edges_in_order(self):
+        from load import hold_edges
+        time = np.linspace(0, 10e-6, 1001)
+        hold = np.where((time > 2e-6) & (time < 7e-6), 1.8, 0.0)
+        rise, fall = hold_edges(time, hold, 1.8)
+        self.assertAlmostEqual(rise, 2e-6, delta=2e-8)
+        self.assertAlmostEqual(fall, 7e-6, delta=2e-8)
+        with self.assertRaises(MeasureError):
+            hold_edges(time, np.zeros_like(time), 1.8)
+        with self.assertRaises(MeasureError):
+            hold_edges(time, np.where(time > 2e-6, 1.8, 0.0), 1.8)
+
+    def test_engage_delay_sign(self):
+        from load import engage_delay
+        time = np.linspace(0, 2e-6, 2001)
+        shaper = 0.4 + 0.1 * time / 1e-6
+        # 10 mV above 0.4 V is reached at 100 ns
+        self.assertAlmostEqual(engage_delay(time, shaper, 0.4, 0.01, 130e-9), 30e-9, delta=1e-11)
+        self.assertAlmostEqual(engage_delay(time, shaper, 0.4, 0.01, 70e-9), -30e-9, delta=1e-11)
+        self.assertAlmostEqual(engage_delay(time, shaper, 0.4, 0.02, 230e-9), 30e-9, delta=1e-11)
+        with self.assertRaises(MeasureError):
+            engage_delay(time, shaper, 0.4, 0.5, 1e-6)
+        with self.assertRaises(MeasureError):
+            engage_delay(time, shaper, 0.3, 0.01, 1e-6)
+
+    def test_change_across_an_edge(self):
+        from load import change_across
+        time = np.linspace(0, 10e-6, 1001)
+        servo = np.where(time > 5e-6, 0.9002, 0.9)
+        self.assertAlmostEqual(change_across(time, servo, 5e-6, 50e-9, 500e-9), 2e-4, places=9)
+        self.assertAlmostEqual(change_across(time, -servo, 5e-6, 50e-9, 500e-9), -2e-4, places=9)
+        self.assertAlmostEqual(change_across(time, servo, 3e-6, 50e-9, 500e-9), 0.0, places=12)
+        with self.assertRaises(MeasureError):
+            change_across(time, servo, 9.9e-6, 50e-9, 500e-9)
+
+
+class TrainNames(unittest.TestCase):
+    def test_names(self):
+        from func import train_name, trains
+        self.assertEqual(train_name(3.5, 10.0), "3p5fc")
+        self.assertEqual(train_name(200.0, 10.0), "200fc")
+        self.assertEqual(train_name(20.0, 12.5), "20fc_12p5us")
+        self.assertEqual(train_name(3.5, 30.0), "3p5fc_30us")
+        self.assertEqual(len(trains(False)), 3)
+        self.assertEqual(len(trains(True)), 13)
+        self.assertEqual(len({train_name(*train) for train in trains(True)}), 13)
+
+
 if __name__ == "__main__":
     unittest.main()
 
