@@ -2,7 +2,7 @@ CELLS := csa lcc shaper disc tdac tcore bias
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists cosim model trains typ trim test unit powerup spacing crossings corners mc mc-record layout drift flow hold-level datasheet model-check model-scurve model-trim model-rate model-burst
+.PHONY: all netlists cosim model trains typ trim test unit powerup powerup-seeds spacing crossings corners mc mc-record layout drift flow hold-level datasheet model-check model-scurve model-trim model-rate model-burst
 all: netlists cosim model trains build/layout/tcore.gds
 
 netlists: $(NETLISTS)
@@ -133,6 +133,16 @@ powerup: all
 	{ echo "# written by make powerup from signoff sim signoff/channel.toml powerup (schematic)"; \
 	  grep '^powerup ' build/powerup.log; } > results/powerup.txt
 	cat results/powerup.txt
+
+# power-up from a 1 us ramp on the mismatch samples that once had no operating point, at tt and ff_hot
+powerup-seeds: all
+	@mkdir -p results
+	signoff sim signoff/channel.toml powerup_seeds --corner tt,ff_hot -j 2 --out build/powerup-seeds \
+	  | tee build/powerup-seeds.log
+	{ echo "# written by make powerup-seeds from signoff sim signoff/channel.toml powerup_seeds"; \
+	  echo "# (schematic channel, extracted core), 40 ms from a 1 us supply ramp, code 15 forced"; \
+	  grep '^powerup_seeds ' build/powerup-seeds.log; } > results/powerup_seeds.txt
+	cat results/powerup_seeds.txt
 
 # the hold comparator's trip level above the held baseline at -40, 27 and 125 C, over SEEDS mismatch
 # samples at every corner
