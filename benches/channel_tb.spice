@@ -7,13 +7,8 @@
 * hit rests low; without the guess the DC solver can stop the discriminator's latch halfway, where the
 * trim logic's input bridge toggles at every iteration and the operating point fails
 .nodeset v(hit)=0
-* the loops rest tracking, with every hold timer expired; the DC solver can also settle in a held state
-.nodeset v(xchannel.xshaper.hold)=0 v(xchannel.xshaper.hold_n)=1.8 v(xchannel.freeze)=0
-.nodeset v(xchannel.xshaper.x5.level)=0 v(xchannel.xshaper.x5.level_n)=1.8 v(xchannel.xshaper.x5.release)=1.8
-.nodeset v(xchannel.xshaper.x5.extension)=1.8 v(xchannel.xshaper.x5.running)=0 v(xchannel.xshaper.x5.timeout)=0
-.nodeset v(xchannel.xshaper.x5.allowed_b)=0 v(xchannel.xshaper.x5.freeze_timer)=1.8 v(xchannel.xshaper.x5.freeze_n)=1.8
 * and the two integrators near their values at tt; the leakage loop can also settle with its gate at a rail
-.nodeset v(xchannel.xlcc.gate)=0.5 v(xchannel.xshaper.servo)=0.95 v(xchannel.csa_out)=1.05 v(xchannel.sh_out)=0.4
+.nodeset v(xchannel.xlcc.gate)=0.5 v(xchannel.servo)=0.95 v(xchannel.csa_out)=1.05 v(xchannel.sh_out)=0.4
 
 * supply, and the front-end pin from its own source and bond; vfront reads its current
 vsupply vdd_source 0 pwl(0 {vdd*(1-powerup)} 1u {vdd})

@@ -9,10 +9,11 @@ vdd vdd 0 {vdd}
 xdiode ib ib vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=20 nf=4 mult=1 m=1
 iib ib 0 5u
 
-* the held baseline; its own switch and resistor still tie it to the swept output, so a source holds it
-vbase base 0 0.4
+* the comparator's held baseline; its own switch and resistor still tie it to the swept output, so a
+* source holds it
+vheld held 0 0.4
 vsense sense 0 0.4
-xhold sense ib hold hold_n freeze base vdd 0 shaper_hold
+xhold sense ib hold hold_n base held vdd 0 shaper_hold
 
 .control
 set num_threads=1

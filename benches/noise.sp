@@ -25,8 +25,8 @@ setplot noise1
 wrdata spectrum.dat onoise_spectrum
 setplot noise2
 print all > devices.txt
-save v(xchannel.sh_out) v(xchannel.xshaper.hold)
+save v(xchannel.sh_out) v(xchannel.hold)
 tran 5n 8u 0 20n
-wrdata gain.dat v(xchannel.sh_out) v(xchannel.xshaper.hold)
+wrdata gain.dat v(xchannel.sh_out) v(xchannel.hold)
 .endc
 .end

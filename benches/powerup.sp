@@ -6,8 +6,8 @@ vqdet qdet 0 0
 
 .control
 set num_threads=1
-save v(vdd) v(xchannel.sh_out) v(xchannel.xshaper.base) v(xchannel.xshaper.servo) v(xchannel.xlcc.gate) v(xchannel.csa_out) v(in) v(xchannel.xshaper.hold) v(xchannel.freeze) v(hit)
+save v(vdd) v(xchannel.sh_out) v(xchannel.xshaper.base) v(xchannel.servo) v(xchannel.xlcc.gate) v(xchannel.csa_out) v(in) v(xchannel.hold) v(hit)
 tran 100n 100m 0 2u
-wrdata powerup.dat v(vdd) v(xchannel.sh_out) v(xchannel.xshaper.base) v(xchannel.xshaper.servo) v(xchannel.xlcc.gate) v(xchannel.csa_out) v(in) v(xchannel.xshaper.hold) v(xchannel.freeze) v(hit)
+wrdata powerup.dat v(vdd) v(xchannel.sh_out) v(xchannel.xshaper.base) v(xchannel.servo) v(xchannel.xlcc.gate) v(xchannel.csa_out) v(in) v(xchannel.hold) v(hit)
 .endc
 .end

@@ -13,7 +13,7 @@ import numpy as np
 from measure import MeasureError, find_pulses, read_wrdata, rising_edges
 from thr import write_deck
 
-STATES = ("xchannel.xshaper.servo", "xchannel.xlcc.gate")
+STATES = ("xchannel.servo", "xchannel.xlcc.gate")
 PERIOD_US = 10.0
 TRAIN_AT_US = 0.02
 SHOT_PERIODS = 3
@@ -153,7 +153,7 @@ class Load:
                     f"alterparam pulse_at={first[0]:.6g}u", f"alterparam qprobe2={second[1]:.6f}",
                     f"alterparam probe2_at={second[0]:.6g}u", "reset", f"option temp={self.temp}", ACCURACY,
                     f"tran 5n {length_us:.6g}u 0 {step_ns}n",
-                    f"wrdata shot.dat v(xchannel.sh_out) v(hit) v(xchannel.xshaper.hold) v({STATES[0]}) "
+                    f"wrdata shot.dat v(xchannel.sh_out) v(hit) v(xchannel.hold) v({STATES[0]}) "
                     f"v({STATES[1]}) v(qdet) v(qtrain) v(qprobe)"]
         deck = self.folder / "shot.sp"
         body = self.deck.read_text().rstrip()

@@ -321,7 +321,7 @@ def pulse_run(spice, name, charge, length_us, temp, vdd, code=CODE):
                "alterparam ileak=10n", "alterparam clock_cycles=0", f"alterparam vdd={vdd}", "reset",
                f"option temp={temp}")
     spice.send(f"tran 5n {length_us}u 0 20n", f"wrdata {name}.dat v(xchannel.csa_out) v(xchannel.sh_out) "
-               "v(xchannel.vref_sh) v(xchannel.xshaper.hold) v(hit)")
+               "v(xchannel.vref_sh) v(xchannel.hold) v(hit)")
 
 
 def read_pulse(folder, name, charge, vdd):

@@ -35,7 +35,7 @@ def end_slope(time, baseline, span):
 if __name__ == "__main__":
     folder = Path(os.environ["SIGNOFF_DIR"])
     try:
-        time, (_, shaper, _, _, _, _, _, hold, freeze, hit) = read_wrdata(folder / "powerup.dat", 10)
+        time, (_, shaper, _, _, _, _, _, hold, hit) = read_wrdata(folder / "powerup.dat", 9)
         ready = ready_time(time, shaper, READY_MV * 1e-3)
         slope = end_slope(time, shaper, 10e-3)
         # volts per second read as millivolts per millisecond
@@ -48,4 +48,4 @@ if __name__ == "__main__":
     print(f"ready_ms = {ready * 1e3:.4g}")
     print(f"end_slope_mv_per_ms = {slope:.3g}")
     print(f"flags = {flags}")
-    print(f"held_at_end = {int(hold[-1] > 0.5 * vdd or freeze[-1] > 0.5 * vdd)}")
+    print(f"held_at_end = {int(hold[-1] > 0.5 * vdd)}")

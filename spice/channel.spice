@@ -5,8 +5,8 @@
 * analog blocks
 xbias vdd vss vbg vref_sh ib_csa ib_lcc ib_sh ib_disc iref bias
 xcsa in in csa_out vdd vdd_fe vss ib_csa csa
-xlcc in csa_out vdd vss ib_lcc freeze lcc
-xshaper csa_out sh_out vref_sh vdd vss ib_sh freeze shaper
+xlcc in in servo vref_sh vdd vss ib_lcc hold hold_n lcc
+xshaper csa_out sh_out vref_sh vdd vss ib_sh servo hold hold_n shaper
 xtcore sh_out vref_sh iref ib_disc c0 c1 c2 c3 c4 rnd hit vth vdd vss tcore
 
 * trim logic
@@ -17,7 +17,9 @@ cw_csa_out csa_out vss 60f
 cw_sh_out sh_out vss 60f
 cw_vref_sh vref_sh vss 120f
 cw_hit hit vss 100f
-cw_freeze freeze vss 60f
+cw_servo servo vss 60f
+cw_hold hold vss 60f
+cw_hold_n hold_n vss 60f
 cw_ib_csa ib_csa vss 80f
 cw_ib_lcc ib_lcc vss 80f
 cw_ib_sh ib_sh vss 80f

@@ -41,15 +41,17 @@ C {lab_pin.sym} 1800 20 0 0 {name=l25 lab=out}
 C {lab_pin.sym} 1800 60 0 0 {name=l26 lab=ib}
 C {lab_pin.sym} 1800 100 0 0 {name=l27 lab=hold}
 C {lab_pin.sym} 1800 140 0 0 {name=l28 lab=hold_n}
-C {lab_pin.sym} 1960 20 0 1 {name=l29 lab=freeze}
-C {lab_pin.sym} 1960 60 0 1 {name=l30 lab=base}
+C {lab_pin.sym} 1960 20 0 1 {name=l29 lab=base}
+C {lab_pin.sym} 1960 60 0 1 {name=l30 lab=held}
 C {lab_pin.sym} 1960 100 0 1 {name=l31 lab=vdd}
 C {lab_pin.sym} 1960 140 0 1 {name=l32 lab=vss}
-T {hold level, extension and longest time} 1920 140 0 0 0.2 0.2 {}
+T {hold level, extension and longest time; its hold also holds the leakage loop} 1920 140 0 0 0.2 0.2 {}
 C {ipin.sym} -200 100 0 0 {name=p1 lab=in}
 C {opin.sym} -200 140 0 0 {name=p2 lab=out}
 C {ipin.sym} -200 180 0 0 {name=p3 lab=vref}
 C {iopin.sym} -200 220 0 0 {name=p4 lab=vdd}
 C {iopin.sym} -200 260 0 0 {name=p5 lab=vss}
 C {ipin.sym} -200 300 0 0 {name=p6 lab=ib}
-C {opin.sym} -200 340 0 0 {name=p7 lab=freeze}
+C {opin.sym} -200 340 0 0 {name=p7 lab=servo}
+C {opin.sym} -200 380 0 0 {name=p8 lab=hold}
+C {opin.sym} -200 420 0 0 {name=p9 lab=hold_n}

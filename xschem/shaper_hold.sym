@@ -22,12 +22,12 @@ T {hold} -55 -8 0 0 0.2 0.2 {}
 B 5 -82.5 37.5 -77.5 42.5 {name=hold_n dir=out}
 L 7 -80 40 -60 40 {}
 T {hold_n} -55 32 0 0 0.2 0.2 {}
-B 5 77.5 -82.5 82.5 -77.5 {name=freeze dir=out}
+B 5 77.5 -82.5 82.5 -77.5 {name=base dir=out}
 L 7 60 -80 80 -80 {}
-T {freeze} 55 -88 0 1 0.2 0.2 {}
-B 5 77.5 -42.5 82.5 -37.5 {name=base dir=out}
+T {base} 55 -88 0 1 0.2 0.2 {}
+B 5 77.5 -42.5 82.5 -37.5 {name=held dir=out}
 L 7 60 -40 80 -40 {}
-T {base} 55 -48 0 1 0.2 0.2 {}
+T {held} 55 -48 0 1 0.2 0.2 {}
 B 5 77.5 -2.5 82.5 2.5 {name=vdd dir=inout}
 L 7 60 0 80 0 {}
 T {vdd} 55 -8 0 1 0.2 0.2 {}

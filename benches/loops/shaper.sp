@@ -14,7 +14,7 @@ ccsa1 in1 0 1.4p
 xbias1 ib1 nbias1 sbias1 vdd 0 shaper_bias
 xnetwork1 in1 sum1 return1 0 shaper_network
 xamplifier1 servo1 sum1 drive1 nbias1 vdd 0 shaper_amplifier
-xhold1 return1 ib1 hold1 hold_n1 freeze1 base1 vdd 0 shaper_hold
+xhold1 return1 ib1 hold1 hold_n1 base1 held1 vdd 0 shaper_hold
 xservo1 base1 vref servo1 sbias1 vdd 0 nbias1 hold1 hold_n1 shaper_servo
 cload1 return1 0 110f
 vmb1 return1 drive1 dc 0 ac {av}
@@ -27,7 +27,7 @@ ccsa2 in2 0 1.4p
 xbias2 ib2 nbias2 sbias2 vdd 0 shaper_bias
 xnetwork2 in2 sum2 out2 0 shaper_network
 xamplifier2 return2 sum2 out2 nbias2 vdd 0 shaper_amplifier
-xhold2 out2 ib2 hold2 hold_n2 freeze2 base2 vdd 0 shaper_hold
+xhold2 out2 ib2 hold2 hold_n2 base2 held2 vdd 0 shaper_hold
 xservo2 base2 vref drive2 sbias2 vdd 0 nbias2 hold2 hold_n2 shaper_servo
 cload2 out2 0 110f
 vmb2 return2 drive2 dc 0 ac {av}
@@ -39,7 +39,7 @@ imb2 0 drive2 dc 0 ac {ai}
 .nodeset v(base1)=0.4 v(base2)=0.4 v(return1)=0.4 v(drive1)=0.4 v(out2)=0.4
 .nodeset v(servo1)=0.92 v(drive2)=0.92 v(return2)=0.92 v(sum1)=0.92 v(sum2)=0.92
 .nodeset v(in1)=1.02 v(in2)=1.02 v(ib1)=0.68 v(ib2)=0.68 v(nbias1)=0.633 v(nbias2)=0.633
-.nodeset v(sbias1)=0.907 v(sbias2)=0.907 v(hold1)=0 v(hold2)=0 v(freeze1)=0 v(freeze2)=0
+.nodeset v(sbias1)=0.907 v(sbias2)=0.907 v(hold1)=0 v(hold2)=0
 .nodeset v(xservo1.tail)=1.15 v(xservo1.left)=0.337 v(xservo1.right)=0.337 v(xservo1.turn)=1.0
 .nodeset v(xservo1.drive)=0.92 v(xservo1.dummy)=0.92 v(xservo1.follower)=0.334 v(xservo1.copy)=0.81
 .nodeset v(xservo2.tail)=1.15 v(xservo2.left)=0.337 v(xservo2.right)=0.337 v(xservo2.turn)=1.0
