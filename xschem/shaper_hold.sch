@@ -93,222 +93,256 @@ C {lab_pin.sym} 1480 510 0 1 {name=l61 lab=level_n}
 C {lab_pin.sym} 1440 540 0 0 {name=l62 lab=level}
 C {lab_pin.sym} 1480 570 0 1 {name=l63 lab=vss}
 C {lab_pin.sym} 1480 540 0 1 {name=l64 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1880 540 0 0 {name=R1 W=0.35 L=150.6 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1880 510 0 1 {name=l65 lab=sense}
-C {lab_pin.sym} 1880 570 0 1 {name=l66 lab=track}
-C {lab_pin.sym} 1860 540 0 0 {name=l67 lab=vss}
-T {150 kohm, with c1 the servo sees sh_out through 0.3 us, so the hold engages before the edge reaches it} 1920 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2300 540 0 0 {name=M12 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2320 510 0 1 {name=l68 lab=track}
-C {lab_pin.sym} 2280 540 0 0 {name=l69 lab=hold_n}
-C {lab_pin.sym} 2320 570 0 1 {name=l70 lab=base}
-C {lab_pin.sym} 2320 540 0 1 {name=l71 lab=vss}
-T {opens while held, base keeps the held baseline} 2340 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 760 0 0 {name=C1 W=31.6 L=31.6 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 200 730 0 1 {name=l72 lab=base}
-C {lab_pin.sym} 200 790 0 1 {name=l73 lab=vss}
-T {2 pf} 240 800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 620 760 0 0 {name=R10 W=0.35 L=1004 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 620 730 0 1 {name=l74 lab=sense}
-C {lab_pin.sym} 620 790 0 1 {name=l75 lab=slow}
-C {lab_pin.sym} 600 760 0 0 {name=l76 lab=vss}
-T {1 megohm, with c4 the comparator's baseline follows in 2 us, so a rising edge trips it before the reference moves} 660 800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 760 0 0 {name=M13 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1060 730 0 1 {name=l77 lab=slow}
-C {lab_pin.sym} 1020 760 0 0 {name=l78 lab=hold_n}
-C {lab_pin.sym} 1060 790 0 1 {name=l79 lab=held}
-C {lab_pin.sym} 1060 760 0 1 {name=l80 lab=vss}
-T {opens while held} 1080 800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1460 760 0 0 {name=C4 W=31.6 L=31.6 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 1460 730 0 1 {name=l81 lab=held}
-C {lab_pin.sym} 1460 790 0 1 {name=l82 lab=vss}
-T {2 pf} 1500 800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1880 760 0 0 {name=R2 W=0.35 L=201 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1880 730 0 1 {name=l83 lab=vdd}
-C {lab_pin.sym} 1880 790 0 1 {name=l84 lab=ramp1}
-C {lab_pin.sym} 1860 760 0 0 {name=l85 lab=vss}
-T {extension from 1.6 megohm into c2, 6.4 us, the shaper's own devices, so it follows the shaper's corners; eight segments} 1920 800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2300 760 0 0 {name=R3 W=0.35 L=201 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 2300 730 0 1 {name=l86 lab=ramp1}
-C {lab_pin.sym} 2300 790 0 1 {name=l87 lab=ramp2}
-C {lab_pin.sym} 2280 760 0 0 {name=l88 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 200 980 0 0 {name=R4 W=0.35 L=201 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 200 950 0 1 {name=l89 lab=ramp2}
-C {lab_pin.sym} 200 1010 0 1 {name=l90 lab=ramp3}
-C {lab_pin.sym} 180 980 0 0 {name=l91 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 620 980 0 0 {name=R5 W=0.35 L=201 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 620 950 0 1 {name=l92 lab=ramp3}
-C {lab_pin.sym} 620 1010 0 1 {name=l93 lab=ramp4}
-C {lab_pin.sym} 600 980 0 0 {name=l94 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1040 980 0 0 {name=R6 W=0.35 L=201 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1040 950 0 1 {name=l95 lab=ramp4}
-C {lab_pin.sym} 1040 1010 0 1 {name=l96 lab=ramp5}
-C {lab_pin.sym} 1020 980 0 0 {name=l97 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1460 980 0 0 {name=R7 W=0.35 L=201 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1460 950 0 1 {name=l98 lab=ramp5}
-C {lab_pin.sym} 1460 1010 0 1 {name=l99 lab=ramp6}
-C {lab_pin.sym} 1440 980 0 0 {name=l100 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1880 980 0 0 {name=R8 W=0.35 L=201 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1880 950 0 1 {name=l101 lab=ramp6}
-C {lab_pin.sym} 1880 1010 0 1 {name=l102 lab=ramp7}
-C {lab_pin.sym} 1860 980 0 0 {name=l103 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 2300 980 0 0 {name=R9 W=0.35 L=201 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 2300 950 0 1 {name=l104 lab=ramp7}
-C {lab_pin.sym} 2300 1010 0 1 {name=l105 lab=extension}
-C {lab_pin.sym} 2280 980 0 0 {name=l106 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 1200 0 0 {name=C2 W=44.57 L=44.57 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 200 1170 0 1 {name=l107 lab=extension}
-C {lab_pin.sym} 200 1230 0 1 {name=l108 lab=vss}
-T {4 pf: the ramp reaches the inverter's threshold near 0.42 vdd 3.5 us after the tail falls under the level} 240 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 620 1200 0 0 {name=M16 L=0.5 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 640 1170 0 1 {name=l109 lab=extension}
-C {lab_pin.sym} 600 1200 0 0 {name=l110 lab=level}
-C {lab_pin.sym} 640 1230 0 1 {name=l111 lab=vss}
-C {lab_pin.sym} 640 1200 0 1 {name=l112 lab=vss}
-T {restarts the extension while above the level} 660 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1040 1200 0 0 {name=M17 L=8 W=6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1060 1170 0 1 {name=l113 lab=vdd}
-C {lab_pin.sym} 1020 1200 0 0 {name=l114 lab=extension}
-C {lab_pin.sym} 1060 1230 0 1 {name=l115 lab=running_a}
-C {lab_pin.sym} 1060 1200 0 1 {name=l116 lab=vdd}
-T {long inverter, balanced near half the supply; its length limits the crowbar current of the slow ramp} 1080 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1460 1200 0 0 {name=M18 L=8 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1480 1170 0 1 {name=l117 lab=running_a}
-C {lab_pin.sym} 1440 1200 0 0 {name=l118 lab=extension}
-C {lab_pin.sym} 1480 1230 0 1 {name=l119 lab=vss}
-C {lab_pin.sym} 1480 1200 0 1 {name=l120 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1880 1200 0 0 {name=H19 L=2 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1900 1170 0 1 {name=l121 lab=vdd}
-C {lab_pin.sym} 1860 1200 0 0 {name=l122 lab=ib}
-C {lab_pin.sym} 1900 1230 0 1 {name=l123 lab=running_b_s}
-C {lab_pin.sym} 1900 1200 0 1 {name=l124 lab=vdd}
-T {header, 0.25 ua} 1920 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2300 1200 0 0 {name=M19 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2320 1170 0 1 {name=l125 lab=running_b_s}
-C {lab_pin.sym} 2280 1200 0 0 {name=l126 lab=running_a}
-C {lab_pin.sym} 2320 1230 0 1 {name=l127 lab=running_b}
-C {lab_pin.sym} 2320 1200 0 1 {name=l128 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 200 1420 0 0 {name=M20 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220 1390 0 1 {name=l129 lab=running_b}
-C {lab_pin.sym} 180 1420 0 0 {name=l130 lab=running_a}
-C {lab_pin.sym} 220 1450 0 1 {name=l131 lab=vss}
-C {lab_pin.sym} 220 1420 0 1 {name=l132 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 620 1420 0 0 {name=H21 L=2 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 640 1390 0 1 {name=l133 lab=vdd}
-C {lab_pin.sym} 600 1420 0 0 {name=l134 lab=ib}
-C {lab_pin.sym} 640 1450 0 1 {name=l135 lab=running_s}
-C {lab_pin.sym} 640 1420 0 1 {name=l136 lab=vdd}
-T {header, 0.25 ua} 660 1460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1040 1420 0 0 {name=M21 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1060 1390 0 1 {name=l137 lab=running_s}
-C {lab_pin.sym} 1020 1420 0 0 {name=l138 lab=running_b}
-C {lab_pin.sym} 1060 1450 0 1 {name=l139 lab=running}
-C {lab_pin.sym} 1060 1420 0 1 {name=l140 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1460 1420 0 0 {name=M22 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1480 1390 0 1 {name=l141 lab=running}
-C {lab_pin.sym} 1440 1420 0 0 {name=l142 lab=running_b}
-C {lab_pin.sym} 1480 1450 0 1 {name=l143 lab=vss}
-C {lab_pin.sym} 1480 1420 0 1 {name=l144 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1880 1420 0 0 {name=M23 L=16 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1900 1390 0 1 {name=l145 lab=vdd}
-C {lab_pin.sym} 1860 1420 0 0 {name=l146 lab=ib}
-C {lab_pin.sym} 1900 1450 0 1 {name=l147 lab=timeout}
-C {lab_pin.sym} 1900 1420 0 1 {name=l148 lab=vdd}
-T {near 70 na} 1920 1460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2300 1420 0 0 {name=M31 L=0.5 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2320 1390 0 1 {name=l149 lab=timeout}
-C {lab_pin.sym} 2280 1420 0 0 {name=l150 lab=level_n}
-C {lab_pin.sym} 2320 1450 0 1 {name=l151 lab=vss}
-C {lab_pin.sym} 2320 1420 0 1 {name=l152 lab=vss}
-T {cleared under the level, so it counts from each rising crossing} 2340 1460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 1640 0 0 {name=C3 W=31.6 L=31.6 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 200 1610 0 1 {name=l153 lab=timeout}
-C {lab_pin.sym} 200 1670 0 1 {name=l154 lab=vss}
-T {2 pf, longest time above the level near 25 us} 240 1680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 620 1640 0 0 {name=H32 L=2 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 640 1610 0 1 {name=l155 lab=vdd}
-C {lab_pin.sym} 600 1640 0 0 {name=l156 lab=ib}
-C {lab_pin.sym} 640 1670 0 1 {name=l157 lab=allowed_a_s}
-C {lab_pin.sym} 640 1640 0 1 {name=l158 lab=vdd}
-T {header, 0.25 ua: the slow ramp draws no crowbar current} 660 1680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1040 1640 0 0 {name=M32 L=2 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1060 1610 0 1 {name=l159 lab=allowed_a_s}
-C {lab_pin.sym} 1020 1640 0 0 {name=l160 lab=timeout}
-C {lab_pin.sym} 1060 1670 0 1 {name=l161 lab=allowed_a}
-C {lab_pin.sym} 1060 1640 0 1 {name=l162 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1460 1640 0 0 {name=M33 L=2 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1480 1610 0 1 {name=l163 lab=allowed_a}
-C {lab_pin.sym} 1440 1640 0 0 {name=l164 lab=timeout}
-C {lab_pin.sym} 1480 1670 0 1 {name=l165 lab=vss}
-C {lab_pin.sym} 1480 1640 0 1 {name=l166 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1880 1640 0 0 {name=H34 L=2 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1900 1610 0 1 {name=l167 lab=vdd}
-C {lab_pin.sym} 1860 1640 0 0 {name=l168 lab=ib}
-C {lab_pin.sym} 1900 1670 0 1 {name=l169 lab=allowed_b_s}
-C {lab_pin.sym} 1900 1640 0 1 {name=l170 lab=vdd}
-T {header, 0.25 ua} 1920 1680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2300 1640 0 0 {name=M34 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2320 1610 0 1 {name=l171 lab=allowed_b_s}
-C {lab_pin.sym} 2280 1640 0 0 {name=l172 lab=allowed_a}
-C {lab_pin.sym} 2320 1670 0 1 {name=l173 lab=allowed_b}
-C {lab_pin.sym} 2320 1640 0 1 {name=l174 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 200 1860 0 0 {name=M35 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220 1830 0 1 {name=l175 lab=allowed_b}
-C {lab_pin.sym} 180 1860 0 0 {name=l176 lab=allowed_a}
-C {lab_pin.sym} 220 1890 0 1 {name=l177 lab=vss}
-C {lab_pin.sym} 220 1860 0 1 {name=l178 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 620 1860 0 0 {name=M38 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 640 1830 0 1 {name=l179 lab=vdd}
-C {lab_pin.sym} 600 1860 0 0 {name=l180 lab=running}
-C {lab_pin.sym} 640 1890 0 1 {name=l181 lab=release1}
-C {lab_pin.sym} 640 1860 0 1 {name=l182 lab=vdd}
-T {nor of running and level, so the hold starts without the timer's delay} 660 1900 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1040 1860 0 0 {name=M39 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1060 1830 0 1 {name=l183 lab=release1}
-C {lab_pin.sym} 1020 1860 0 0 {name=l184 lab=level}
-C {lab_pin.sym} 1060 1890 0 1 {name=l185 lab=release}
-C {lab_pin.sym} 1060 1860 0 1 {name=l186 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1460 1860 0 0 {name=M40 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1480 1830 0 1 {name=l187 lab=release}
-C {lab_pin.sym} 1440 1860 0 0 {name=l188 lab=running}
-C {lab_pin.sym} 1480 1890 0 1 {name=l189 lab=vss}
-C {lab_pin.sym} 1480 1860 0 1 {name=l190 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1880 1860 0 0 {name=M41 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1900 1830 0 1 {name=l191 lab=release}
-C {lab_pin.sym} 1860 1860 0 0 {name=l192 lab=level}
-C {lab_pin.sym} 1900 1890 0 1 {name=l193 lab=vss}
-C {lab_pin.sym} 1900 1860 0 1 {name=l194 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 2300 1860 0 0 {name=M42 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2320 1830 0 1 {name=l195 lab=vdd}
-C {lab_pin.sym} 2280 1860 0 0 {name=l196 lab=release}
-C {lab_pin.sym} 2320 1890 0 1 {name=l197 lab=hold1}
-C {lab_pin.sym} 2320 1860 0 1 {name=l198 lab=vdd}
-T {nor of release and the timeout} 2340 1900 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 2080 0 0 {name=M43 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220 2050 0 1 {name=l199 lab=hold1}
-C {lab_pin.sym} 180 2080 0 0 {name=l200 lab=allowed_b}
-C {lab_pin.sym} 220 2110 0 1 {name=l201 lab=hold}
-C {lab_pin.sym} 220 2080 0 1 {name=l202 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 620 2080 0 0 {name=M55 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 640 2050 0 1 {name=l203 lab=hold}
-C {lab_pin.sym} 600 2080 0 0 {name=l204 lab=release}
-C {lab_pin.sym} 640 2110 0 1 {name=l205 lab=vss}
-C {lab_pin.sym} 640 2080 0 1 {name=l206 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 2080 0 0 {name=M56 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1060 2050 0 1 {name=l207 lab=hold}
-C {lab_pin.sym} 1020 2080 0 0 {name=l208 lab=allowed_b}
-C {lab_pin.sym} 1060 2110 0 1 {name=l209 lab=vss}
-C {lab_pin.sym} 1060 2080 0 1 {name=l210 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1460 2080 0 0 {name=M57 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1480 2050 0 1 {name=l211 lab=vdd}
-C {lab_pin.sym} 1440 2080 0 0 {name=l212 lab=hold}
-C {lab_pin.sym} 1480 2110 0 1 {name=l213 lab=hold_n}
-C {lab_pin.sym} 1480 2080 0 1 {name=l214 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1880 2080 0 0 {name=M58 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1900 2050 0 1 {name=l215 lab=hold_n}
-C {lab_pin.sym} 1860 2080 0 0 {name=l216 lab=hold}
-C {lab_pin.sym} 1900 2110 0 1 {name=l217 lab=vss}
-C {lab_pin.sym} 1900 2080 0 1 {name=l218 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1880 540 0 0 {name=M12 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1900 510 0 1 {name=l65 lab=sense}
+C {lab_pin.sym} 1860 540 0 0 {name=l66 lab=hold_n}
+C {lab_pin.sym} 1900 570 0 1 {name=l67 lab=feed}
+C {lab_pin.sym} 1900 540 0 1 {name=l68 lab=vss}
+T {feeds the servo's low-pass from sh_out while tracking} 1920 580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2300 540 0 0 {name=M14 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2320 510 0 1 {name=l69 lab=held}
+C {lab_pin.sym} 2280 540 0 0 {name=l70 lab=hold}
+C {lab_pin.sym} 2320 570 0 1 {name=l71 lab=feed}
+C {lab_pin.sym} 2320 540 0 1 {name=l72 lab=vss}
+T {and from the held baseline while held, so the part of the leading edge that the low-pass stored is discharged before the servo tracks again} 2340 580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 200 760 0 0 {name=RL1 W=0.35 L=125.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 200 730 0 1 {name=l73 lab=feed}
+C {lab_pin.sym} 200 790 0 1 {name=l74 lab=lowpass1}
+C {lab_pin.sym} 180 760 0 0 {name=l75 lab=vss}
+T {1 megohm in eight segments, with c1 and its own capacitance the servo sees sh_out through about 0.3 us} 240 800 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 620 760 0 0 {name=RL2 W=0.35 L=125.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 620 730 0 1 {name=l76 lab=lowpass1}
+C {lab_pin.sym} 620 790 0 1 {name=l77 lab=lowpass2}
+C {lab_pin.sym} 600 760 0 0 {name=l78 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1040 760 0 0 {name=RL3 W=0.35 L=125.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1040 730 0 1 {name=l79 lab=lowpass2}
+C {lab_pin.sym} 1040 790 0 1 {name=l80 lab=lowpass3}
+C {lab_pin.sym} 1020 760 0 0 {name=l81 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1460 760 0 0 {name=RL4 W=0.35 L=125.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1460 730 0 1 {name=l82 lab=lowpass3}
+C {lab_pin.sym} 1460 790 0 1 {name=l83 lab=lowpass4}
+C {lab_pin.sym} 1440 760 0 0 {name=l84 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1880 760 0 0 {name=RL5 W=0.35 L=125.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1880 730 0 1 {name=l85 lab=lowpass4}
+C {lab_pin.sym} 1880 790 0 1 {name=l86 lab=lowpass5}
+C {lab_pin.sym} 1860 760 0 0 {name=l87 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 2300 760 0 0 {name=RL6 W=0.35 L=125.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2300 730 0 1 {name=l88 lab=lowpass5}
+C {lab_pin.sym} 2300 790 0 1 {name=l89 lab=lowpass6}
+C {lab_pin.sym} 2280 760 0 0 {name=l90 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 200 980 0 0 {name=RL7 W=0.35 L=125.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 200 950 0 1 {name=l91 lab=lowpass6}
+C {lab_pin.sym} 200 1010 0 1 {name=l92 lab=lowpass7}
+C {lab_pin.sym} 180 980 0 0 {name=l93 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 620 980 0 0 {name=RL8 W=0.35 L=125.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 620 950 0 1 {name=l94 lab=lowpass7}
+C {lab_pin.sym} 620 1010 0 1 {name=l95 lab=base}
+C {lab_pin.sym} 600 980 0 0 {name=l96 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 980 0 0 {name=C1 W=10 L=10 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 1040 950 0 1 {name=l97 lab=base}
+C {lab_pin.sym} 1040 1010 0 1 {name=l98 lab=vss}
+T {0.2 pf} 1080 1020 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1460 980 0 0 {name=R10 W=0.35 L=1004 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1460 950 0 1 {name=l99 lab=sense}
+C {lab_pin.sym} 1460 1010 0 1 {name=l100 lab=slow}
+C {lab_pin.sym} 1440 980 0 0 {name=l101 lab=vss}
+T {1 megohm, with c4 the comparator's baseline follows in 8 us, so a rising edge trips it before the reference moves} 1500 1020 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1880 980 0 0 {name=M13 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1900 950 0 1 {name=l102 lab=slow}
+C {lab_pin.sym} 1860 980 0 0 {name=l103 lab=hold_n}
+C {lab_pin.sym} 1900 1010 0 1 {name=l104 lab=held}
+C {lab_pin.sym} 1900 980 0 1 {name=l105 lab=vss}
+T {opens while held} 1920 1020 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2300 980 0 0 {name=C4 W=63.2 L=63.2 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 2300 950 0 1 {name=l106 lab=held}
+C {lab_pin.sym} 2300 1010 0 1 {name=l107 lab=vss}
+T {8 pf, forty times c1, so discharging base into it moves the held baseline by a fortieth of base's step} 2340 1020 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 200 1200 0 0 {name=R2 W=0.35 L=201 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 200 1170 0 1 {name=l108 lab=vdd}
+C {lab_pin.sym} 200 1230 0 1 {name=l109 lab=ramp1}
+C {lab_pin.sym} 180 1200 0 0 {name=l110 lab=vss}
+T {extension from 1.6 megohm into c2, 6.4 us, the shaper's own devices, so it follows the shaper's corners; eight segments} 240 1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 620 1200 0 0 {name=R3 W=0.35 L=201 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 620 1170 0 1 {name=l111 lab=ramp1}
+C {lab_pin.sym} 620 1230 0 1 {name=l112 lab=ramp2}
+C {lab_pin.sym} 600 1200 0 0 {name=l113 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1040 1200 0 0 {name=R4 W=0.35 L=201 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1040 1170 0 1 {name=l114 lab=ramp2}
+C {lab_pin.sym} 1040 1230 0 1 {name=l115 lab=ramp3}
+C {lab_pin.sym} 1020 1200 0 0 {name=l116 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1460 1200 0 0 {name=R5 W=0.35 L=201 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1460 1170 0 1 {name=l117 lab=ramp3}
+C {lab_pin.sym} 1460 1230 0 1 {name=l118 lab=ramp4}
+C {lab_pin.sym} 1440 1200 0 0 {name=l119 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1880 1200 0 0 {name=R6 W=0.35 L=201 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1880 1170 0 1 {name=l120 lab=ramp4}
+C {lab_pin.sym} 1880 1230 0 1 {name=l121 lab=ramp5}
+C {lab_pin.sym} 1860 1200 0 0 {name=l122 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 2300 1200 0 0 {name=R7 W=0.35 L=201 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2300 1170 0 1 {name=l123 lab=ramp5}
+C {lab_pin.sym} 2300 1230 0 1 {name=l124 lab=ramp6}
+C {lab_pin.sym} 2280 1200 0 0 {name=l125 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 200 1420 0 0 {name=R8 W=0.35 L=201 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 200 1390 0 1 {name=l126 lab=ramp6}
+C {lab_pin.sym} 200 1450 0 1 {name=l127 lab=ramp7}
+C {lab_pin.sym} 180 1420 0 0 {name=l128 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 620 1420 0 0 {name=R9 W=0.35 L=201 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 620 1390 0 1 {name=l129 lab=ramp7}
+C {lab_pin.sym} 620 1450 0 1 {name=l130 lab=extension}
+C {lab_pin.sym} 600 1420 0 0 {name=l131 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 1420 0 0 {name=C2 W=44.57 L=44.57 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 1040 1390 0 1 {name=l132 lab=extension}
+C {lab_pin.sym} 1040 1450 0 1 {name=l133 lab=vss}
+T {4 pf: the ramp reaches the inverter's threshold near 0.42 vdd 3.5 us after the tail falls under the level} 1080 1460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1460 1420 0 0 {name=M16 L=0.5 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1480 1390 0 1 {name=l134 lab=extension}
+C {lab_pin.sym} 1440 1420 0 0 {name=l135 lab=level}
+C {lab_pin.sym} 1480 1450 0 1 {name=l136 lab=vss}
+C {lab_pin.sym} 1480 1420 0 1 {name=l137 lab=vss}
+T {restarts the extension while above the level} 1500 1460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1880 1420 0 0 {name=M17 L=8 W=6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1900 1390 0 1 {name=l138 lab=vdd}
+C {lab_pin.sym} 1860 1420 0 0 {name=l139 lab=extension}
+C {lab_pin.sym} 1900 1450 0 1 {name=l140 lab=running_a}
+C {lab_pin.sym} 1900 1420 0 1 {name=l141 lab=vdd}
+T {long inverter, balanced near half the supply; its length limits the crowbar current of the slow ramp} 1920 1460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2300 1420 0 0 {name=M18 L=8 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2320 1390 0 1 {name=l142 lab=running_a}
+C {lab_pin.sym} 2280 1420 0 0 {name=l143 lab=extension}
+C {lab_pin.sym} 2320 1450 0 1 {name=l144 lab=vss}
+C {lab_pin.sym} 2320 1420 0 1 {name=l145 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 200 1640 0 0 {name=H19 L=2 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 1610 0 1 {name=l146 lab=vdd}
+C {lab_pin.sym} 180 1640 0 0 {name=l147 lab=ib}
+C {lab_pin.sym} 220 1670 0 1 {name=l148 lab=running_b_s}
+C {lab_pin.sym} 220 1640 0 1 {name=l149 lab=vdd}
+T {header, 0.25 ua} 240 1680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 620 1640 0 0 {name=M19 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 640 1610 0 1 {name=l150 lab=running_b_s}
+C {lab_pin.sym} 600 1640 0 0 {name=l151 lab=running_a}
+C {lab_pin.sym} 640 1670 0 1 {name=l152 lab=running_b}
+C {lab_pin.sym} 640 1640 0 1 {name=l153 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 1640 0 0 {name=M20 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1060 1610 0 1 {name=l154 lab=running_b}
+C {lab_pin.sym} 1020 1640 0 0 {name=l155 lab=running_a}
+C {lab_pin.sym} 1060 1670 0 1 {name=l156 lab=vss}
+C {lab_pin.sym} 1060 1640 0 1 {name=l157 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1460 1640 0 0 {name=H21 L=2 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1480 1610 0 1 {name=l158 lab=vdd}
+C {lab_pin.sym} 1440 1640 0 0 {name=l159 lab=ib}
+C {lab_pin.sym} 1480 1670 0 1 {name=l160 lab=running_s}
+C {lab_pin.sym} 1480 1640 0 1 {name=l161 lab=vdd}
+T {header, 0.25 ua} 1500 1680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1880 1640 0 0 {name=M21 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1900 1610 0 1 {name=l162 lab=running_s}
+C {lab_pin.sym} 1860 1640 0 0 {name=l163 lab=running_b}
+C {lab_pin.sym} 1900 1670 0 1 {name=l164 lab=running}
+C {lab_pin.sym} 1900 1640 0 1 {name=l165 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2300 1640 0 0 {name=M22 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2320 1610 0 1 {name=l166 lab=running}
+C {lab_pin.sym} 2280 1640 0 0 {name=l167 lab=running_b}
+C {lab_pin.sym} 2320 1670 0 1 {name=l168 lab=vss}
+C {lab_pin.sym} 2320 1640 0 1 {name=l169 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 200 1860 0 0 {name=M23 L=16 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 1830 0 1 {name=l170 lab=vdd}
+C {lab_pin.sym} 180 1860 0 0 {name=l171 lab=ib}
+C {lab_pin.sym} 220 1890 0 1 {name=l172 lab=timeout}
+C {lab_pin.sym} 220 1860 0 1 {name=l173 lab=vdd}
+T {near 70 na} 240 1900 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 620 1860 0 0 {name=M31 L=0.5 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 640 1830 0 1 {name=l174 lab=timeout}
+C {lab_pin.sym} 600 1860 0 0 {name=l175 lab=level_n}
+C {lab_pin.sym} 640 1890 0 1 {name=l176 lab=vss}
+C {lab_pin.sym} 640 1860 0 1 {name=l177 lab=vss}
+T {cleared under the level, so it counts from each rising crossing} 660 1900 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 1860 0 0 {name=C3 W=31.6 L=31.6 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 1040 1830 0 1 {name=l178 lab=timeout}
+C {lab_pin.sym} 1040 1890 0 1 {name=l179 lab=vss}
+T {2 pf, longest time above the level near 25 us} 1080 1900 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1460 1860 0 0 {name=H32 L=2 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1480 1830 0 1 {name=l180 lab=vdd}
+C {lab_pin.sym} 1440 1860 0 0 {name=l181 lab=ib}
+C {lab_pin.sym} 1480 1890 0 1 {name=l182 lab=allowed_a_s}
+C {lab_pin.sym} 1480 1860 0 1 {name=l183 lab=vdd}
+T {header, 0.25 ua: the slow ramp draws no crowbar current} 1500 1900 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1880 1860 0 0 {name=M32 L=2 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1900 1830 0 1 {name=l184 lab=allowed_a_s}
+C {lab_pin.sym} 1860 1860 0 0 {name=l185 lab=timeout}
+C {lab_pin.sym} 1900 1890 0 1 {name=l186 lab=allowed_a}
+C {lab_pin.sym} 1900 1860 0 1 {name=l187 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2300 1860 0 0 {name=M33 L=2 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2320 1830 0 1 {name=l188 lab=allowed_a}
+C {lab_pin.sym} 2280 1860 0 0 {name=l189 lab=timeout}
+C {lab_pin.sym} 2320 1890 0 1 {name=l190 lab=vss}
+C {lab_pin.sym} 2320 1860 0 1 {name=l191 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 200 2080 0 0 {name=H34 L=2 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 2050 0 1 {name=l192 lab=vdd}
+C {lab_pin.sym} 180 2080 0 0 {name=l193 lab=ib}
+C {lab_pin.sym} 220 2110 0 1 {name=l194 lab=allowed_b_s}
+C {lab_pin.sym} 220 2080 0 1 {name=l195 lab=vdd}
+T {header, 0.25 ua} 240 2120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 620 2080 0 0 {name=M34 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 640 2050 0 1 {name=l196 lab=allowed_b_s}
+C {lab_pin.sym} 600 2080 0 0 {name=l197 lab=allowed_a}
+C {lab_pin.sym} 640 2110 0 1 {name=l198 lab=allowed_b}
+C {lab_pin.sym} 640 2080 0 1 {name=l199 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 2080 0 0 {name=M35 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1060 2050 0 1 {name=l200 lab=allowed_b}
+C {lab_pin.sym} 1020 2080 0 0 {name=l201 lab=allowed_a}
+C {lab_pin.sym} 1060 2110 0 1 {name=l202 lab=vss}
+C {lab_pin.sym} 1060 2080 0 1 {name=l203 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1460 2080 0 0 {name=M38 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1480 2050 0 1 {name=l204 lab=vdd}
+C {lab_pin.sym} 1440 2080 0 0 {name=l205 lab=running}
+C {lab_pin.sym} 1480 2110 0 1 {name=l206 lab=release1}
+C {lab_pin.sym} 1480 2080 0 1 {name=l207 lab=vdd}
+T {nor of running and level, so the hold starts without the timer's delay} 1500 2120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1880 2080 0 0 {name=M39 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1900 2050 0 1 {name=l208 lab=release1}
+C {lab_pin.sym} 1860 2080 0 0 {name=l209 lab=level}
+C {lab_pin.sym} 1900 2110 0 1 {name=l210 lab=release}
+C {lab_pin.sym} 1900 2080 0 1 {name=l211 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2300 2080 0 0 {name=M40 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2320 2050 0 1 {name=l212 lab=release}
+C {lab_pin.sym} 2280 2080 0 0 {name=l213 lab=running}
+C {lab_pin.sym} 2320 2110 0 1 {name=l214 lab=vss}
+C {lab_pin.sym} 2320 2080 0 1 {name=l215 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 200 2300 0 0 {name=M41 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 2270 0 1 {name=l216 lab=release}
+C {lab_pin.sym} 180 2300 0 0 {name=l217 lab=level}
+C {lab_pin.sym} 220 2330 0 1 {name=l218 lab=vss}
+C {lab_pin.sym} 220 2300 0 1 {name=l219 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 620 2300 0 0 {name=M42 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 640 2270 0 1 {name=l220 lab=vdd}
+C {lab_pin.sym} 600 2300 0 0 {name=l221 lab=release}
+C {lab_pin.sym} 640 2330 0 1 {name=l222 lab=hold1}
+C {lab_pin.sym} 640 2300 0 1 {name=l223 lab=vdd}
+T {nor of release and the timeout} 660 2340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 2300 0 0 {name=M43 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1060 2270 0 1 {name=l224 lab=hold1}
+C {lab_pin.sym} 1020 2300 0 0 {name=l225 lab=allowed_b}
+C {lab_pin.sym} 1060 2330 0 1 {name=l226 lab=hold}
+C {lab_pin.sym} 1060 2300 0 1 {name=l227 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1460 2300 0 0 {name=M55 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1480 2270 0 1 {name=l228 lab=hold}
+C {lab_pin.sym} 1440 2300 0 0 {name=l229 lab=release}
+C {lab_pin.sym} 1480 2330 0 1 {name=l230 lab=vss}
+C {lab_pin.sym} 1480 2300 0 1 {name=l231 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1880 2300 0 0 {name=M56 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1900 2270 0 1 {name=l232 lab=hold}
+C {lab_pin.sym} 1860 2300 0 0 {name=l233 lab=allowed_b}
+C {lab_pin.sym} 1900 2330 0 1 {name=l234 lab=vss}
+C {lab_pin.sym} 1900 2300 0 1 {name=l235 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 2300 2300 0 0 {name=M57 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2320 2270 0 1 {name=l236 lab=vdd}
+C {lab_pin.sym} 2280 2300 0 0 {name=l237 lab=hold}
+C {lab_pin.sym} 2320 2330 0 1 {name=l238 lab=hold_n}
+C {lab_pin.sym} 2320 2300 0 1 {name=l239 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 200 2520 0 0 {name=M58 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 2490 0 1 {name=l240 lab=hold_n}
+C {lab_pin.sym} 180 2520 0 0 {name=l241 lab=hold}
+C {lab_pin.sym} 220 2550 0 1 {name=l242 lab=vss}
+C {lab_pin.sym} 220 2520 0 1 {name=l243 lab=vss}
 C {ipin.sym} -200 100 0 0 {name=p1 lab=sense}
 C {ipin.sym} -200 140 0 0 {name=p2 lab=ib}
 C {opin.sym} -200 180 0 0 {name=p3 lab=hold}
