@@ -171,42 +171,42 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2300 980 0 0 {name=C4 W=63.2 L=63.2 MF=1 model
 C {lab_pin.sym} 2300 950 0 1 {name=l106 lab=held}
 C {lab_pin.sym} 2300 1010 0 1 {name=l107 lab=vss}
 T {8 pf, forty times c1, so discharging base into it moves the held baseline by a fortieth of base's step} 2340 1020 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 200 1200 0 0 {name=R2 W=0.35 L=261 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 200 1200 0 0 {name=R2 W=0.35 L=201 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 200 1170 0 1 {name=l108 lab=vdd}
 C {lab_pin.sym} 200 1230 0 1 {name=l109 lab=ramp1}
 C {lab_pin.sym} 180 1200 0 0 {name=l110 lab=vss}
-T {extension from 2.1 megohm into c2, 8.4 us, the shaper's own devices, so it follows the shaper's corners; eight segments} 240 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 620 1200 0 0 {name=R3 W=0.35 L=261 model=res_high_po spiceprefix=X mult=1}
+T {extension from 1.6 megohm into c2, 6.4 us, the shaper's own devices, so it follows the shaper's corners; eight segments} 240 1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 620 1200 0 0 {name=R3 W=0.35 L=201 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 620 1170 0 1 {name=l111 lab=ramp1}
 C {lab_pin.sym} 620 1230 0 1 {name=l112 lab=ramp2}
 C {lab_pin.sym} 600 1200 0 0 {name=l113 lab=vss}
 T {segment of r2} 660 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1040 1200 0 0 {name=R4 W=0.35 L=261 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1040 1200 0 0 {name=R4 W=0.35 L=201 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1040 1170 0 1 {name=l114 lab=ramp2}
 C {lab_pin.sym} 1040 1230 0 1 {name=l115 lab=ramp3}
 C {lab_pin.sym} 1020 1200 0 0 {name=l116 lab=vss}
 T {segment of r2} 1080 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1460 1200 0 0 {name=R5 W=0.35 L=261 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1460 1200 0 0 {name=R5 W=0.35 L=201 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1460 1170 0 1 {name=l117 lab=ramp3}
 C {lab_pin.sym} 1460 1230 0 1 {name=l118 lab=ramp4}
 C {lab_pin.sym} 1440 1200 0 0 {name=l119 lab=vss}
 T {segment of r2} 1500 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1880 1200 0 0 {name=R6 W=0.35 L=261 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1880 1200 0 0 {name=R6 W=0.35 L=201 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1880 1170 0 1 {name=l120 lab=ramp4}
 C {lab_pin.sym} 1880 1230 0 1 {name=l121 lab=ramp5}
 C {lab_pin.sym} 1860 1200 0 0 {name=l122 lab=vss}
 T {segment of r2} 1920 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2300 1200 0 0 {name=R7 W=0.35 L=261 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2300 1200 0 0 {name=R7 W=0.35 L=201 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2300 1170 0 1 {name=l123 lab=ramp5}
 C {lab_pin.sym} 2300 1230 0 1 {name=l124 lab=ramp6}
 C {lab_pin.sym} 2280 1200 0 0 {name=l125 lab=vss}
 T {segment of r2} 2340 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 200 1420 0 0 {name=R8 W=0.35 L=261 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 200 1420 0 0 {name=R8 W=0.35 L=201 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 200 1390 0 1 {name=l126 lab=ramp6}
 C {lab_pin.sym} 200 1450 0 1 {name=l127 lab=ramp7}
 C {lab_pin.sym} 180 1420 0 0 {name=l128 lab=vss}
 T {segment of r2} 240 1460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 620 1420 0 0 {name=R9 W=0.35 L=261 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 620 1420 0 0 {name=R9 W=0.35 L=201 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 620 1390 0 1 {name=l129 lab=ramp7}
 C {lab_pin.sym} 620 1450 0 1 {name=l130 lab=extension}
 C {lab_pin.sym} 600 1420 0 0 {name=l131 lab=vss}
@@ -214,7 +214,7 @@ T {segment of r2} 660 1460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 1420 0 0 {name=C2 W=44.57 L=44.57 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 1040 1390 0 1 {name=l132 lab=extension}
 C {lab_pin.sym} 1040 1450 0 1 {name=l133 lab=vss}
-T {4 pf: the ramp reaches the inverter's threshold near 0.42 vdd 4.4 us after the tail falls under the level, so a 200 fc train every 10 us holds through} 1080 1460 0 0 0.2 0.2 {}
+T {4 pf: the ramp reaches the inverter's threshold near 0.42 vdd 3.5 us after the tail falls under the level} 1080 1460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1460 1420 0 0 {name=M16 L=0.5 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1480 1390 0 1 {name=l134 lab=extension}
 C {lab_pin.sym} 1440 1420 0 0 {name=l135 lab=level}
