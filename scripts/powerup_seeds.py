@@ -21,7 +21,7 @@ RUN_MS = 40.0
 # tracking at the end: loops released, and the baseline still and near its reference
 SETTLED_MV_PER_MS = 0.01
 OFFSET_MV = 10.0
-PROBES = ("xchannel.sh_out", "xchannel.vref_sh", "xchannel.xshaper.hold", "hit")
+PROBES = ("xchannel.sh_out", "xchannel.vref_sh", "xchannel.hold", "hit")
 
 
 def sample_header(text, seed):
