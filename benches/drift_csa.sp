@@ -9,6 +9,7 @@ xbias vdd 0 vbg vref_sh ib_csa ib_lcc ib_sh ib_disc iref bias
 XLS ib_sh ib_sh vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=20 nf=4
 XLD ib_disc ib_disc vdd vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=8 nf=2
 XLR iref iref vdd vdd sky130_fd_pr__pfet_01v8_lvt L=15 W=5.5 nf=1
+XLL ib_lcc ib_lcc vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=28 nf=4
 
 * detector and shaper input network
 cdet in 0 100p
@@ -21,7 +22,7 @@ vground ground 0 0.4
 xcsa in fb out vdd vdd 0 ib_csa csa
 vbreak in fb dc 0 ac 1
 cground fb 0 10u
-xlcc fb out vdd 0 ib_lcc 0 lcc
+* the leakage loop reads the shaper's servo, which this bench has not, so the 10 nA flows in rf (40 mV)
 
 .nodeset v(xbias.pb)=1.04 v(xbias.na)=0.66 v(xbias.nb)=0.66 v(xbias.nc)=0.66 v(xbias.ng)=0.65 v(xbias.nt)=0.68
 + v(vbg)=0.71

@@ -4,7 +4,6 @@ csa loop gain with 0 and 100 pf at the input
 * supplies and bias currents
 vdd vdd 0 {vdd}
 ib_csa ib_csa 0 10u
-ib_lcc ib_lcc 0 1u
 
 * detector and shaper input network
 cdet in 0 {cdet}
@@ -20,7 +19,7 @@ imb 0 fb dc 0 ac {ai}
 
 * the sink sits on the feedback side, so that its own slow loop closes
 * through rf and not through the open amplifier
-xlcc fb out vdd 0 ib_lcc 0 lcc
+* the leakage loop reads the shaper's servo, which this bench has not, so the 10 nA flows in rf (40 mV)
 
 .control
 set num_threads=1

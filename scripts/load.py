@@ -19,6 +19,7 @@ TRAIN_AT_US = 0.02
 SHOT_PERIODS = 3
 STEP_V = 2e-4
 HELD = 1e-3
+HELD_DUTY = 0.999
 TOLERANCE_FC = 0.005
 MAX_STEPS = 6
 PROBE_MARGIN_FC = 0.5
@@ -28,20 +29,24 @@ ACCURACY = "option reltol=1e-5 abstol=1e-15 vntol=1e-9"
 
 # shot map arithmetic
 
-def held_loops(jacobian):
-    """Loops whose integrator did not move with its own start: held through the whole shot."""
-    jacobian = np.asarray(jacobian, float)
-    return [abs(1.0 - jacobian[index, index]) < HELD for index in range(len(jacobian))]
+def held_loops(duty_share, count=2):
+    """Loops held through the whole shot: both loops share the hold, so both are held when it never falls.
+
+    The leakage loop acts through the servo and removes near 2e-4 of its error a period, so its own
+    integrator's contraction cannot tell a slow loop from a held one."""
+    if not 0.0 <= duty_share <= 1.0:
+        raise MeasureError(f"a hold duty of {duty_share:.6g} lies outside 0 to 1")
+    return [duty_share >= HELD_DUTY] * count
 
 
-def newton_step(start, end, jacobian):
+def newton_step(start, end, jacobian, held):
     """Correction from start towards the fixed point of the shot map, with held loops left where they are.
 
     start and end are the integrator voltages before and after one shot."""
     start, end, jacobian = np.asarray(start, float), np.asarray(end, float), np.asarray(jacobian, float)
-    if start.shape != end.shape or jacobian.shape != (len(start), len(start)):
+    if start.shape != end.shape or jacobian.shape != (len(start), len(start)) or len(held) != len(start):
         raise MeasureError("the shot states and the jacobian do not match")
-    free = [index for index, held in enumerate(held_loops(jacobian)) if not held]
+    free = [index for index, loop_held in enumerate(held) if not loop_held]
     step = np.zeros(len(start))
     if free:
         system = np.eye(len(free)) - jacobian[np.ix_(free, free)]
@@ -244,7 +249,8 @@ class Load:
             sensitivity[index] = (moved_baseline - baseline) * 1e3 / STEP_V
         jacobian = map_jacobian(begin, end, moved_begin, moved_end)
         for _ in range(MAX_STEPS):
-            step = newton_step(begin, end, jacobian)
+            held = held_loops(held_share)
+            step = newton_step(begin, end, jacobian, held)
             error = remaining_error_fc(step, sensitivity, gain_mv_per_fc)
             if error < TOLERANCE_FC:
                 break
@@ -255,13 +261,13 @@ class Load:
             raise MeasureError(f"no steady state of the {train_fc:g} fC train after {MAX_STEPS} steps")
         periods = SHOT_PERIODS - 1
         factors = [per_period(min(max(jacobian[index, index], 0.0), 1.0), periods) for index in range(2)]
-        drift = [float(self.last_period[index]) if held else 0.0
-                 for index, held in enumerate(held_loops(jacobian))]
+        held = held_loops(held_share)
+        drift = [float(self.last_period[index]) if loop_held else 0.0 for index, loop_held in enumerate(held)]
         drift_fc_per_ms = abs(float(np.dot(sensitivity, drift))) / gain_mv_per_fc * 1e3 / self.period_us
         # the loops' share of the baseline, from the integrators one period into the steady state
         shift_fc = float(np.dot(sensitivity, begin - self.initial)) / gain_mv_per_fc
         return {"state": state, "lambda": factors, "error_fc": error, "duty": held_share, "drift_v": drift,
-                "drift_fc_per_ms": drift_fc_per_ms, "held": held_loops(jacobian), "shift_fc": shift_fc,
+                "drift_fc_per_ms": drift_fc_per_ms, "held": held, "shift_fc": shift_fc,
                 "sensitivity": sensitivity}
 
     def check(self, state, code, train_fc, threshold_fc):

@@ -19,7 +19,7 @@ class Newton(unittest.TestCase):
         jacobian = np.array([[0.9, 0.02], [0.01, 0.5]])
         fixed = np.array([0.92, 0.52])
         start = np.array([0.95, 0.40])
-        step = newton_step(start, shot(start, jacobian, fixed), jacobian)
+        step = newton_step(start, shot(start, jacobian, fixed), jacobian, [False, False])
         np.testing.assert_allclose(start + step, fixed, atol=1e-12)
 
     def test_slow_loop_is_not_mistaken_for_a_settled_one(self):
@@ -27,23 +27,35 @@ class Newton(unittest.TestCase):
         jacobian = np.diag([0.999, 0.5])
         fixed = np.array([0.9, 0.5])
         start = np.array([1.9, 0.5])
-        step = newton_step(start, shot(start, jacobian, fixed), jacobian)
+        step = newton_step(start, shot(start, jacobian, fixed), jacobian, [False, False])
         self.assertAlmostEqual(step[0], -1.0, places=9)
 
-    def test_held_loop_stays_where_it_is(self):
-        jacobian = np.diag([0.8, 1.0])
+    def test_leakage_loop_acting_through_the_servo_is_solved(self):
+        # the leakage loop removes 2e-4 of its error a shot and moves the servo, which follows it
+        jacobian = np.array([[0.9, 0.05], [-1e-4, 0.9998]])
+        fixed = np.array([0.92, 0.52])
+        start = np.array([0.93, 0.51])
+        step = newton_step(start, shot(start, jacobian, fixed), jacobian, held_loops(0.6))
+        np.testing.assert_allclose(start + step, fixed, atol=1e-9)
+
+    def test_held_loops_stay_where_they_are(self):
+        jacobian = np.diag([0.9999, 1.0])
         start = np.array([0.9, 0.5])
-        end = np.array([0.91, 0.5000004])
-        step = newton_step(start, end, jacobian)
-        self.assertEqual(step[1], 0.0)
-        self.assertAlmostEqual(step[0], 0.05, places=9)
-        self.assertEqual(held_loops(jacobian), [False, True])
+        end = np.array([0.9000004, 0.5000004])
+        step = newton_step(start, end, jacobian, held_loops(1.0))
+        np.testing.assert_array_equal(step, [0.0, 0.0])
+        self.assertEqual(held_loops(1.0), [True, True])
+        self.assertEqual(held_loops(0.9989), [False, False])
+        with self.assertRaises(MeasureError):
+            held_loops(1.2)
 
     def test_mismatched_sizes_refused(self):
         with self.assertRaises(MeasureError):
-            newton_step([0.9, 0.5], [0.9], np.eye(2))
+            newton_step([0.9, 0.5], [0.9], np.eye(2), [False, False])
         with self.assertRaises(MeasureError):
-            newton_step([0.9, 0.5], [0.9, 0.5], np.eye(3))
+            newton_step([0.9, 0.5], [0.9, 0.5], np.eye(3), [False, False])
+        with self.assertRaises(MeasureError):
+            newton_step([0.9, 0.5], [0.9, 0.5], np.eye(2), [False])
 
 
 class Errors(unittest.TestCase):
