@@ -44,13 +44,13 @@ DESIGN = {
     "shaper_clip_mv": 1000.0,       # shaper: clamps near 100 fC at 10 mV/fC
     "servo_tau_ns": 160e3,          # shaper_servo: crossover near 1 kHz
     "servo_slew_mv_us": 0.1,        # shaper_servo: 2 nA tail into 20 pF
-    "hold_base_ns": 2000.0,         # shaper_hold: 1 MOhm into 2 pF
-    "hold_extension_ns": 13e3,      # shaper_hold: near 80 nA into 1 pF
+    "hold_base_ns": 300.0,          # shaper_hold: 1 MOhm into 0.2 pF and the wiring
+    "hold_extension_ns": 3.4e3,     # shaper_hold: 1.6 MOhm into 4 pF, read by an inverter
     "hold_longest_ns": 25e3,        # shaper_hold: near 70 nA into 2 pF
-    "freeze_extension_ns": 16e3,    # shaper_hold: four Rf.Cf
-    "lcc_tau_ns": 3.2e6,            # lcc: crossover near 50 Hz, inside the plan's 20 to 100 Hz
-    "lcc_sense_ns": 2000.0,         # lcc: 1 MOhm into 2 pF
-    "lcc_slew_na_us": 0.009,        # lcc: 0.7 nA tail into 20 pF, over the sink's 4 MOhm degeneration
+    "freeze_extension_ns": 0.0,     # lcc: held by the servo's own hold
+    "lcc_tau_ns": 1.55e6,           # lcc: crossover near 100 Hz, a tenth of the servo's
+    "lcc_sense_ns": 2000.0,         # lcc: reads the servo, which follows the baseline outside the hold
+    "lcc_slew_na_us": 0.0175,       # lcc: 1.4 nA tail into 20 pF, over the sink's 4 MOhm degeneration
 }
 
 

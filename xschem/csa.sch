@@ -77,64 +77,16 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 200 540 0 0 {name=C1 W=22.2 L=22.2 MF=1 model=
 C {lab_pin.sym} 200 510 0 1 {name=l46 lab=fb}
 C {lab_pin.sym} 200 570 0 1 {name=l47 lab=out}
 T {cf 1 pf, bottom plate on out} 240 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 620 540 0 0 {name=R2 W=0.35 L=1004 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 620 510 0 1 {name=l48 lab=fb}
-C {lab_pin.sym} 620 570 0 1 {name=l49 lab=feedback1}
-C {lab_pin.sym} 600 540 0 0 {name=l50 lab=vss}
-T {rf 4 x 1 megohm} 660 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1040 540 0 0 {name=R3 W=0.35 L=1004 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1040 510 0 1 {name=l51 lab=feedback1}
-C {lab_pin.sym} 1040 570 0 1 {name=l52 lab=feedback2}
-C {lab_pin.sym} 1020 540 0 0 {name=l53 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1460 540 0 0 {name=R4 W=0.35 L=1004 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1460 510 0 1 {name=l54 lab=feedback2}
-C {lab_pin.sym} 1460 570 0 1 {name=l55 lab=feedback3}
-C {lab_pin.sym} 1440 540 0 0 {name=l56 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1880 540 0 0 {name=R5 W=0.35 L=1004 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1880 510 0 1 {name=l57 lab=feedback3}
-C {lab_pin.sym} 1880 570 0 1 {name=l58 lab=out}
-C {lab_pin.sym} 1860 540 0 0 {name=l59 lab=vss}
+T {rf 4 megohm in eight segments} 660 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2300 540 0 0 {name=C2 W=26.3 L=26.3 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 2300 510 0 1 {name=l60 lab=out}
 C {lab_pin.sym} 2300 570 0 1 {name=l61 lab=vss}
 T {compensation load 1.4 pf} 2340 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 200 760 0 0 {name=R8 W=0.35 L=1004 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 200 730 0 1 {name=l62 lab=nbias}
-C {lab_pin.sym} 200 790 0 1 {name=l63 lab=nbias1}
-C {lab_pin.sym} 180 760 0 0 {name=l64 lab=vss}
 T {bias filters: the reference noise is mirrored 70 times into the fold node} 240 800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 620 760 0 0 {name=R9 W=0.35 L=1004 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 620 730 0 1 {name=l65 lab=nbias1}
-C {lab_pin.sym} 620 790 0 1 {name=l66 lab=nbias2}
-C {lab_pin.sym} 600 760 0 0 {name=l67 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1040 760 0 0 {name=R10 W=0.35 L=1004 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1040 730 0 1 {name=l68 lab=nbias2}
-C {lab_pin.sym} 1040 790 0 1 {name=l69 lab=nbias3}
-C {lab_pin.sym} 1020 760 0 0 {name=l70 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1460 760 0 0 {name=R11 W=0.35 L=1004 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1460 730 0 1 {name=l71 lab=nbias3}
-C {lab_pin.sym} 1460 790 0 1 {name=l72 lab=sink_gate}
-C {lab_pin.sym} 1440 760 0 0 {name=l73 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1880 760 0 0 {name=C3 W=223 L=223 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 1880 730 0 1 {name=l74 lab=sink_gate}
 C {lab_pin.sym} 1880 790 0 1 {name=l75 lab=vss}
 T {100 pf, 400 hz: the sink carries most of the bias noise} 1920 800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2300 760 0 0 {name=R12 W=0.35 L=1004 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 2300 730 0 1 {name=l76 lab=ib}
-C {lab_pin.sym} 2300 790 0 1 {name=l77 lab=ib1}
-C {lab_pin.sym} 2280 760 0 0 {name=l78 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 200 980 0 0 {name=R13 W=0.35 L=1004 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 200 950 0 1 {name=l79 lab=ib1}
-C {lab_pin.sym} 200 1010 0 1 {name=l80 lab=ib2}
-C {lab_pin.sym} 180 980 0 0 {name=l81 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 620 980 0 0 {name=R14 W=0.35 L=1004 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 620 950 0 1 {name=l82 lab=ib2}
-C {lab_pin.sym} 620 1010 0 1 {name=l83 lab=ib3}
-C {lab_pin.sym} 600 980 0 0 {name=l84 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1040 980 0 0 {name=R15 W=0.35 L=1004 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1040 950 0 1 {name=l85 lab=ib3}
-C {lab_pin.sym} 1040 1010 0 1 {name=l86 lab=load_gate}
-C {lab_pin.sym} 1020 980 0 0 {name=l87 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1460 980 0 0 {name=C4 W=49.85 L=49.85 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 1460 950 0 1 {name=l88 lab=load_gate}
 C {lab_pin.sym} 1460 1010 0 1 {name=l89 lab=vdd}
@@ -155,3 +107,99 @@ C {iopin.sym} -200 220 0 0 {name=p4 lab=vdd}
 C {iopin.sym} -200 260 0 0 {name=p5 lab=vdd_fe}
 C {iopin.sym} -200 300 0 0 {name=p6 lab=vss}
 C {ipin.sym} -200 340 0 0 {name=p7 lab=ib}
+C {sky130_fd_pr/res_high_po.sym} 200 1300 0 0 {name=R21 W=0.35 L=502 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 200 1270 0 1 {name=l902x lab=fb}
+C {lab_pin.sym} 200 1330 0 1 {name=l903x lab=feedback1}
+C {lab_pin.sym} 180 1300 0 0 {name=l904x lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 620 1300 0 0 {name=R22 W=0.35 L=502 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 620 1270 0 1 {name=l905x lab=feedback1}
+C {lab_pin.sym} 620 1330 0 1 {name=l906x lab=feedback2}
+C {lab_pin.sym} 600 1300 0 0 {name=l907x lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1040 1300 0 0 {name=R23 W=0.35 L=502 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1040 1270 0 1 {name=l908x lab=feedback2}
+C {lab_pin.sym} 1040 1330 0 1 {name=l909x lab=feedback3}
+C {lab_pin.sym} 1020 1300 0 0 {name=l910x lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1460 1300 0 0 {name=R24 W=0.35 L=502 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1460 1270 0 1 {name=l911x lab=feedback3}
+C {lab_pin.sym} 1460 1330 0 1 {name=l912x lab=feedback4}
+C {lab_pin.sym} 1440 1300 0 0 {name=l913x lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 200 1520 0 0 {name=R25 W=0.35 L=502 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 200 1490 0 1 {name=l914x lab=feedback4}
+C {lab_pin.sym} 200 1550 0 1 {name=l915x lab=feedback5}
+C {lab_pin.sym} 180 1520 0 0 {name=l916x lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 620 1520 0 0 {name=R26 W=0.35 L=502 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 620 1490 0 1 {name=l917x lab=feedback5}
+C {lab_pin.sym} 620 1550 0 1 {name=l918x lab=feedback6}
+C {lab_pin.sym} 600 1520 0 0 {name=l919x lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1040 1520 0 0 {name=R27 W=0.35 L=502 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1040 1490 0 1 {name=l920x lab=feedback6}
+C {lab_pin.sym} 1040 1550 0 1 {name=l921x lab=feedback7}
+C {lab_pin.sym} 1020 1520 0 0 {name=l922x lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1460 1520 0 0 {name=R28 W=0.35 L=502 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1460 1490 0 1 {name=l923x lab=feedback7}
+C {lab_pin.sym} 1460 1550 0 1 {name=l924x lab=out}
+C {lab_pin.sym} 1440 1520 0 0 {name=l925x lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 200 1800 0 0 {name=R31 W=0.35 L=502 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 200 1770 0 1 {name=l952x lab=nbias}
+C {lab_pin.sym} 200 1830 0 1 {name=l953x lab=nbias1}
+C {lab_pin.sym} 180 1800 0 0 {name=l954x lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 620 1800 0 0 {name=R32 W=0.35 L=502 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 620 1770 0 1 {name=l955x lab=nbias1}
+C {lab_pin.sym} 620 1830 0 1 {name=l956x lab=nbias2}
+C {lab_pin.sym} 600 1800 0 0 {name=l957x lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1040 1800 0 0 {name=R33 W=0.35 L=502 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1040 1770 0 1 {name=l958x lab=nbias2}
+C {lab_pin.sym} 1040 1830 0 1 {name=l959x lab=nbias3}
+C {lab_pin.sym} 1020 1800 0 0 {name=l960x lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1460 1800 0 0 {name=R34 W=0.35 L=502 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1460 1770 0 1 {name=l961x lab=nbias3}
+C {lab_pin.sym} 1460 1830 0 1 {name=l962x lab=nbias4}
+C {lab_pin.sym} 1440 1800 0 0 {name=l963x lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 200 2020 0 0 {name=R35 W=0.35 L=502 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 200 1990 0 1 {name=l964x lab=nbias4}
+C {lab_pin.sym} 200 2050 0 1 {name=l965x lab=nbias5}
+C {lab_pin.sym} 180 2020 0 0 {name=l966x lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 620 2020 0 0 {name=R36 W=0.35 L=502 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 620 1990 0 1 {name=l967x lab=nbias5}
+C {lab_pin.sym} 620 2050 0 1 {name=l968x lab=nbias6}
+C {lab_pin.sym} 600 2020 0 0 {name=l969x lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1040 2020 0 0 {name=R37 W=0.35 L=502 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1040 1990 0 1 {name=l970x lab=nbias6}
+C {lab_pin.sym} 1040 2050 0 1 {name=l971x lab=nbias7}
+C {lab_pin.sym} 1020 2020 0 0 {name=l972x lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1460 2020 0 0 {name=R38 W=0.35 L=502 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1460 1990 0 1 {name=l973x lab=nbias7}
+C {lab_pin.sym} 1460 2050 0 1 {name=l974x lab=sink_gate}
+C {lab_pin.sym} 1440 2020 0 0 {name=l975x lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 200 2300 0 0 {name=R41 W=0.35 L=502 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 200 2270 0 1 {name=l1002x lab=ib}
+C {lab_pin.sym} 200 2330 0 1 {name=l1003x lab=ib1}
+C {lab_pin.sym} 180 2300 0 0 {name=l1004x lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 620 2300 0 0 {name=R42 W=0.35 L=502 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 620 2270 0 1 {name=l1005x lab=ib1}
+C {lab_pin.sym} 620 2330 0 1 {name=l1006x lab=ib2}
+C {lab_pin.sym} 600 2300 0 0 {name=l1007x lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1040 2300 0 0 {name=R43 W=0.35 L=502 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1040 2270 0 1 {name=l1008x lab=ib2}
+C {lab_pin.sym} 1040 2330 0 1 {name=l1009x lab=ib3}
+C {lab_pin.sym} 1020 2300 0 0 {name=l1010x lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1460 2300 0 0 {name=R44 W=0.35 L=502 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1460 2270 0 1 {name=l1011x lab=ib3}
+C {lab_pin.sym} 1460 2330 0 1 {name=l1012x lab=ib4}
+C {lab_pin.sym} 1440 2300 0 0 {name=l1013x lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 200 2520 0 0 {name=R45 W=0.35 L=502 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 200 2490 0 1 {name=l1014x lab=ib4}
+C {lab_pin.sym} 200 2550 0 1 {name=l1015x lab=ib5}
+C {lab_pin.sym} 180 2520 0 0 {name=l1016x lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 620 2520 0 0 {name=R46 W=0.35 L=502 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 620 2490 0 1 {name=l1017x lab=ib5}
+C {lab_pin.sym} 620 2550 0 1 {name=l1018x lab=ib6}
+C {lab_pin.sym} 600 2520 0 0 {name=l1019x lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1040 2520 0 0 {name=R47 W=0.35 L=502 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1040 2490 0 1 {name=l1020x lab=ib6}
+C {lab_pin.sym} 1040 2550 0 1 {name=l1021x lab=ib7}
+C {lab_pin.sym} 1020 2520 0 0 {name=l1022x lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1460 2520 0 0 {name=R48 W=0.35 L=502 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1460 2490 0 1 {name=l1023x lab=ib7}
+C {lab_pin.sym} 1460 2550 0 1 {name=l1024x lab=load_gate}
+C {lab_pin.sym} 1440 2520 0 0 {name=l1025x lab=vss}
