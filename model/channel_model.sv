@@ -9,10 +9,10 @@ module channel_model (
     output logic       hit
 );
   localparam real STEP_NS = 10.0;
-  localparam string POSITIVE [19] = '{
+  localparam string POSITIVE [18] = '{
     "csa_gain_mv_fc", "csa_rise_ns", "csa_decay_ns", "shaper_gain_mv_fc", "shaper_tau_ns", "shaper_pz_ns",
     "shaper_clip_mv", "servo_tau_ns", "servo_slew_mv_us", "hold_level_mv", "hold_base_ns", "hold_extension_ns",
-    "hold_kick_ns", "hold_longest_ns", "freeze_extension_ns", "lcc_tau_ns", "lcc_sense_ns", "lcc_slew_na_us", "dac_step_mv"
+    "hold_kick_ns", "hold_longest_ns", "lcc_tau_ns", "lcc_sense_ns", "lcc_slew_na_us", "dac_step_mv"
   };
 
   real parameter_value[string];
@@ -60,6 +60,7 @@ module channel_model (
     // gains, times and levels that must be positive; offsets, dac levels and the enc may be zero or signed
     foreach (POSITIVE[i])
       if (!(parameter_value[POSITIVE[i]] > 0.0)) $fatal(1, "model: %s must be positive", POSITIVE[i]);
+    if (parameter_value["freeze_extension_ns"] < 0.0) $fatal(1, "model: freeze_extension_ns must not be negative");
 
     csa_gain_mv_fc = parameter_value["csa_gain_mv_fc"];
     csa_rise_ns = parameter_value["csa_rise_ns"];
