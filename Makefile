@@ -2,7 +2,7 @@ CELLS := csa lcc shaper disc tdac tcore bias
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists cosim model trains typ trim test unit powerup powerup-seeds spacing crossings corners mc mc-record layout drift flow hold-level datasheet model-check model-scurve model-trim model-rate model-burst
+.PHONY: all netlists cosim model trains typ trim test unit powerup powerup-seeds spacing crossings corners mc mc-record layout drift drift-mc flow hold-level datasheet model-check model-scurve model-trim model-rate model-burst
 all: netlists cosim model trains build/layout/tcore.gds
 
 netlists: $(NETLISTS)
@@ -201,6 +201,18 @@ drift: all
 	  for corner in tt ss_cold ff_hot; do echo "[$$corner]"; cat build/drift/spec/drift/$$corner/command.log || exit 1; done; \
 	} > results/drift.txt
 	cat results/drift.txt
+
+# the same over SEEDS mismatch samples at one corner (DRIFT_CORNER), each share's mean and spread
+DRIFT_CORNER ?= ff_hot
+drift-mc: all
+	@mkdir -p results
+	rm -rf build/drift-mc
+	-signoff sim signoff/channel.toml drift --corner $(DRIFT_CORNER) --samples $(SEEDS) --seed 1 -j $(JOBS) \
+	  --out build/drift-mc > build/drift-mc.log
+	python3 scripts/drift_record.py --runs build/drift-mc/spec/drift --corner $(DRIFT_CORNER) \
+	  --command "signoff sim signoff/channel.toml drift --corner $(DRIFT_CORNER) --samples $(SEEDS) --seed 1" \
+	  --record results/drift-mc-$(DRIFT_CORNER).txt
+	cat results/drift-mc-$(DRIFT_CORNER).txt
 
 # trim logic through the kit's stock OpenROAD flow, and a picture of the routed block
 FLOW_REPORTS := build/flow/reports/sky130hd/trim/base

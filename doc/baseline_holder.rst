@@ -3,18 +3,25 @@ Baseline holder
 
 The chain is DC coupled through the pole-zero network, so the shaper servo and the leakage loop must
 follow the baseline alone and never the mean signal. Both loops are therefore held while a pulse is
-present. The hold cell ``shaper_hold`` sits in the shaper, senses ``sh_out`` and drives the servo's
-``hold`` and the leakage loop's ``freeze``.
+present. The hold cell ``shaper_hold`` sits in the shaper, senses ``sh_out`` and drives ``hold`` and
+``hold_n``, which the shaper exports to the servo and to the leakage loop alike.
 
 Hold logic
 ----------
 
-``base`` is ``sh_out`` through 1 MOhm into 2 pF (2 us) while the loops track, and is frozen by an nfet
-switch while they are held. The hold comparator compares ``sh_out`` with ``base``. Its input pair has four
-unit fingers on the ``sh_out`` side and three on the ``base`` side, so in weak inversion it trips at
-n.Vt.ln(4/3) above the held baseline, near 10 mV or 1 fC. Both halves of the pair have diode loads and
-the decision is taken on copies of the two currents, so that the tail never swings against ``base``
-(design note "Held baseline lifted by the hold comparator").
+The servo senses ``base``, which is ``sh_out`` through 1 MOhm in eight segments into 0.2 pF (about
+0.3 us with the resistor's own capacitance) while the loops track. While they are held, the low-pass is
+fed from the comparator's held baseline ``held`` instead of ``sh_out``, so the part of the leading edge
+that it stored before the hold engaged is discharged into ``held`` and never reaches the servo. A frozen
+low-pass would return that area to the servo after the hold. ``held`` is ``sh_out`` through 1 MOhm into
+8 pF (8 us), frozen by an nfet switch, forty times the low-pass capacitor, so the discharge moves it by a
+fortieth of the step on ``base``. The comparator's input pair has sixteen 4/8 um fingers on the
+``sh_out`` side and fourteen on the ``held`` side and runs on 8 uA, so the level sits near n.UT.ln(8/7)
+above the held baseline (12.4 mV at 27 C on the typical sample, moderate inversion raises it above the
+weak-inversion value). Both halves of the pair have diode loads and the decision is taken on copies of
+the two currents, so that the tail never swings against ``held`` (design note "Held baseline lifted by
+the hold comparator"). The devices are large because the level's spread with mismatch must stay small
+against the level itself at -40 C.
 
 .. list-table::
    :header-rows: 1
@@ -24,29 +31,24 @@ the decision is taken on copies of the two currents, so that the tail never swin
      - length at tt
      - behaviour
    * - extension
-     - near 13 us
-     - restarted while ``sh_out`` is above the level, so the hold lasts until the tail is back under the
-       level plus this time. It is longer than the plan's 4 us because a 200 fC pulse leaves a tail near
-       5 mV (0.5 fC) that decays over about 10 us, and it is near 10 us at ff_hot, where the bias current
-       is larger. A train of 3.5 fC or 200 fC pulses every 10 us therefore holds both loops for good.
+     - near 3.4 us
+     - 1.6 MOhm of res_high_po charges 4 pF from ``vdd`` and a long balanced inverter reads the ramp.
+       The timer is discharged while ``sh_out`` is above the level, so the hold lasts until the tail is
+       back under the level plus this time. Its resistor and capacitor are the shaper's own device types,
+       so the extension follows the shaper's peaking time over corners.
    * - longest time
      - near 25 us
-     - counts only while ``sh_out`` is above the level and is cleared when it falls below, so a standing
-       error above the level releases the loops after this time and holds them again only at a new crossing.
-   * - leakage-loop extension
-     - near 16 us
-     - ``freeze`` follows ``hold`` and stays high for four Rf.Cf after it, so the leakage loop never
-       integrates the tail of the CSA output.
+     - 70 nA into 2 pF, counted from each rising crossing of the level and cleared when ``sh_out``
+       falls back under it, so a standing error above the level releases the loops after this time and
+       they are held again only at a new crossing.
 
-Each timer is a 1 or 2 pF capacitor charged by a current of 60 to 100 nA from the shaper's bias and
-reset by a switch, read by a long-channel inverter that limits the crowbar current of the slow ramp. A
-weak keeper ties an expired timer to the supply, because a node left to the leakage of its off reset
-switch made the channel's operating point fail to converge (design note "Operating point under .ic in a piped ngspice session").
 The hold rises directly from the comparator, two gate delays after the crossing, without waiting for a
-timer. The comparator's first inverter has a 2 uA footer, and the inverters on the timers' ramps and
-the freeze path, with the leakage loop's freeze inverter, take their pull-up current through headers
-of 0.25 to 1 uA, so that no slow edge makes a gate draw a crowbar current from the supply that the
-CSA's input source shares (design note "Hold logic pulling the front end's supply").
+timer. The logic has no latch or keeper: an expired extension is tied to ``vdd`` by its resistor, and at
+DC the longest-time timer ends any hold while the level is crossed, so the channel's operating point
+has one state of the hold logic and needs no initial guess for it. The comparator's first inverter has
+a 2 uA footer and the inverters after the slow ramps take their pull-up current through 0.25 uA
+headers, so that no slow edge draws a large crowbar current (design note "Hold logic pulling the front
+end's supply"). The extension's inverter is limited by its own 8 um length.
 
 Held loops
 ----------
@@ -54,23 +56,47 @@ Held loops
 Nothing switches on an integrator node. The servo transconductor and the leakage loop's transconductor
 each drive their output through a transmission gate into the integrator while tracking and into a dummy
 node while held. A follower keeps the dummy node at the integrator's voltage, so the off gate has only
-the follower's offset across it and its gate is driven beyond the rails of both sides. Both
-transconductors sense frozen copies of their inputs (``base`` for the servo, a 2 us copy of the CSA
-output for the leakage loop), so their mirrors never slew while held
-(design note "Servo pulled after a hold by its own slewed mirrors").
+the follower's offset across it and its gate is driven beyond the rails of both sides. The servo senses
+the frozen ``base``, so its mirrors never slew while held (design note "Servo pulled after a hold by its
+own slewed mirrors").
 
 The servo's mirrors are one to one, which gives it a crossover near 1 kHz on a 20 pF integrator
-(``loops``, 1015 Hz and 86.6 degrees at tt, schematic) in place of the first channel's 6 Hz. A held
-servo no longer has to ignore the signal by being slow, and the faster loop cuts the time from power-up
-to a ready baseline from seconds to tens of milliseconds and makes the baseline less sensitive to the
-charge that the switches move at each hold.
+(``loops``, 1019 Hz and 87.3 degrees at tt, schematic). A held servo no longer has to ignore the signal
+by being slow, and the faster loop cuts the time from power-up to a ready baseline from seconds to tens
+of milliseconds and makes the baseline less sensitive to the charge that the switches move at each hold.
+
+Leakage loop
+------------
+
+The leakage loop ``lcc`` senses the baseline through the servo. At DC the servo integrator sits at
+alpha.V_in + (1 - alpha).``vref_sh``, where V_in is the DC level at the shaper's input and alpha is
+Rfb / (Rin + Rfb) of the shaper's network (near 0.84). With no DC current in the CSA's Rf, V_in equals
+the CSA input, so the loop's reference is
+
+.. math::
+
+   V_{rest} = \alpha V_{reference} + (1 - \alpha) V_{vref\_sh}
+
+with ``reference`` tied to ``in``. Two followers copy ``reference`` and ``vref_sh`` onto a divider that
+repeats the network's DC path (1.147 MOhm and 6 MOhm of res_high_po in eight segments each), so alpha
+matches the network's by construction and both inputs see gates only. The divider draws near 80 nA, and
+the two followers' errors from it cancel at rest because the ``vref_sh`` follower has (1 - alpha) / alpha
+of the other's transconductance.
+
+The loop's transconductor compares the servo integrator with ``rest`` and drives the gate of the sink
+M13, degenerated by 4 MOhm in eight segments so that its noise stays near shot noise. Its 1.4 nA tail on
+a 20 pF integrator gives a crossover near a tenth of the servo's (``loops``, 103 Hz and 85.1 degrees at tt,
+schematic). The loop is held by the servo's own ``hold``, with no extension of its own, so it never sees
+the CSA's tail or leading edge, and a burst cannot make it over-sink afterwards. The sink covers 0 to
+15 nA of leakage on top of a 4 nA standing current that keeps it on at zero leakage.
 
 Power-up
 --------
 
 ``make powerup`` runs the whole channel from a 1 us supply ramp for 100 ms and finds the time after
 which the baseline stays within 0.5 mV (0.05 fC) of its final value: 20.7 ms at tt, 34.9 ms at ss_cold
-and 12.5 ms at ff_hot (``results/powerup.txt``, schematic with the first drawn core). The trim therefore
-waits ``WAIT_CYCLES`` of 1,000,000 clock cycles (100 ms at 10 MHz) after ``trim_start`` before its first
-test pulse, and ``hit`` is valid after the same time from power-up. Each corner's transient shows one
-flag while the supply and bias come up, before the baseline is ready.
+and 12.5 ms at ff_hot (``results/powerup.txt``, schematic with the first drawn core, before the leakage
+loop was moved onto the servo). The trim therefore waits ``WAIT_CYCLES`` of 1,000,000 clock cycles
+(100 ms at 10 MHz) after ``trim_start`` before its first test pulse, and ``hit`` is valid after the same
+time from power-up. Each corner's transient shows one flag while the supply and bias come up, before the
+baseline is ready.
