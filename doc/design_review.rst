@@ -226,3 +226,77 @@ Later cases
        its level at rest").
      - ``make hold-level`` (``results/hold_level.txt``, 40 mismatch samples a corner); listed in
        ``signoff/pending``.
+
+Review of the corners, the drawn core and the model
+---------------------------------------------------
+
+The channel that signed off with the first drawn core and the model was read as a design review, with
+its records in ``results/`` and two trains put through the shooting code, and the plan's sections on
+the baseline under load and on accuracy over mismatch and temperature were rewritten. None of the fixes
+is in the channel yet; what was built and run for each is in the failure notes named, and each case is
+listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 24 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 24
+     - At the specified spacing the loops never track: both 10 us trains hold them for the whole period
+       at every corner, and the held integrators walk 0.006 to 0.027 fC per ms.
+     - Blocks the threshold under load, false pass of the load figures
+     - An RC extension of the shaper's device types and a leakage loop held by the servo's own hold,
+       built and run; it misses ``function_corners`` on one train (failure note "Baseline holder rebuilt
+       outside the channel").
+     - ``func`` with 3.5, 20 and 200 fC every 10 us and the ff_hot spacings from 11 to 30 us, once the
+       holder meets them.
+   * - 25
+     - The hold's edges put 0.21 to 2.18 fC on the CSA input.
+     - Risks the trimmed threshold
+     - ``vdd_fe`` on its own source and bond in the testbench, and a hold cell with no latch: -0.0027 fC.
+     - The model bench's kick fit.
+   * - 26
+     - The trimmed threshold's change with temperature differs between samples, and 3 of 34 samples at
+       ff_hot miss 0.5 fC at 125 C, because the servo's offset changes with temperature.
+     - Fails the trimmed threshold over mismatch
+     - Servo transconductors that keep the change within 0.32 mV at 3 sigma were built, but do not yet
+       fit the channel's levels (failure note "Front end with an output follower and a passive shaper").
+     - ``make drift`` over 40 samples at ff_hot, and ``make mc``.
+   * - 27
+     - The CSA's open-loop gain, loaded by the pole-zero network, is 57.8 dB.
+     - Risks the trimmed threshold
+     - A cascoded CSA with a native follower reached 76 to 77.5 dB (same failure note).
+     - ``drift`` prints the open-loop and charge gains at -40, 27 and 125 C.
+   * - 28
+     - The shaper has no feedback capacitor, so its peaking runs from 0.84 to 1.41 us, and the kit lumps
+       its 6 MOhm resistor's capacitance at the ends.
+     - Risks the trimmed threshold and the 1 us peaking
+     - Both poles passive with a 1.5 MOhm feedback in eight segments (same failure note).
+     - ``pulse`` and ``drift`` at every corner.
+   * - 29
+     - The hold comparator's level spreads by 8.8 mV with mismatch.
+     - Fails the trimmed threshold on some samples
+     - A comparator of larger devices with a 1.1 mV spread, part of the rebuilt holder.
+     - ``make hold-level``.
+   * - 30
+     - Five of 40 seeds fail their operating point at tt and at ff_hot, four of them the same seeds.
+     - Fails the trimmed threshold over mismatch
+     - Cause found (failure note "Mismatch samples held at power-up"); the rebuilt hold cell reaches a
+       tracking operating point on each.
+     - A power-up transient on each seed at tt and ff_hot.
+   * - 31
+     - CI takes 33 to 35 minutes against 30.
+     - Slows every change
+     - Not yet.
+     - The CI time in README.
+   * - 32 to 36
+     - The shift of the shaper's edges and of a fixed extension, the leakage loop's own hold, ``vth``
+       on the held baseline, and the distributed capacitance of long resistors (the plan's sections on
+       the baseline under load and on accuracy).
+     - Blocks or risks the load rows
+     - The plan's fixes, carried by the rebuilt holder and front end.
+     - ``func``, ``loops``, ``pulse`` and ``make drift``.
