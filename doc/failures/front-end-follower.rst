@@ -30,7 +30,12 @@ Why it does not fit yet
   0.5% or less, and with 20 to 27 MHz it lowers the peak by about 2.5% and stretches the peaking to 1.41
   us at tt and 1.65 us at ss_cold with the follower in place.
 
+  A second servo, a Miller integrator behind the same long-device pair, covered 0.38 to 1.25 V and
+  kept the offset's change within 0.32 mV at 3 sigma over 40 samples at tt and ff_hot. Its integrating
+  node is the Miller node, which the shooting's ``.ic`` on ``servo`` alone leaves railed, so ``func`` at
+  tt found no steady state of the 3.5 fC train, and ENC at ff_hot read 2617 e with it.
+
   The channel therefore keeps the present CSA and shaper amplifier. Their resistors above 1 MOhm are now
-  drawn as eight segments and Rpz is 1.05 MOhm for the CSA's measured decay. The follower, the passive
-  integrating pole and the flat-offset servo wait for a servo output stage and leakage-loop pairs that
-  cover 0.38 to 1.25 V, listed in ``signoff/pending``.
+  drawn as eight segments and Rpz is 1.05 MOhm for the CSA's measured decay. The follower, the passive integrating pole
+  and the flat-offset servo wait for a servo and leakage-loop pairs that cover 0.38 to 1.25 V, listed in
+  ``signoff/pending``.
