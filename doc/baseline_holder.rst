@@ -60,10 +60,17 @@ the follower's offset across it and its gate is driven beyond the rails of both 
 the frozen ``base``, so its mirrors never slew while held (design note "Servo pulled after a hold by its
 own slewed mirrors").
 
-The servo's mirrors are one to one, which gives it a crossover near 1 kHz on a 20 pF integrator
-(``loops``, 1019 Hz and 87.3 degrees at tt, schematic). A held servo no longer has to ignore the signal
-by being slow, and the faster loop cuts the time from power-up to a ready baseline from seconds to tens
-of milliseconds and makes the baseline less sensitive to the charge that the switches move at each hold.
+The servo's mirrors are one to one on a 50 nA tail, which gives it a crossover near 1 kHz on a 100 pF
+integrator (``loops``, 908 Hz and 91 degrees at tt, schematic). A held servo no longer has to ignore the
+signal by being slow, and the faster loop cuts the time from power-up to a ready baseline from seconds to
+tens of milliseconds. The tail and the integrator are five times those of the first rebuilt holder
+(2 nA on 20 pF, the same crossover): a train that releases the loops for only a microsecond a period
+leaves the servo that window alone to remove the charge that the transmission gate and the shaper
+amplifier's input put on the integrator each period, and what moves the baseline is that charge over
+the transconductance. With the five times larger transconductance the 20 fC train every 10 us at ss_cold
+moves the baseline by +0.017 fC in place of +0.56 fC (failure note "Baseline moved in short tracking
+windows"), and the larger integrator keeps the transconductor's noise at the amplifier's reference under
+its former level.
 
 Leakage loop
 ------------

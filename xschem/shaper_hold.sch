@@ -347,13 +347,13 @@ C {lab_pin.sym} 220 2300 0 1 {name=l219 lab=vss}
 T {minimum} 240 2340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 620 2300 0 0 {name=M42 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 640 2270 0 1 {name=l220 lab=vdd}
-C {lab_pin.sym} 600 2300 0 0 {name=l221 lab=release}
+C {lab_pin.sym} 600 2300 0 0 {name=l221 lab=allowed_b}
 C {lab_pin.sym} 640 2330 0 1 {name=l222 lab=hold1}
 C {lab_pin.sym} 640 2300 0 1 {name=l223 lab=vdd}
-T {nor of release and the timeout} 660 2340 0 0 0.2 0.2 {}
+T {nor of release and the timeout; the timeout's input on top, since it is on at rest and ties hold1 to vdd} 660 2340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1040 2300 0 0 {name=M43 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1060 2270 0 1 {name=l224 lab=hold1}
-C {lab_pin.sym} 1020 2300 0 0 {name=l225 lab=allowed_b}
+C {lab_pin.sym} 1020 2300 0 0 {name=l225 lab=release}
 C {lab_pin.sym} 1060 2330 0 1 {name=l226 lab=hold}
 C {lab_pin.sym} 1060 2300 0 1 {name=l227 lab=vdd}
 T {series pull-up, twice the width} 1080 2340 0 0 0.2 0.2 {}

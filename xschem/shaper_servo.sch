@@ -4,18 +4,18 @@ K {}
 V {}
 S {}
 E {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 100 0 0 {name=M1 L=18 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 100 0 0 {name=M1 L=18 W=25 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 70 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} 180 100 0 0 {name=l2 lab=sbias}
 C {lab_pin.sym} 220 130 0 1 {name=l3 lab=tail}
 C {lab_pin.sym} 220 100 0 1 {name=l4 lab=vdd}
-T {tail near 2 na} 240 140 0 0 0.2 0.2 {}
+T {tail near 50 na: five times the gm of a 2 na tail, so what the hold's switches and the amplifier couple onto the integrator moves the baseline a fifth as far in a short tracking window} 240 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 620 100 0 0 {name=M2 L=4 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 640 70 0 1 {name=l5 lab=tail}
 C {lab_pin.sym} 600 100 0 0 {name=l6 lab=sense}
 C {lab_pin.sym} 640 130 0 1 {name=l7 lab=left}
 C {lab_pin.sym} 640 100 0 1 {name=l8 lab=tail}
-T {pair in weak inversion, sensing the held baseline} 660 140 0 0 0.2 0.2 {}
+T {pair near moderate inversion, sensing the servo's low-pass of sh_out} 660 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1040 100 0 0 {name=M3 L=4 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1060 70 0 1 {name=l9 lab=tail}
 C {lab_pin.sym} 1020 100 0 0 {name=l10 lab=reference}
@@ -26,7 +26,7 @@ C {lab_pin.sym} 1480 70 0 1 {name=l13 lab=left}
 C {lab_pin.sym} 1440 100 0 0 {name=l14 lab=left}
 C {lab_pin.sym} 1480 130 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} 1480 100 0 1 {name=l16 lab=vss}
-T {one to one mirrors, gm near 27 ns} 1500 140 0 0 0.2 0.2 {}
+T {one to one mirrors, gm near 0.13 us} 1500 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1880 100 0 0 {name=M5 L=8 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1900 70 0 1 {name=l17 lab=right}
 C {lab_pin.sym} 1860 100 0 0 {name=l18 lab=right}
@@ -102,10 +102,10 @@ C {lab_pin.sym} 2280 540 0 0 {name=l70 lab=nbias}
 C {lab_pin.sym} 2320 570 0 1 {name=l71 lab=vss}
 C {lab_pin.sym} 2320 540 0 1 {name=l72 lab=vss}
 T {250 na} 2340 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 760 0 0 {name=C1 W=100 L=100 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 760 0 0 {name=C1 W=100 L=100 MF=5 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 200 730 0 1 {name=l73 lab=servo}
 C {lab_pin.sym} 200 790 0 1 {name=l74 lab=vss}
-T {integrator, 20 pf, crossover near 1 khz} 240 800 0 0 0.2 0.2 {}
+T {integrator, 100 pf in five units, raised with the gm: the crossover stays near 1 khz, and the transconductor's noise on it falls to near half} 240 800 0 0 0.2 0.2 {}
 C {ipin.sym} -200 100 0 0 {name=p1 lab=sense}
 C {ipin.sym} -200 140 0 0 {name=p2 lab=reference}
 C {opin.sym} -200 180 0 0 {name=p3 lab=servo}

@@ -1,53 +1,91 @@
-Baseline holder rebuilt outside the channel
-===========================================
+Baseline moved in short tracking windows
+========================================
 
-In ``func`` both 10 us trains, 3.5 fC and 200 fC, hold the loops for the whole period at every corner
-(duty 1.000, contraction 1.000), so the printed shifts are the drift of one shot while the held
-integrators walk 0.006 to 0.027 fC per ms. The hold lasts until the tail is back under the level plus
-an extension of about 13 us, and the leakage loop stays frozen for four Rf.Cf (16 us) after each hold,
-so no train that the specification allows lets the loops track.
+With the rebuilt holder in the channel, ``signoff run signoff/channel.toml`` missed ``function_corners``
+at ss_cold (schematic channel, extracted core). The 20 fC train every 10 us released the loops for
+1 us a period (hold duty 0.896), its steady state moved the baseline by +0.56 fC, and a probe 0.5 fC
+under the threshold fired after an empty slot. The 3.5 fC train there moved it by +0.21 fC at a duty of
+0.746. With the extension 1.3 times longer the 20 fC train held through, but the 200 fC train at tt then
+released for 0.33 us a period (duty 0.967) and moved the baseline by +1.29 fC, one probe error. The same
+run gave no threshold on 6 of 48 ``thr`` runs, which passed their 20 minutes with 19 processes on 8 cores,
+one of them after the guessed operating point moved ``hold1``, the stacked node of the hold's last gate,
+by 1.8 V.
 
-The rebuilt holder
-  The hold cell and the leakage loop were rebuilt and run in the channel (schematic blocks, extracted
-  core), but the rebuilt channel does not yet meet ``function_corners`` at every corner, so the channel
-  keeps the present holder. The rebuilt cell has:
+Cause
+  Each period puts a small charge on the servo integrator that has nothing to do with the baseline.
+  The transmission gate that connects the transconductor to the integrator draws its channel charge
+  from both sides when it closes at the release; at ss_cold its nfet turns on with near 1 V of
+  overdrive and its pfet with near 0.1 V, so the two do not cancel. The shaper amplifier's input, whose
+  reference the integrator is, also couples part of each pulse onto it. The servo removes that charge
+  only inside the tracking window, at a rate set by its transconductance, so the baseline settles where
+  the window's error cancels it, and that error grows as the window shrinks. A trace of one period of
+  the 20 fC train at ss_cold showed the integrator stepping up by 6 uV at each release, and with a 2 nA
+  tail (near 27 nS) on 20 pF the servo removed 0.4% of its error a period (contraction 0.9961).
 
-  * an extension of 1.6 MOhm of res_high_po in eight segments charging 4 pF, read by a long inverter,
-    about 3.4 us at tt, in place of the 13 us current timer;
-  * a servo input ``base`` that follows ``sh_out`` through 1 MOhm into 0.2 pF (about 0.3 us) and is fed
-    from the held baseline while the hold is on, so that the leading edge stored before the hold
-    engaged does not return to the servo;
-  * a comparator of sixteen and fourteen 4/8 um fingers on an 8 uA tail, whose level over 40 mismatch
-    samples a corner (``hold_level``) has a standard deviation of 1.07 to 1.16 mV, lies 8.0 to 9.9
-    standard deviations above the held baseline at -40 C, and never trips at rest;
-  * no latch or keeper;
-  * a leakage loop that reads the servo integrator against the servo's rest level (followers from
-    ``in`` and ``vref_sh`` on a divider that repeats the shaper network's DC path) and is held by the
-    servo's own hold, with a crossover near 100 Hz.
+  ``hold1`` lay between two off pfets at rest, with the release's input on top, so nothing set it.
 
-  With the testbench feeding ``vdd_fe`` from its own source and bond, the model bench's kick fit read
-  -0.0027 fC at tt and -0.0026 fC at ff_hot, against 0.21 and 2.18 fC now. With Rpz lengthened to
-  1.05 MOhm and every resistor above 1 MOhm of the CSA and the shaper drawn as eight segments, ``recov``
-  read 0.15, 0.31 and 0.16 fC 10 us after 200 fC at tt, ss_cold and ff_hot.
+Attempts
+  Steady states of the shooting code (``scripts/load.py``) in a scratch folder, on the netlists of that
+  sign-off run with the servo changed (schematic blocks, extracted core). Shifts in fC:
 
-What fails
-  ``signoff run signoff/channel.toml`` on the rebuilt channel missed two rows. ``func`` at ss_cold
-  counted one probe error: the 20 fC train every 10 us releases the loops for 1 us a period (duty
-  0.896), and in that short window the servo's share of each pulse's edges moves the baseline by
-  +0.56 fC. At tt and ff_hot every train tracked without error, the 3.5 fC train moving the baseline by
-  0.031 and 0.063 fC. With the extension 1.3 times longer (about 4.4 us at tt), the 20 fC train at
-  ss_cold held through without error, but the 200 fC train at tt then released for 0.33 us a period
-  (duty 0.967) and moved the baseline by +1.29 fC, one probe error. A train whose hold covers 0.89 to
-  0.97 of the period takes its edges into a tracking window too short to average them, so the next
-  step is a hold that either covers such a train or releases it early, and an engage delay shorter
-  than the 140 to 160 ns of the large comparator. ``threshold_trimmed`` gave no value on 6 of 48 runs,
-  which ran past signoff's 20 minutes with 19 processes on 8 cores, one of them because the guessed
-  operating point of sample 6 at tt and -40 C moved the hold logic's stacked node ``hold1``, between
-  two off pfets, by 1.8 V, so that its bisection ran without a guess.
+  .. list-table::
+     :header-rows: 1
+     :widths: 30 14 14 14 14 14
 
-Shooting
-  With the leakage loop reading the servo, the shooting code took it for held: it removes near 2e-4 of
-  its error a period, under the code's test of a thousandth for a held integrator, and its slow walk was
-  printed as a held drift of 0.24 fC per ms for a train with the hold off 40% of the time. Both loops
-  share the hold, so the test must be the hold's duty over the shot, with both loops solved together
-  whenever the hold falls.
+     * - servo
+       - ss_cold 20 fC
+       - ss_cold 3.5 fC
+       - tt 200 fC
+       - tt 20 fC
+       - ff_hot 200 fC
+     * - 2 nA tail, 20 pF (as run)
+       - +0.542
+       - +0.21
+       - -0.034
+       - -0.021
+       - -0.248
+     * - 10 nA tail, 20 pF
+       - +0.251
+       - +0.082
+       - -0.161
+       - -0.083
+       - -0.305
+     * - 50 nA tail, 20 pF
+       - +0.022
+       - -0.029
+       - not run
+       - not run
+       - not run
+     * - 50 nA tail, 20 pF, extension 1.3 times
+       - held (0.0056 fC per ms)
+       - +0.013
+       - +0.431 (duty 0.967)
+       - -0.061
+       - +0.256 (duty 0.887)
+     * - 50 nA tail, 100 pF
+       - +0.042
+       - -0.034
+       - -0.195
+       - -0.090
+       - -0.197
+
+  The 50 nA tail on 20 pF raised ENC at ff_hot from 2479 to 2510 e, over the 2500 e limit (``signoff
+  sim signoff/channel.toml noise --corner ff_hot``, schematic, extracted core): the transconductor's
+  noise on the integrator enters the shaper at its amplifier's reference. The longer extension leaves
+  the 200 fC trains at tt and ff_hot windows of 0.3 to 1.1 us, in which the tail and the edges shift
+  the baseline by up to +0.43 fC even with the faster servo, so the extension stays at 3.4 us.
+
+Fix
+  The servo's tail is 50 nA and its integrator 100 pF: the transconductance rises about five times, the
+  crossover stays near 1 kHz (``loops`` at tt: 908 Hz, 91 degrees, schematic), the charge of each
+  release moves the baseline about a fifth as far in a short window, and the transconductor's noise on
+  the larger integrator stays under its former level (ENC at ff_hot 2497 e; the gain at the peak fell
+  from 11.89 to 11.82 mV/fC). The release's input of the hold's last gate now sits under the timeout's,
+  which is on at rest and ties ``hold1`` to ``vdd``.
+
+What remains
+  The charge of the gate and of the amplifier's input is made smaller against the window, not removed:
+  a train whose hold covers more than about 0.95 of its period would still take it into a window too
+  short to average it. The 200 fC trains at tt and ff_hot track with duties near 0.87 and 0.79 and move
+  the baseline by about -0.2 fC, the tail that the pole-zero network leaves at the release, which
+  the servo takes for baseline.

@@ -21,8 +21,9 @@ Cause
   expired, a state that the DC solver does not find without a guess.
 
 Fix
-  Not in the channel yet. A hold cell without latch or keeper, whose longest time ends any hold at DC,
-  with the comparator of the failure note "Baseline holder rebuilt outside the channel", reached a
-  tracking operating point on samples 10010, 10013, 10018 and 10030 at tt and at ff_hot with no
-  ``.nodeset`` on the hold cell (scratch operating points, schematic channel, extracted core). Power-up
-  transients of those samples on it are not run yet; ``make powerup-seeds`` is the record they need.
+  The hold cell has no latch or keeper, its longest time ends any hold at DC, and its comparator has
+  the larger devices of the rebuilt holder (``doc/baseline_holder.rst``). ``make powerup-seeds`` runs the
+  whole channel for 40 ms from a 1 us supply ramp on samples 10010, 10013, 10018, 10027, 10030, 10039
+  and 10040 at tt and ff_hot, with code 15 forced: every sample ends tracking, with the hold low, the
+  baseline still and within 4.6 mV of ``vref_sh``, and ready after 13.6 to 24.7 ms
+  (``results/powerup_seeds.txt``, schematic channel, extracted core). The trim waits 100 ms.
