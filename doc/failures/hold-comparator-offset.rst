@@ -106,3 +106,7 @@ Fix
   No sample trips at rest, and at -40 C the mean lies 8.0 to 9.9 standard deviations above the held
   baseline. The larger devices delay the hold: it rises 125 to 170 ns after ``sh_out`` crosses 1 fC on a
   3.5 fC pulse at tt, against a budget of 20 ns (``engage_delay_ns`` of ``func``).
+
+  With the cell in the channel, ``make hold-level`` (``results/hold_level.txt``, 40 samples a corner,
+  schematic) reads a standard deviation of 1.12 to 1.22 mV at every corner and temperature, the lowest
+  level 6.6 mV (ss_cold, -40 C), and no sample at or below the held baseline.
