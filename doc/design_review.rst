@@ -232,9 +232,10 @@ Review of the corners, the drawn core and the model
 
 The channel that signed off with the first drawn core and the model was read as a design review, with
 its records in ``results/`` and two trains put through the shooting code, and the plan's sections on
-the baseline under load and on accuracy over mismatch and temperature were rewritten. None of the fixes
-is in the channel yet; what was built and run for each is in the failure notes named, and each case is
-listed in ``signoff/pending``.
+the baseline under load and on accuracy over mismatch and temperature were rewritten. The rebuilt
+baseline holder, the separate front-end supply and the hold cell without latch are in the channel; the
+front end with a follower and passive poles and the flat-offset servo are not. What was built and run
+for each is in the failure notes named, and each case still open is listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -249,16 +250,22 @@ listed in ``signoff/pending``.
      - At the specified spacing the loops never track: both 10 us trains hold them for the whole period
        at every corner, and the held integrators walk 0.006 to 0.027 fC per ms.
      - Blocks the threshold under load, false pass of the load figures
-     - An RC extension of the shaper's device types and a leakage loop held by the servo's own hold,
-       built and run; it misses ``function_corners`` on one train (failure note "Baseline holder rebuilt
-       outside the channel").
-     - ``func`` with 3.5, 20 and 200 fC every 10 us and the ff_hot spacings from 11 to 30 us, once the
-       holder meets them.
+     - An RC extension of the shaper's device types, a leakage loop held by the servo's own hold, and
+       a servo of five times the transconductance on five times the integrator, so that the charge of
+       each release moves the baseline a fifth as far in a short window (failure notes "Loops held
+       through every train" and "Baseline moved in short tracking windows"). No probe error at any
+       corner; the 3.5 fC trains move the baseline by -0.051 to -0.004 fC, the 200 fC train at ss_cold
+       holds the loops for good and drifts 0.0032 fC per ms.
+     - ``func`` with 3.5, 20 and 200 fC every 10 us and the ff_hot spacings from 11 to 30 us
+       (``signoff sim signoff/channel.toml func``, schematic channel, extracted core); what is left is
+       in ``signoff/pending`` (``short_window_charge``, ``burst_return``, ``held_loop_drift``).
    * - 25
      - The hold's edges put 0.21 to 2.18 fC on the CSA input.
      - Risks the trimmed threshold
-     - ``vdd_fe`` on its own source and bond in the testbench, and a hold cell with no latch: -0.0027 fC.
-     - The model bench's kick fit.
+     - ``vdd_fe`` on its own source and bond in the testbench, and a hold cell with no latch: the kick
+       fit reads -0.0036 to -0.0019 fC, and the release edge moves the baseline by at most 0.0047 fC.
+     - The model bench's kick fit (``make model-check``, ``results/model_check.txt``) and
+       ``release_edge_fc`` of ``func``.
    * - 26
      - The trimmed threshold's change with temperature differs between samples, and 3 of 34 samples at
        ff_hot miss 0.5 fC at 125 C, because the servo's offset changes with temperature.
@@ -280,14 +287,15 @@ listed in ``signoff/pending``.
    * - 29
      - The hold comparator's level spreads by 8.8 mV with mismatch.
      - Fails the trimmed threshold on some samples
-     - A comparator of larger devices with a 1.1 mV spread, part of the rebuilt holder.
-     - ``make hold-level``.
+     - A comparator of larger devices, part of the rebuilt holder: 1.12 to 1.22 mV of spread, no sample
+       at rest (failure note "Hold comparator on its level at rest").
+     - ``make hold-level`` (``results/hold_level.txt``, 40 samples a corner).
    * - 30
      - Five of 40 seeds fail their operating point at tt and at ff_hot, four of them the same seeds.
      - Fails the trimmed threshold over mismatch
-     - Cause found (failure note "Mismatch samples held at power-up"); the rebuilt hold cell reaches a
-       tracking operating point on each.
-     - A power-up transient on each seed at tt and ff_hot.
+     - Cause found (failure note "Mismatch samples held at power-up"); with the rebuilt hold cell every
+       one of the seven samples ends its power-up tracking, ready after 13.6 to 24.7 ms.
+     - ``make powerup-seeds`` (``results/powerup_seeds.txt``) at tt and ff_hot.
    * - 31
      - CI takes 33 to 35 minutes against 30.
      - Slows every change
@@ -298,5 +306,7 @@ listed in ``signoff/pending``.
        on the held baseline, and the distributed capacitance of long resistors (the plan's sections on
        the baseline under load and on accuracy).
      - Blocks or risks the load rows
-     - The plan's fixes, carried by the rebuilt holder and front end.
+     - The edges, the fixed extension and the leakage loop's own hold are mended by the rebuilt
+       holder; ``vth`` stays on ``vref_sh``; the eight-segment resistors are in the channel, the 1.5 MOhm
+       feedback with its capacitor is not (``front_end_follower``).
      - ``func``, ``loops``, ``pulse`` and ``make drift``.
