@@ -97,13 +97,62 @@ schematic). The loop is held by the servo's own ``hold``, with no extension of i
 the CSA's tail or leading edge, and a burst cannot make it over-sink afterwards. The sink covers 0 to
 15 nA of leakage on top of a 4 nA standing current that keeps it on at zero leakage.
 
+Under load
+----------
+
+``func`` runs each train from the loops' periodic steady state, found by the shooting code in
+``scripts/load.py``, and then fires probes 0.5 fC either side of the threshold, once right after a train
+pulse and once after an empty slot. From ``signoff sim signoff/channel.toml func --corner
+tt,ss_cold,ff_hot`` (schematic channel, extracted core), with the shift of the baseline in fC and the
+share of each period that the hold covers:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 26 26
+
+   * - train
+     - tt
+     - ss_cold
+     - ff_hot
+   * - 3.5 fC every 10 us
+     - -0.051 (duty 0.60)
+     - -0.032 (0.75)
+     - -0.021 (0.54)
+   * - 20 fC every 10 us
+     - -0.089 (0.74)
+     - +0.017 (0.90)
+     - -0.051 (0.67)
+   * - 200 fC every 10 us
+     - -0.172 (0.87)
+     - held for good, 0.0032 fC per ms
+     - -0.199 (0.79)
+   * - 3.5 fC every 11 to 30 us
+     - not run
+     - not run
+     - -0.020 to -0.004
+   * - 20 fC every 11 to 30 us
+     - not run
+     - not run
+     - -0.062 to -0.006
+
+No probe fired wrongly or was missed at any corner, neither after an empty slot nor right after a train
+pulse. The hold engages 139 to 160 ns after ``sh_out`` crosses 1 fC, a 4 fC pulse holds the loops for
+5.6 to 7.7 us, and the release edge moves the baseline by at most 0.0047 fC. The 200 fC trains that
+track leave the baseline about 0.2 fC low: the tail that the pole-zero network leaves at the release
+lies in the tracking window and the servo takes it for baseline. After a 200 fC burst stops, the
+baseline is still 0.21 to 0.23 fC from its quiet level 1 ms later at tt and ff_hot, which is listed in
+``signoff/pending``. A 10 uA load step on ``vdd`` at a pulse's arrival moves the threshold by
+-0.0007 fC at tt (``signoff sim signoff/channel.toml supply_step --corner tt``).
+
 Power-up
 --------
 
 ``make powerup`` runs the whole channel from a 1 us supply ramp for 100 ms and finds the time after
 which the baseline stays within 0.5 mV (0.05 fC) of its final value: 20.7 ms at tt, 34.9 ms at ss_cold
 and 12.5 ms at ff_hot (``results/powerup.txt``, schematic with the first drawn core, before the leakage
-loop was moved onto the servo). The trim therefore waits ``WAIT_CYCLES`` of 1,000,000 clock cycles
+loop was moved onto the servo; not run again on the rebuilt holder). On the seven mismatch samples that
+once had no operating point, ``make powerup-seeds`` finds the rebuilt channel tracking after 13.6 to
+24.7 ms at tt and ff_hot (``results/powerup_seeds.txt``). The trim therefore waits ``WAIT_CYCLES`` of 1,000,000 clock cycles
 (100 ms at 10 MHz) after ``trim_start`` before its first test pulse, and ``hit`` is valid after the same
 time from power-up. Each corner's transient shows one flag while the supply and bias come up, before the
 baseline is ready.

@@ -81,7 +81,10 @@ Fix
   release moves the baseline about a fifth as far in a short window, and the transconductor's noise on
   the larger integrator stays under its former level (ENC at ff_hot 2497 e; the gain at the peak fell
   from 11.89 to 11.82 mV/fC). The release's input of the hold's last gate now sits under the timeout's,
-  which is on at rest and ties ``hold1`` to ``vdd``.
+  which is on at rest and ties ``hold1`` to ``vdd``. ``func`` at the three corners (``signoff sim
+  signoff/channel.toml func``, schematic channel, extracted core) then counted no probe error, and the
+  20 fC train at ss_cold moved the baseline by +0.017 fC at the same duty of 0.896; the shifts of every
+  train are in ``doc/baseline_holder.rst``.
 
 What remains
   The charge of the gate and of the amplifier's input is made smaller against the window, not removed:
