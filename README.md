@@ -126,12 +126,14 @@ writes the datasheet from that run's table.
 | `make trim TARGET_FC=4` | the trim search at tt and 27 C through d_cosim and Verilator on two mismatch samples (signoff draws at least two), then the threshold by charge bisection and a probe of the register-held code, one line a sample in `results/trim.txt`; a target that is not a number from 0.5 to 8 fC is refused and nothing is written |
 | `make layout` | the drawn core from `layout/tcore.tcl`, `signoff run signoff/tcore.toml`, `doc/tcore-layout.png`, and `thr` at tt on the channel with the extracted core |
 | `make powerup` | the whole channel from a 1 us supply ramp for 100 ms at every corner, the time until the baseline is ready, in `results/powerup.txt` |
+| `make powerup-seeds` | the whole channel for 40 ms from a 1 us supply ramp on the seven mismatch samples that once had no operating point, at tt and ff_hot, whether each ends tracking and when its baseline is ready, in `results/powerup_seeds.txt` |
 | `make spacing` | the loops' periodic steady state under 4 fC test pulses 0.5 ms apart at tt, the baseline shift in `results/spacing.txt` |
 | `make unit` | the tests of the measurement code |
 | `make test` | `make`, `make unit`, the pending list, the `dac` and `hold_level` benches at each corner (no locked row reads them, so `signoff run` leaves them out), `signoff run signoff/tcore.toml` and `signoff run signoff/channel.toml` |
 | `make model-check` | the model bench at every corner, one at a time: the model's threshold at code 16 with `rnd` 1 against the transistors' and the fitted parameters, in `results/model_check.txt`, and the tt fit as `model/typical.params` |
 | `make model-scurve` | the model's own trim search at `TARGET_FC` from `model/typical.params`, then its S-curve (hit occupancy against charge, noise on) at the trimmed code, in `results/model_scurve.txt` |
 | `make drift` | the trimmed threshold's change from 27 C to -40 and 125 C on the typical sample at every corner, split into the shares of the CSA, shaper, DAC, servo and discriminator from a pulse just under each threshold, in `results/drift.txt` |
+| `make drift-mc SEEDS=40` | the drift bench over SEEDS mismatch samples at `DRIFT_CORNER` (ff_hot), with each share's mean and spread at -40 and 125 C, in `results/drift-mc-ff_hot.txt` |
 | `make hold-level` | the hold comparator's trip level above the held baseline at -40, 27 and 125 C over SEEDS mismatch samples at every corner, with the samples at or below the baseline, in `results/hold_level.txt` |
 | `make corners` | the threshold before and after trim at every corner and at -40, 27 and 125 C on the typical sample, in `results/corners.txt` |
 | `make mc SEEDS=40` | the same over SEEDS mismatch samples at every corner, in `results/mc.txt`, with the histogram `doc/mc-histogram.png` |
