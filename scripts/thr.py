@@ -117,9 +117,16 @@ def largest_difference(first, second):
     return max((abs(first[name] - second[name]), name) for name in first)
 
 
+def nodesets(volts):
+    """.nodeset lines that start a restarted process from these node voltages."""
+    return [f".nodeset v({name})={value:.9g}" for name, value in volts.items()]
+
+
 class Channel:
     # a restarted process must find the same operating point, which it does only with the same sample
     SAME_POINT_V = 1e-3
+    # shunt on every node for a start only, where the operating point fails without one
+    GUESS_SHUNT_OHM = 1e12
 
     def __init__(self, spice, folder):
         self.spice = spice
@@ -164,17 +171,30 @@ class Channel:
             return
         self.forced(0.0, code, temp, vdd, leakage)
         self.prepared = key
-        try:
-            printed = self.spice.send("op", "print all")
-        except MeasureError:
-            printed = "simulation(s) aborted"
-        if re.search(r"simulation\(s\) aborted", printed):
-            # some samples reach their operating point only through the transient's own start; their runs
-            # then go on without a guess, as slowly as before
-            self.log_note("the operating point needs the transient's start; the runs go on without a guess")
-            return
+        printed = self.operating_point()
+        if printed is None:
+            # at ff and -40 C the two nested integrator loops sit on nodes whose only other conductance is
+            # the leakage of long off devices, and gmin stepping fails on some samples; a 1 TOhm shunt on
+            # every node gives a start, and the point is then solved again without it from that start
+            self.spice.send(f"option rshunt={self.GUESS_SHUNT_OHM:g}")
+            shunted = self.operating_point()
+            if shunted is None:
+                # those samples reach their operating point only through the transient's own start; their
+                # runs then go on without a guess, as slowly as before
+                self.log_note("the operating point needs the transient's start; the runs go on without a guess")
+                self.spice.restart([])
+                return
+            self.spice.restart(nodesets(node_voltages(shunted)))
+            self.forced(0.0, code, temp, vdd, leakage)
+            printed = self.operating_point()
+            if printed is None:
+                self.log_note("the operating point from the shunted start did not converge; the runs go on "
+                              "without a guess")
+                self.spice.restart([])
+                return
+            self.log_note("the operating point was solved from the start of a shunted one")
         first = node_voltages(printed)
-        self.spice.restart([f".nodeset v({name})={value:.9g}" for name, value in first.items()])
+        self.spice.restart(nodesets(first))
         self.forced(0.0, code, temp, vdd, leakage)
         second = node_voltages(self.spice.send("op", "print all"))
         difference, node = largest_difference(first, second)
@@ -184,6 +204,14 @@ class Channel:
             self.log_note(f"the guessed operating point moved {node} by {difference * 1e3:.3g} mV; "
                           "the runs go on without a guess")
             self.spice.restart([])
+
+    def operating_point(self):
+        """`print all` after an operating point, or None when the operating point did not converge."""
+        try:
+            printed = self.spice.send("op", "print all")
+        except MeasureError:
+            return None
+        return None if re.search(r"simulation\(s\) aborted", printed) else printed
 
     def log_note(self, text):
         self.spice.log.write(f"thr: {text}\n")

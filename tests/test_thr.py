@@ -1,3 +1,4 @@
+import io
 import sys
 import unittest
 from pathlib import Path
@@ -119,3 +120,58 @@ class SharedSearch(unittest.TestCase):
             (Path(folder) / "search-tt-3-4.json").write_text("[14, 1")
             with self.assertRaises(MeasureError):
                 self.run_in(folder, self.Channel((14, 1, True)), "3")
+
+
+class ShuntedGuess(unittest.TestCase):
+    """The operating point from the start of a shunted one, where the plain operating point fails."""
+
+    class Spice:
+        def __init__(self, answers):
+            self.answers, self.sent, self.restarts = list(answers), [], []
+            self.log = io.StringIO()
+
+        def send(self, *commands):
+            self.sent.append(commands)
+            if commands[0] == "op":
+                return self.answers.pop(0)
+            return ""
+
+        def restart(self, lines):
+            self.restarts.append(lines)
+
+    ABORTED = "doAnalyses: Too many iterations without convergence\nop simulation(s) aborted\n"
+
+    def prepared(self, answers):
+        from thr import Channel
+        spice = self.Spice(answers)
+        channel = Channel(spice, Path("."))
+        channel.prepare(15, -40.0, 1.98, 1e-8)
+        return spice, channel
+
+    def test_plain_point_kept(self):
+        spice, channel = self.prepared(["a = 0.5\nb = 1.0\n", "a = 0.5001\nb = 1.0\n"])
+        self.assertEqual(len(spice.restarts), 1)
+        self.assertIn(".nodeset v(a)=0.5", spice.restarts[0])
+        self.assertNotIn(("option rshunt=1e+12",), spice.sent)
+        self.assertEqual(channel.notes, [])
+
+    def test_shunted_start_then_plain_point(self):
+        spice, channel = self.prepared([self.ABORTED, "a = 0.52\nb = 1.0\n", "a = 0.5\nb = 1.0\n",
+                                        "a = 0.5002\nb = 1.0\n"])
+        self.assertIn(("option rshunt=1e+12",), spice.sent)
+        # the shunted point only starts the plain one, whose own values start the runs
+        self.assertIn(".nodeset v(a)=0.52", spice.restarts[0])
+        self.assertIn(".nodeset v(a)=0.5", spice.restarts[1])
+        self.assertEqual(len(spice.restarts), 2)
+        self.assertEqual(channel.notes, ["the operating point was solved from the start of a shunted one"])
+
+    def test_both_failing_go_on_without_a_guess(self):
+        spice, channel = self.prepared([self.ABORTED, self.ABORTED])
+        self.assertEqual(spice.restarts, [[]])
+        self.assertIn("without a guess", channel.notes[0])
+
+    def test_moved_point_goes_on_without_a_guess(self):
+        spice, channel = self.prepared([self.ABORTED, "a = 0.52\nb = 1.0\n", "a = 0.5\nb = 1.0\n",
+                                        "a = 0.503\nb = 1.0\n"])
+        self.assertEqual(spice.restarts[-1], [])
+        self.assertIn("moved a by 3 mV", channel.notes[-1])

@@ -153,9 +153,12 @@ command and the commit that made it, keeps every failing run in the record with 
 non-zero after writing when a run failed or missed. `JOBS` sets the number of ngspice runs at once (every
 core by default), and `RECORD_CORNERS` and `CROSSINGS` pick some corners for a short run.
 `MC_NAME` names a mismatch run's record, folder and histogram, so that a run of one corner keeps the
-others. `results/corners.txt`, `results/crossings.txt` and `results/mc-ff_hot.txt` are made on the
-present circuit; `results/mc.txt` comes from a stopped run on the same circuit, as `signoff/pending`
-says.
+others. `results/hold_level.txt`, `results/powerup_seeds.txt`, `results/model_check.txt` and
+`results/drift-mc-ff_hot.txt` are made on the present circuit. `results/corners.txt`,
+`results/crossings.txt`, `results/mc-ff_hot.txt`, `results/mc-ss_cold.txt`, `results/drift.txt`,
+`results/trim.txt`, `results/powerup.txt`, `results/spacing.txt` and the model's records other than
+`results/model_check.txt` come from the channel before the rebuilt baseline holder and are not run again
+on it; `results/mc.txt` comes from a stopped run on that channel, as `signoff/pending` says.
 
 The threshold records use the command bench `thr_temps`, which has no row. It runs the trim search once
 a sample at 27 C and 1.8 V and then the charge bisection of `thr` at -40, 27 and 125 C at the corner's
