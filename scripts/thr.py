@@ -125,7 +125,7 @@ def nodesets(volts):
 class Channel:
     # a restarted process must find the same operating point, which it does only with the same sample
     SAME_POINT_V = 1e-3
-    # shunt on every node for a start only, where the operating point fails without one
+    # shunt on every node for the start of the operating point only
     GUESS_SHUNT_OHM = 1e12
 
     def __init__(self, spice, folder):
@@ -171,29 +171,22 @@ class Channel:
             return
         self.forced(0.0, code, temp, vdd, leakage)
         self.prepared = key
+        # at ff and -40 C the two nested integrator loops sit on nodes whose only other conductance is the
+        # leakage of long off devices, and the plain operating point needs gmin stepping, source stepping
+        # and a transient start, over 14 minutes on some samples; with a 1 TOhm shunt on every node it
+        # takes seconds, and the point is then solved again without the shunt from that start
+        self.spice.send(f"option rshunt={self.GUESS_SHUNT_OHM:g}")
+        shunted = self.operating_point()
+        self.spice.restart(nodesets(shunted) if shunted is not None else [])
+        self.forced(0.0, code, temp, vdd, leakage)
         printed = self.operating_point()
         if printed is None:
-            # at ff and -40 C the two nested integrator loops sit on nodes whose only other conductance is
-            # the leakage of long off devices, and gmin stepping fails on some samples; a 1 TOhm shunt on
-            # every node gives a start, and the point is then solved again without it from that start
-            self.spice.send(f"option rshunt={self.GUESS_SHUNT_OHM:g}")
-            shunted = self.operating_point()
-            if shunted is None:
-                # those samples reach their operating point only through the transient's own start; their
-                # runs then go on without a guess, as slowly as before
-                self.log_note("the operating point needs the transient's start; the runs go on without a guess")
-                self.spice.restart([])
-                return
-            self.spice.restart(nodesets(node_voltages(shunted)))
-            self.forced(0.0, code, temp, vdd, leakage)
-            printed = self.operating_point()
-            if printed is None:
-                self.log_note("the operating point from the shunted start did not converge; the runs go on "
-                              "without a guess")
-                self.spice.restart([])
-                return
-            self.log_note("the operating point was solved from the start of a shunted one")
-        first = node_voltages(printed)
+            # some samples reach their operating point only through the transient's own start; their runs
+            # then go on without a guess, as slowly as before
+            self.log_note("the operating point needs the transient's start; the runs go on without a guess")
+            self.spice.restart([])
+            return
+        first = printed
         self.spice.restart(nodesets(first))
         self.forced(0.0, code, temp, vdd, leakage)
         second = node_voltages(self.spice.send("op", "print all"))
@@ -206,12 +199,19 @@ class Channel:
             self.spice.restart([])
 
     def operating_point(self):
-        """`print all` after an operating point, or None when the operating point did not converge."""
+        """Node voltages of an operating point, or None when it did not converge or printed no node."""
         try:
             printed = self.spice.send("op", "print all")
         except MeasureError:
             return None
-        return None if re.search(r"simulation\(s\) aborted", printed) else printed
+        if re.search(r"simulation\(s\) aborted", printed):
+            return None
+        try:
+            return node_voltages(printed)
+        except MeasureError as error:
+            if "no node voltage" in str(error):
+                return None
+            raise
 
     def log_note(self, text):
         self.spice.log.write(f"thr: {text}\n")

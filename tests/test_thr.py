@@ -148,30 +148,32 @@ class ShuntedGuess(unittest.TestCase):
         channel.prepare(15, -40.0, 1.98, 1e-8)
         return spice, channel
 
-    def test_plain_point_kept(self):
-        spice, channel = self.prepared(["a = 0.5\nb = 1.0\n", "a = 0.5001\nb = 1.0\n"])
-        self.assertEqual(len(spice.restarts), 1)
-        self.assertIn(".nodeset v(a)=0.5", spice.restarts[0])
-        self.assertNotIn(("option rshunt=1e+12",), spice.sent)
-        self.assertEqual(channel.notes, [])
-
     def test_shunted_start_then_plain_point(self):
-        spice, channel = self.prepared([self.ABORTED, "a = 0.52\nb = 1.0\n", "a = 0.5\nb = 1.0\n",
-                                        "a = 0.5002\nb = 1.0\n"])
-        self.assertIn(("option rshunt=1e+12",), spice.sent)
+        spice, channel = self.prepared(["a = 0.52\nb = 1.0\n", "a = 0.5\nb = 1.0\n", "a = 0.5002\nb = 1.0\n"])
+        # the shunt is set before the first operating point only, in the process that the restart ends
+        self.assertEqual(spice.sent.index(("option rshunt=1e+12",)) + 1, spice.sent.index(("op", "print all")))
         # the shunted point only starts the plain one, whose own values start the runs
         self.assertIn(".nodeset v(a)=0.52", spice.restarts[0])
         self.assertIn(".nodeset v(a)=0.5", spice.restarts[1])
         self.assertEqual(len(spice.restarts), 2)
-        self.assertEqual(channel.notes, ["the operating point was solved from the start of a shunted one"])
+        self.assertEqual(channel.notes, [])
 
-    def test_both_failing_go_on_without_a_guess(self):
-        spice, channel = self.prepared([self.ABORTED, self.ABORTED])
-        self.assertEqual(spice.restarts, [[]])
+    def test_failed_shunted_point_leaves_the_plain_one(self):
+        spice, channel = self.prepared([self.ABORTED, "a = 0.5\nb = 1.0\n", "a = 0.5001\nb = 1.0\n"])
+        self.assertEqual(spice.restarts[0], [])
+        self.assertIn(".nodeset v(a)=0.5", spice.restarts[1])
+        self.assertEqual(channel.notes, [])
+
+    def test_point_with_no_node_counts_as_failed(self):
+        spice, channel = self.prepared(["a#branch = 1e-9\n", self.ABORTED])
+        self.assertEqual(spice.restarts, [[], []])
         self.assertIn("without a guess", channel.notes[0])
 
+    def test_garbled_point_refused(self):
+        with self.assertRaises(MeasureError):
+            self.prepared(["a = 0.5x\n"])
+
     def test_moved_point_goes_on_without_a_guess(self):
-        spice, channel = self.prepared([self.ABORTED, "a = 0.52\nb = 1.0\n", "a = 0.5\nb = 1.0\n",
-                                        "a = 0.503\nb = 1.0\n"])
+        spice, channel = self.prepared(["a = 0.52\nb = 1.0\n", "a = 0.5\nb = 1.0\n", "a = 0.503\nb = 1.0\n"])
         self.assertEqual(spice.restarts[-1], [])
         self.assertIn("moved a by 3 mV", channel.notes[-1])

@@ -14,9 +14,12 @@ Cause
   devices. With gmin removed, the solver's steps no longer find the narrow solution on some samples.
 
 Fix
-  Where the plain operating point fails, ``thr`` (and ``drift``, which shares its channel) solves it
-  once with a 1 TOhm shunt on every node (ngspice's ``rshunt``), starts a new process from that point
-  as ``.nodeset``, and solves it again without the shunt; the check that a second restart finds the same
-  point within 1 mV stands as before. On sample 2 the shunted point took 25 s, the plain point from its
-  start 2 s without stepping, and the two differed by at most 1.9 mV (on the discriminator's first
-  output), 0.08 mV on the servo. No run uses the shunt for its results.
+  ``thr`` (and ``drift``, which uses its channel) now solves each operating point once with a 1 TOhm
+  shunt on every node (ngspice's ``rshunt``), starts a new process from that point as ``.nodeset``, and
+  solves it again without the shunt; the check that a second restart finds the same point within 1 mV
+  stands as before, and a point that fails is still run from the transient's own start. On sample 2
+  the shunted point took 25 s, the plain point from its start 2 s without stepping, and the two differed
+  by at most 1.9 mV (on the discriminator's first output) and 0.08 mV on the servo. Through ``thr``'s
+  own code the preparation took 63 s and a bisection run 3.7 s, against the plain operating point's
+  14 minutes (scratch runs, drift-mc netlists of sample 10002 at ff_hot). No run uses the shunt for its
+  results.
