@@ -60,24 +60,35 @@ corners, temperatures and mismatch samples is given.
 | slack at the fast corner, 5% derate (`flow.slack_fast_ns`) | at least 0 ns | 0.1546 ns | ff_n40C_1v95 | met |
 | derate in the flow's timing (`flow.derate_pct`) | at least 5% | 5% | both | met |
 
-Under load (`func`, same run), the baseline moves by at most 0.0080 fC under the 200 fC train and
-0.0112 fC under the 3.5 fC train (ff_hot), and returns within 0.0001 fC over the first millisecond after
-a 200 fC burst. At ff_hot the 3.5 fC trains with hold duties of 35 and 84% move it by -0.013 and +0.118
-fC, a spread of 0.131 fC against the aim of 0.05 fC, listed in `signoff/pending`. A train that holds
-the loops for good lets the held integrators drift by up to 0.027 fC per ms (ff_hot). The hold level
-reads 13.7 to 18.7 mV, 1.6 to 1.75 fC at each corner's gain (`recov`), and the noise rectification share of the
-baseline is below 0.0001 fC (`noise`).
+Under load (`func`, same run), each train runs from the loops' periodic steady state and then fires
+probes 0.5 fC either side of the threshold. The 3.5 fC trains move the baseline by -0.051 to -0.004 fC
+(every 10 us at each corner and every 11 to 30 us at ff_hot), with hold duties of 0.18 to 0.75; the
+20 fC trains by -0.089 to +0.017 fC; the 200 fC trains every 10 us by -0.172 fC at tt and -0.199 fC at
+ff_hot, where the servo takes the tail left at the release for baseline, while at ss_cold they hold
+the loops for good (duty 1.000) and the held integrators drift 0.0032 fC per ms. No probe fired wrongly
+or was missed. After a 200 fC burst the baseline is still 0.21 to 0.23 fC away 1 ms later at tt and
+ff_hot, against the plan's 0.1 fC, listed in `signoff/pending`. The hold engages 139 to 160 ns after
+`sh_out` crosses 1 fC, and its release edge moves the baseline by at most 0.0047 fC. The baseline
+holder is described in `doc/baseline_holder.rst`, and how its servo was sized for short tracking
+windows in the failure note "Baseline moved in short tracking windows". `make hold-level`
+(`results/hold_level.txt`, schematic of the hold cell) finds the comparator's level spread by 1.12 to
+1.22 mV over 40 samples a corner with no sample at rest, and `make powerup-seeds`
+(`results/powerup_seeds.txt`) finds the seven samples that once had no operating point tracking after a
+1 us supply ramp at tt and ff_hot.
 
-`make drift` (`results/drift.txt`, schematic channel, extracted core) moves the trimmed threshold of the
+On the channel before the rebuilt holder, and not run again on the present one, `make drift` (`results/drift.txt`, schematic channel, extracted core) moved the trimmed threshold of the
 typical sample from 27 C by +0.125 and -0.086 fC at tt, +0.156 and -0.117 fC at ss_cold and +0.117 and
--0.063 fC at ff_hot, so the budget's temperature term of 0.15 fC is missed at ss_cold and -40 C. The
-shaper's and the CSA's gains at the threshold's own pulse carry most of it. On 8 mismatch samples at tt
+-0.063 fC at ff_hot, so the budget's temperature term of 0.15 fC was missed at ss_cold and -40 C. The
+shaper's and the CSA's gains at the threshold's own pulse carried most of it. On 8 mismatch samples at tt
 the change reaches 0.055 to 0.258 fC, and 0.375 fC on a sample whose hold comparator sits on its level
-at rest. `make hold-level` (`results/hold_level.txt`, schematic of the hold cell) finds that level spread
-by 8.8 mV with mismatch, and 3 to 4 of 40 samples a corner at or below the held baseline at -40 and
-27 C (failure note "Hold comparator on its level at rest"). Both are listed in `signoff/pending`.
+at rest, the fault of the failure note "Hold comparator on its level at rest" that the rebuilt comparator
+mends. On the present circuit `make drift-mc SEEDS=40` at ff_hot (`results/drift-mc-ff_hot.txt`,
+schematic channel, extracted core) finished 31 of 40 samples: the trimmed threshold moves from 27 C by
+a mean of +0.073 fC (sd 0.034 fC) at -40 C and -0.006 fC (sd 0.060 fC) at 125 C, the largest change
+0.141 fC; 9 samples gave no figure, 8 of them past signoff's 20 minutes at -40 C. Both the temperature
+term's spread and the samples without a figure are listed in `signoff/pending`.
 
-`make trim TARGET_FC=4` at tt and 27 C gave codes 16 and 15 and thresholds of 3.746 and 3.957 fC on two
+On the channel before the rebuilt holder, `make trim TARGET_FC=4` at tt and 27 C gave codes 16 and 15 and thresholds of 3.746 and 3.957 fC on two
 mismatch samples (`results/trim.txt`, schematic channel, extracted core, 2026-12-23). A detector pulse
 0.01 fC below the forced-code threshold, fired right after the search with the code held in the
 register, still raised `hit` on both samples. This listed miss comes from the baseline sag left by the
@@ -88,8 +99,8 @@ forced code".
 extra or out-of-order decision over every code with `rnd` 0 and 1 at the three corners with four
 mismatch samples (extracted layout), and the planted layout fault fails its LVS (`doc/tcore.rst`).
 
-`make corners` records the threshold before and after trim at -40, 27 and 125 C on the typical sample at
-the three corners: all nine points are within 0.5 fC, the worst 0.238 fC at ss_cold and -40 C
+On the channel before the rebuilt holder, `make corners` recorded the threshold before and after trim at -40, 27 and
+125 C on the typical sample at the three corners: all nine points are within 0.5 fC, the worst 0.238 fC at ss_cold and -40 C
 (`results/corners.txt`, schematic channel, extracted core). `make mc SEEDS=40` at ff_hot
 (`results/mc-ff_hot.txt`, `doc/mc-ff_hot-histogram.png`, same netlists) misses the limit at 125 C on 3
 of 34 samples, the worst 0.606 fC, and 6 samples give no value (five operating points that do not

@@ -9,8 +9,9 @@ raises `hit` while the pulse exceeds a threshold of 4 fC. The threshold is trimm
 The threshold is a DAC voltage developed across a res_high_po resistor by a current set by the bandgap
 voltage over a second res_high_po resistor, so the resistors' temperature coefficient cancels and the
 threshold in charge follows one bandgap voltage and one MIM capacitance. A baseline holder keeps the
-shaper's baseline where it is between pulses and does not follow the mean of the signal, so pulses
-10 us apart move the threshold by hundredths of a fC.
+shaper's baseline where it is between pulses and does not follow the mean of the signal, so 3.5 fC
+pulses 10 to 30 us apart move the threshold by at most 0.052 fC, and 200 fC pulses 10 us apart by about
+0.2 fC (see "Baseline under load").
 
 ## Block diagram
 
@@ -99,8 +100,9 @@ it after each power-up when the search is not to be repeated.
 
 ## Threshold against temperature, supply and mismatch
 
-The typical sample, searched at 27 C and 1.8 V and then bisected in charge at each corner's supply and
-at -40, 27 and 125 C (`make corners`, schematic channel, extracted core):
+The records of this section come from the channel before its rebuilt baseline holder and are not run
+again on the present circuit. The typical sample, searched at 27 C and 1.8 V and then bisected in charge
+at each corner's supply and at -40, 27 and 125 C (`make corners`, schematic channel, extracted core):
 
 {{corners}}
 
@@ -117,6 +119,26 @@ ff_hot record misses the limit on 3 of 34 samples at 125 C.
 ![threshold histogram, ss_cold](mc-ss_cold-histogram.png)
 
 ![threshold histogram, ff_hot](mc-ff_hot-histogram.png)
+
+## Baseline under load
+
+Each train from the loops' periodic steady state, then probes 0.5 fC either side of the threshold, once
+right after a train pulse and once after an empty slot (`func`, clean-clone CI run of commit 3dae9f2,
+schematic channel, extracted core). Shift of the baseline in fC, with the share of each period that the
+hold covers:
+
+| train | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| 3.5 fC every 10 us | -0.051 (0.60) | -0.032 (0.75) | -0.021 (0.54) |
+| 20 fC every 10 us | -0.089 (0.74) | +0.017 (0.90) | -0.051 (0.67) |
+| 200 fC every 10 us | -0.172 (0.87) | held for good, 0.0032 fC per ms | -0.199 (0.79) |
+| 3.5 fC every 11 to 30 us | not run | not run | -0.020 to -0.004 |
+| 20 fC every 11 to 30 us | not run | not run | -0.062 to -0.006 |
+
+No probe fired wrongly or was missed. A train that holds the loops for good, such as 200 fC every
+10 us at ss_cold, lets the held integrators drift the threshold by 0.0032 fC per ms, so that it moves by
+0.05 fC after about 16 ms of such a train. After a burst of 200 fC pulses the baseline is still 0.21 to
+0.23 fC from its quiet level 1 ms later at tt and ff_hot.
 
 ## Pulse response
 
@@ -148,9 +170,10 @@ the same corner and code (`make model-check`):
 
 {{model}}
 
-The records below run on the model with the tt fit (`model/typical.params`). Its servo, hold timers,
-leakage loop and clamp take the design values of the schematics, not fits, so the loops' share in
-them rests on those values.
+The records below ran on the model with the tt fit of the channel before its rebuilt baseline holder
+(13 us extension, 2 nA servo), and are not run again with the present `model/typical.params`. Its
+servo, hold timers, leakage loop and clamp take the design values of the schematics, not fits, so the
+loops' share in them rests on those values.
 
 ### S-curve
 
@@ -174,9 +197,9 @@ the loops frozen, the previous pulses' own tails, and the loops column is the re
 
 Between 30 and 50 kHz the hold releases for a few microseconds in each period and the loops follow
 part of each pulse, so 4 fC pulses at 50 kHz move the baseline by -0.067 fC. Above about 70 kHz the
-model's hold does not release. The transistors' held integrators drift by about 0.011 fC/ms at tt
-(`func`), which the model leaves out, so trains at these rates lasting milliseconds can move the
-threshold by more than the model shows.
+model's hold does not release. The transistors' held integrators drift by 0.0032 fC/ms where a train
+holds them for good (`func`, ss_cold), which the model leaves out, so trains at these rates lasting
+milliseconds can move the threshold by more than the model shows.
 
 ### Trim with the loops active and frozen
 
