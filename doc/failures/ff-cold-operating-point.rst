@@ -23,3 +23,11 @@ Fix
   own code the preparation took 63 s and a bisection run 3.7 s, against the plain operating point's
   14 minutes (scratch runs, drift-mc netlists of sample 10002 at ff_hot). No run uses the shunt for its
   results.
+
+Still open
+  In the clean-clone CI run of commit 3dae9f2, with every operating point started from the shunted one,
+  ``threshold_trimmed`` gave no value on 1 of 48 runs: at tt and -40 C, sample 2's shunted operating point
+  failed its stepping and went to the transient start, while its plain one converged in 13 s (scratch
+  operating points, schematic channel, extracted core). Neither start converges quickly on every sample.
+  The bench's time-out is now 40 minutes, which covers the transient start after a search on a loaded
+  machine; ``.ci/run`` has not run again on it.

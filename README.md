@@ -28,31 +28,33 @@ trim.
 ## Results
 
 Figures from `signoff run signoff/channel.toml` as `.ci/run` ran it on a clean clone with an empty
-HOME on 2026-12-23 (commit 979de8f, the same circuit, model and logic as now; the whole of CI took
-35 min 27 s on 8 cores, over the 30 minutes aimed at), at the three corners of the specification, with the
-drawn core `tcore` as its extracted netlist and every other block as its schematic, with estimated wire
-loads. The verdict was SIGNOFF PASS. The model row compares the model with those transistors, the logic
-rows come from RTL simulation and the flow rows from the routed trim logic. The worst value over
+HOME on 2026-12-24 (commit 3dae9f2, the same circuit, model and logic as now; the whole of CI took
+54 min 19 s on 8 cores), at the three corners of the specification, with the drawn core `tcore` as its
+extracted netlist and every other block as its schematic, with estimated wire loads. The verdict was
+SIGNOFF FAIL: one of the 48 `thr` runs (tt, -40 C, sample 2) passed its 20-minute time-out, which is now
+40 minutes, and `.ci/run` has not run again since (failure note "Operating point at ff and -40 C",
+`signoff/pending`). `tcore` signed off. The model row compares the model with those transistors, the
+logic rows come from RTL simulation and the flow rows from the routed trim logic. The worst value over
 corners, temperatures and mismatch samples is given.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
 | function at typical (`typ.errors`) | 0 | 0 | tt | met |
-| function at every corner (`func.errors`), with the 200 fC and 3.5 fC load trains | 0 | 0 | all three | met |
-| threshold after trim (`thr.err_fc`), 48 runs, extracted core | at most 0.5 fC | 0.465 fC | ff_hot, 125 C, sample 6 | met |
-| threshold after trim, stretch | at most 0.3 fC | 0.465 fC | 5 of 48 runs above | missed (stretch) |
-| ENC (`noise.enc_e`) | at most 2500 e | 2236 e | ff_hot | met |
-| ENC, stretch | at most 1800 e | 2236 e | all three above | missed (stretch) |
+| function at every corner (`func.errors`), with the 3.5, 20 and 200 fC load trains and the ff_hot spacings | 0 | 0 | all three | met |
+| threshold after trim (`thr.err_fc`), 48 runs, extracted core | at most 0.5 fC | 0.277 fC on 47 runs | ss_cold, -40 C, sample 4 | not measured: 1 run timed out |
+| threshold after trim, stretch | at most 0.3 fC | 0.277 fC on 47 runs | none above | not measured (stretch) |
+| ENC (`noise.enc_e`) | at most 2500 e | 2497 e | ff_hot | met |
+| ENC, stretch | at most 1800 e | 2497 e | all three above | missed (stretch) |
 | leakage shift at 125 C (`leak.shift_fc`) | at most 0.5 fC | 0.0059 fC, one bisection step | tt | met |
 | flags after a large pulse (`recov.extra_flags`) | 0 | 0 | all three | met |
-| baseline 10 us after 200 fC (`recov.baseline_fc`) | at most 1 fC | 0.666 fC | ss_cold | met |
+| baseline 10 us after 200 fC (`recov.baseline_fc`) | at most 1 fC | 0.310 fC | ss_cold | met |
 | CSA input current (`noise.input_ua`) | at least 80 uA | 100.4 uA | ss_cold | met |
-| CSA phase margin, 0 pF | at least 55 deg | 84.0 deg | ff_hot | met |
-| CSA phase margin, 100 pF | at least 55 deg | 95.0 deg | tt | met |
+| CSA phase margin, 0 pF | at least 55 deg | 83.9 deg | ff_hot | met |
+| CSA phase margin, 100 pF | at least 55 deg | 93.0 deg | tt | met |
 | bias start-up (`startup.settle_us`) | at most 50 us | 27.3 us | ss_cold, 1 ms ramp | met |
-| power at typical (`power.uw`) | at most 600 uW | 378 uW | tt | met |
-| other loops (`loops.min_pm_deg`) | at least 45 deg | 79.6 deg | ss_cold | met |
-| model against the transistors (`model.err_fc`), code 16, `rnd` 1 | at most 0.3 fC | 0.0873 fC | ss_cold | met |
+| power at typical (`power.uw`) | at most 600 uW | 410 uW | tt | met |
+| other loops (`loops.min_pm_deg`) | at least 45 deg | 73.6 deg | ff_hot | met |
+| model against the transistors (`model.err_fc`), code 16, `rnd` 1 | at most 0.3 fC | 0.0497 fC | ff_hot | met |
 | logic bench failures (`logic.failures`), model | 0 | 0 | no corner | met |
 | unknown outputs after reset in Icarus (`logic.reset_unknowns`) | 0 | 0 | no corner | met |
 | routing violations of the trim logic (`flow.violations`) | 0 | 0 | no corner | met |

@@ -10,8 +10,9 @@ raises `hit` while the pulse exceeds a threshold of 4 fC. The threshold is trimm
 The threshold is a DAC voltage developed across a res_high_po resistor by a current set by the bandgap
 voltage over a second res_high_po resistor, so the resistors' temperature coefficient cancels and the
 threshold in charge follows one bandgap voltage and one MIM capacitance. A baseline holder keeps the
-shaper's baseline where it is between pulses and does not follow the mean of the signal, so pulses
-10 us apart move the threshold by hundredths of a fC.
+shaper's baseline where it is between pulses and does not follow the mean of the signal, so 3.5 fC
+pulses 10 to 30 us apart move the threshold by at most 0.052 fC, and 200 fC pulses 10 us apart by about
+0.2 fC (see "Baseline under load").
 
 ## Block diagram
 
@@ -98,20 +99,20 @@ it after each power-up when the search is not to be repeated.
 |---|---|---|---|---|---|---|---|
 | whole channel with trim logic at typical (make typ): wrong, missed or extra hit flags | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | whole channel with trim logic at every corner: wrong, missed or extra hit flags | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| threshold after trim, distance from 4 fC; code from the search at 27 C and 1.8 V, threshold by charge bisection | at most 0.5 | 0.4648 | fC | ff_hot temp=125 sample 6 | 0.0039 | 0.4648 | met on the schematic |
-| threshold after trim, stretch | at most 0.3 | 0.4648 | fC | ff_hot temp=125 sample 6 | 0.0039 | 0.4648 | missed on the schematic (stretch) |
-| ENC at the shaper output with 100 pF and 10 nA, a .noise estimate | at most 2500 | 2236 | e | ff_hot | 1903 | 2236 | met on the schematic |
-| ENC, stretch | at most 1800 | 2236 | e | ff_hot | 1903 | 2236 | missed on the schematic (stretch) |
-| threshold shift as leakage sweeps 0 to 10 nA at 125 C | at most 0.5 | 0.0059 | fC | tt temp=125 | 0.0059 | 0.0059 | met on the schematic |
+| threshold after trim, distance from 4 fC; code from the search at 27 C and 1.8 V, threshold by charge bisection | at most 0.5 |  | fC |  |  |  | not measured |
+| threshold after trim, stretch | at most 0.3 |  | fC |  |  |  | not measured (stretch) |
+| ENC at the shaper output with 100 pF and 10 nA, a .noise estimate | at most 2500 | 2497 | e | ff_hot | 1918 | 2497 | met on the schematic |
+| ENC, stretch | at most 1800 | 2497 | e | ff_hot | 1918 | 2497 | missed on the schematic (stretch) |
+| threshold shift as leakage sweeps 0 to 10 nA at 125 C | at most 0.5 | 0.0059 | fC | tt temp=125 | 0 | 0.0059 | met on the schematic |
 | flags after the first one that a 200 fC pulse raises (50 and 100 fC as well) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| shaper baseline 10 us after a 200 fC pulse, in fC equivalent (50 and 100 fC as well) | at most 1 | 0.6656 | fC | ss_cold | 0.3572 | 0.6656 | met on the schematic |
-| drain current of the CSA's PMOS input device (current of vdd_fe) | at least 80 | 100.4 | uA | ss_cold | 100.4 | 174.5 | met on the schematic |
-| CSA phase margin with 0 pF at the input | at least 55 | 83.97 | deg | ff_hot | 83.97 | 84.43 | met on the schematic |
-| CSA phase margin with 100 pF at the input | at least 55 | 95 | deg | tt | 95 | 96.16 | met on the schematic |
+| shaper baseline 10 us after a 200 fC pulse, in fC equivalent (50 and 100 fC as well) | at most 1 | 0.3097 | fC | ss_cold | 0.1568 | 0.3097 | met on the schematic |
+| drain current of the CSA's PMOS input device (current of vdd_fe) | at least 80 | 100.4 | uA | ss_cold | 100.4 | 174.4 | met on the schematic |
+| CSA phase margin with 0 pF at the input | at least 55 | 83.85 | deg | ff_hot | 83.85 | 84.5 | met on the schematic |
+| CSA phase margin with 100 pF at the input | at least 55 | 92.96 | deg | tt | 92.96 | 94.96 | met on the schematic |
 | bias start-up: time from the supply reaching 90% until every bias output is within 2% of its started-state value, for 1 us and 1 ms ramps; a bias that never starts reads the full transient length | at most 50 | 27.31 | us | ss_cold | 14.21 | 27.31 | met on the schematic |
-| supply power at typical, idle, from a transient | at most 600 | 377.79 | uW | tt | 377.79 | 377.79 | met on the schematic |
-| smallest phase margin of the leakage loop, the shaper and its servo, the bandgap loop and any buffer | at least 45 | 79.62 | deg | ss_cold | 79.62 | 80.24 | met on the schematic |
-| model threshold against the transistors' at the same corner and code | at most 0.3 | 0.0873 | fC | ss_cold | 0.004 | 0.0873 | met on the schematic |
+| supply power at typical, idle, from a transient | at most 600 | 410.48 | uW | tt | 410.48 | 410.48 | met on the schematic |
+| smallest phase margin of the leakage loop, the shaper and its servo, the bandgap loop and any buffer | at least 45 | 73.55 | deg | ff_hot | 73.55 | 80.24 | met on the schematic |
+| model threshold against the transistors' at the same corner and code | at most 0.3 | 0.0497 | fC | ff_hot | 0.0131 | 0.0497 | met on the schematic |
 | self-checking bench of the trim logic around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
 | unknown outputs after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | routing violations of the trim logic in the kit's stock OpenROAD flow | at most 0 | 0 |  | tt | 0 | 0 | met |
@@ -119,12 +120,13 @@ it after each power-up when the search is not to be repeated.
 | worst setup or hold slack at the fast corner with a 5% derate | at least 0 | 0.1546 | ns | tt | 0.1546 | 0.1546 | met |
 | on-chip variation derate applied in the flow's timing | at least 5 | 5 | % | tt | 5 | 5 | met |
 
-From the table that `signoff run signoff/channel.toml` left in build/signoff/channel (this file was generated at commit 979de8f). Every transistor row runs on the schematic blocks with the drawn core `tcore` as its extracted netlist, which signoff's Status column calls the schematic. The model row compares the model with those transistors, the logic rows come from RTL simulation and the flow rows from the routed trim logic.
+From the table that `signoff run signoff/channel.toml` left in build/signoff/channel (this file was generated at commit 98b01a5-dirty). Every transistor row runs on the schematic blocks with the drawn core `tcore` as its extracted netlist, which signoff's Status column calls the schematic. The model row compares the model with those transistors, the logic rows come from RTL simulation and the flow rows from the routed trim logic.
 
 ## Threshold against temperature, supply and mismatch
 
-The typical sample, searched at 27 C and 1.8 V and then bisected in charge at each corner's supply and
-at -40, 27 and 125 C (`make corners`, schematic channel, extracted core):
+The records of this section come from the channel before its rebuilt baseline holder and are not run
+again on the present circuit. The typical sample, searched at 27 C and 1.8 V and then bisected in charge
+at each corner's supply and at -40, 27 and 125 C (`make corners`, schematic channel, extracted core):
 
 | corner | seed | temp | vdd | code | code_ok | q_untrimmed_fc | q_fc | err_fc | lsb_fc | status |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -152,15 +154,35 @@ ff_hot record misses the limit on 3 of 34 samples at 125 C.
 
 ![threshold histogram, ff_hot](mc-ff_hot-histogram.png)
 
+## Baseline under load
+
+Each train from the loops' periodic steady state, then probes 0.5 fC either side of the threshold, once
+right after a train pulse and once after an empty slot (`func`, clean-clone CI run of commit 3dae9f2,
+schematic channel, extracted core). Shift of the baseline in fC, with the share of each period that the
+hold covers:
+
+| train | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| 3.5 fC every 10 us | -0.051 (0.60) | -0.032 (0.75) | -0.021 (0.54) |
+| 20 fC every 10 us | -0.089 (0.74) | +0.017 (0.90) | -0.051 (0.67) |
+| 200 fC every 10 us | -0.172 (0.87) | held for good, 0.0032 fC per ms | -0.199 (0.79) |
+| 3.5 fC every 11 to 30 us | not run | not run | -0.020 to -0.004 |
+| 20 fC every 11 to 30 us | not run | not run | -0.062 to -0.006 |
+
+No probe fired wrongly or was missed. A train that holds the loops for good, such as 200 fC every
+10 us at ss_cold, lets the held integrators drift the threshold by 0.0032 fC per ms, so that it moves by
+0.05 fC after about 16 ms of such a train. After a burst of 200 fC pulses the baseline is still 0.21 to
+0.23 fC from its quiet level 1 ms later at tt and ff_hot.
+
 ## Pulse response
 
 From the `pulse` bench with code 16 forced, at each corner (schematic channel, extracted core):
 
 | corner | CSA gain (mV/fC) | shaper gain (mV/fC) | peaking (us) | waveform |
 |---|---|---|---|---|
-| tt | 0.802 | 10.3 | 1.08 | 4 fC |
-| ss_cold | 0.708 | 8.8 | 1.41 | 4 fC |
-| ff_hot | 0.941 | 11.7 | 0.835 | 4 fC |
+| tt | 0.79 | 10.5 | 1.1 | 4 fC |
+| ss_cold | 0.71 | 9 | 1.42 | 4 fC |
+| ff_hot | 0.866 | 11.8 | 0.881 | 4 fC |
 
 ![pulse response](pulse-response.png)
 
@@ -176,9 +198,9 @@ schematic channel, extracted core):
 
 | corner | ENC (e) | share 1 | share 2 | share 3 |
 |---|---|---|---|---|
-| tt | 2082 | xcsa_xm1 1128 e | xshaper_x2_xr2 679 e | xcsa_xm2 664 e |
-| ss_cold | 1903 | xcsa_xm1 938 e | xshaper_x2_xr2 622 e | xcsa_xr6 594 e |
-| ff_hot | 2236 | xcsa_xm1 1357 e | xshaper_x2_xr2 726 e | xcsa_xm2 693 e |
+| tt | 2183 | xcsa_xm1 1213 e | xcsa_xm2 713 e | xcsa_xr6 710 e |
+| ss_cold | 1918 | xcsa_xm1 971 e | xcsa_xr6 616 e | xshaper_x2_xr2 615 e |
+| ff_hot | 2497 | xcsa_xm1 1545 e | xshaper_x2_xr2 800 e | xcsa_xm2 788 e |
 
 ![ENC shares](enc-shares.png)
 
@@ -190,13 +212,14 @@ the same corner and code (`make model-check`):
 
 | corner | q_model_fc | q_transistors_fc | err_fc | csa_gain_mv_fc | shaper_gain_mv_fc | shaper_tau_ns | baseline_mv | hold_kick_fc | dac_pedestal_mv | dac_step_mv | dac_half_mv | disc_trip_mv | disc_tau_ns | enc_e | status |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 4.599 | 4.526 | 0.0726 | 0.771 | 9.947 | 932.6 | 0.4534 | 0.2052 | 8.7 | 2.17 | 1.051 | 0.4418 | 267.3 | 2082 | met |
-| ss_cold | 5.345 | 5.259 | 0.0861 | 0.6895 | 8.52 | 1232 | 0.4617 | 0.1479 | 8.635 | 2.157 | 1.044 | 0.5814 | 300.1 | 1904 | met |
-| ff_hot | 3.92 | 3.917 | 0.0033 | 0.8685 | 11.5 | 740.4 | 0.4893 | 2.179 | 8.806 | 2.172 | 1.044 | 0.3169 | 230.2 | 2236 | met |
+| tt | 4.54 | 4.497 | 0.0433 | 0.7918 | 10.4 | 930.4 | -0.05362 | -0.002916 | 8.7 | 2.17 | 1.051 | 0.4418 | 267.3 | 2183 | met |
+| ss_cold | 5.219 | 5.206 | 0.0131 | 0.7125 | 8.931 | 1228 | -0.1557 | -0.00357 | 8.635 | 2.157 | 1.044 | 0.5814 | 300.1 | 1918 | met |
+| ff_hot | 4.055 | 4.005 | 0.0497 | 0.8667 | 11.67 | 746.5 | 0.1762 | -0.001867 | 8.806 | 2.172 | 1.044 | 0.3169 | 230.2 | 2497 | met |
 
-The records below run on the model with the tt fit (`model/typical.params`). Its servo, hold timers,
-leakage loop and clamp take the design values of the schematics, not fits, so the loops' share in
-them rests on those values.
+The records below ran on the model with the tt fit of the channel before its rebuilt baseline holder
+(13 us extension, 2 nA servo), and are not run again with the present `model/typical.params`. Its
+servo, hold timers, leakage loop and clamp take the design values of the schematics, not fits, so the
+loops' share in them rests on those values.
 
 ### S-curve
 
@@ -253,9 +276,9 @@ the loops frozen, the previous pulses' own tails, and the loops column is the re
 
 Between 30 and 50 kHz the hold releases for a few microseconds in each period and the loops follow
 part of each pulse, so 4 fC pulses at 50 kHz move the baseline by -0.067 fC. Above about 70 kHz the
-model's hold does not release. The transistors' held integrators drift by about 0.011 fC/ms at tt
-(`func`), which the model leaves out, so trains at these rates lasting milliseconds can move the
-threshold by more than the model shows.
+model's hold does not release. The transistors' held integrators drift by 0.0032 fC/ms where a train
+holds them for good (`func`, ss_cold), which the model leaves out, so trains at these rates lasting
+milliseconds can move the threshold by more than the model shows.
 
 ### Trim with the loops active and frozen
 
@@ -333,20 +356,23 @@ These figures are not met or not yet made. Each stands in the project's pending 
 
 | item | reason |
 |---|---|
-| `trim_held_probe` | make trim's probe of the register-held code fires 0.01 fC below the forced threshold after the search's own test pulses (held_matches_forced 0 on both samples) |
-| `load_probe_after_200fc` | at ss_cold the probe 0.5 fC under the threshold fires when it comes 10 us after a 200 fC pulse of the load train, on the 0.56 fC tail that the shaper leaves there (recovery row 1 fC); func counts it apart and judges the probes after an empty slot |
-| `held_loop_drift` | in a train that holds the loops for good the held integrators drift the baseline by up to 0.027 fC per ms at ff_hot (func, schematic channel, extracted core), so a continuous train of more than about 1.8 ms moves the threshold by more than the 0.05 fC line; the model records long trains |
-| `duty_spread_ff_hot` | at ff_hot the 3.5 fC trains with hold duties of 35 and 84% move the baseline by -0.013 and +0.118 fC (func), a spread of 0.131 fC against the aim of 0.05 fC; with every hold gate starved it read 0.48 fC and before the starving 0.027 fC, and its cause (the servo's share of each pulse's leading edge against the charge of the hold switches) is not yet split |
-| `temperature_term` | the trimmed threshold of the typical sample moves from 27 C by +0.125 and -0.086 fC at tt, +0.156 and -0.117 fC at ss_cold and +0.117 and -0.063 fC at ff_hot (make drift, results/drift.txt, schematic channel, extracted core), so the budget's 0.15 fC is missed at ss_cold and -40 C; the best figure of the attempts in the failure note "Temperature drift of the trimmed threshold" was 0.070 fC at ss_cold, before the baseline holder; on 8 mismatch samples at tt (signoff sim drift --samples 8) the change reaches 0.055 to 0.258 fC, mostly the csa share, and 0.375 fC on sample 10008, whose hold comparator sits on its level at rest (hold_comparator_offset) |
-| `hold_comparator_offset` | the hold comparator's level spreads by 8.8 mV (one standard deviation) with mismatch, and 3 to 4 of 40 samples a corner sit at or below the held baseline at -40 and 27 C, so that their holder times out and a standing supply current moves their threshold (make hold-level, results/hold_level.txt, schematic); of the three recorded attempts in the failure note "Hold comparator on its level at rest", the best cut the spread to 3.6 mV with no sample at rest, but func at ff_hot then found no steady state of the 3.5 fC train |
-| `servo_railed_state` | the DC solver finds a second state of the shaper with its output near 1.6 V and the servo starved, from which a transient recovers only 0.03 V of servo in 1 ms; the benches guide their operating points away from it, and whether a pulse or a supply step reaches it is not run |
-| `hold_level` | the hold trips 13.7 to 18.7 mV above the held baseline (noise), 1.6 to 1.75 fC, against the plan's level near 1 fC |
-| `make_mc` | make mc SEEDS=40 is recorded at ss_cold (results/mc-ss_cold.txt, 39 of 40 samples, all within 0.5 fC, worst 0.441 fC at -40 C; sample 10018 did not finish its search and bisections within signoff's 30 minutes) and at ff_hot on all 40 samples (results/mc-ff_hot.txt); at tt results/mc.txt holds the 35 samples that an earlier run on the same circuit finished before it was stopped, the other 5 (10010, 10013, 10018, 10030, 10039) failed on their operating point; every searched code is at least 2 from an end (6 to 20) |
-| `threshold_mc_ff_hot` | make mc at ff_hot (results/mc-ff_hot.txt, schematic channel, extracted core) misses the trimmed-threshold limit of 0.5 fC at 125 C on 3 of 34 samples (worst 0.6055 fC, sample 10038; 0.5977 fC on 10007, 0.5742 fC on 10024), and 6 samples give no value: five operating points that do not converge (10010, 10013, 10018, 10027, 10030, four of them the seeds that failed at tt before) and one whose threshold lies above 12 fC (10040); the mean threshold falls by 0.17 fC from 27 to 125 C there, the temperature term of temperature_term |
-| `threshold_stretch` | the stretch row threshold_trimmed_stretch (at most 0.3 fC) is missed: 5 of 48 runs of thr in signoff run lie above it, the worst 0.4648 fC at ff_hot, 125 C, sample 6 (schematic channel, extracted core); signoff judges stretch rows as notes, so this line keeps the miss in view |
-| `enc_stretch` | the stretch row enc_stretch (at most 1800 e) is missed at all three corners: 1903 to 2236 e (noise in signoff run, schematic); the secondary noise sources are not yet taken up |
+| `trim_held_probe` | make trim's probe of the register-held code fires 0.01 fC below the forced threshold after the search's own test pulses (held_matches_forced 0 on both samples); make trim is not re-run on the rebuilt holder |
+| `held_loop_drift` | no train of func holds the loops for good at ff_hot, so the aim of at most 0.002 fC per ms there has no figure; at ss_cold the 200 fC train every 10 us holds them for good and the held integrators drift the baseline by 0.0032 fC per ms (signoff sim signoff/channel.toml func, schematic channel, extracted core), so a continuous train moves the threshold by 0.05 fC after about 16 ms |
+| `temperature_term` | make drift-mc over 40 mismatch samples at ff_hot (results/drift-mc-ff_hot.txt, schematic channel, extracted core) finished 31 samples: the trimmed threshold moves from 27 C by a mean of +0.073 fC (sd 0.034, largest 0.141) at -40 C and -0.006 fC (sd 0.060, largest 0.125) at 125 C, so the spread of the temperature term misses the aim of 0.05 fC at 125 C, where the servo's share spreads most (sd 0.036 fC); on the channel before the rebuilt holder make drift (results/drift.txt, not re-run) moved the typical sample by up to +0.156 fC at ss_cold and -40 C against the budget's 0.15 fC; the best figure of the attempts in the failure note "Temperature drift of the trimmed threshold" was 0.070 fC at ss_cold, before the baseline holder |
+| `servo_railed_state` | the DC solver finds a second state of the shaper with its output near 1.6 V and the servo starved, from which a transient recovers only 0.03 V of servo in 1 ms; the benches guide their operating points away from it, and whether a pulse or a supply step reaches it is not run; found on the channel before the rebuilt holder and not run again on it |
+| `hold_level` | the hold trips 13.9 to 23.7 mV above the held baseline under a 3 fC pulse (noise in the clean-clone CI run of commit 3dae9f2, schematic), 1.5 to 2.0 fC at each corner's gain, against the plan's level near 1 fC; the comparator's own level is 9.8 to 14.2 mV at 27 C at tt (results/hold_level.txt), and the rest is its delay near the pulse's slow top |
+| `make_mc` | on the channel before the rebuilt holder: make mc SEEDS=40 is recorded at ss_cold (results/mc-ss_cold.txt, 39 of 40 samples, all within 0.5 fC, worst 0.441 fC at -40 C; sample 10018 did not finish its search and bisections within signoff's 30 minutes) and at ff_hot on all 40 samples (results/mc-ff_hot.txt); at tt results/mc.txt holds the 35 samples that an earlier run on the same circuit finished before it was stopped, the other 5 (10010, 10013, 10018, 10030, 10039) failed on their operating point; every searched code is at least 2 from an end (6 to 20); make mc is not re-run on the present circuit |
+| `threshold_mc_ff_hot` | on the channel before the rebuilt holder: make mc at ff_hot (results/mc-ff_hot.txt, schematic channel, extracted core) misses the trimmed-threshold limit of 0.5 fC at 125 C on 3 of 34 samples (worst 0.6055 fC, sample 10038; 0.5977 fC on 10007, 0.5742 fC on 10024), and 6 samples give no value: five operating points that do not converge (10010, 10013, 10018, 10027, 10030, four of them the seeds that failed at tt before) and one whose threshold lies above 12 fC (10040); the mean threshold falls by 0.17 fC from 27 to 125 C there, the temperature term of temperature_term; make mc is not re-run on the present circuit |
+| `threshold_stretch` | the stretch row threshold_trimmed_stretch (at most 0.3 fC) is not measured in the clean-clone CI run of commit 3dae9f2, where 1 of 48 thr runs gave no value; the other 47 lie within 0.2773 fC (ss_cold, -40 C, sample 4), so none is above it; signoff judges stretch rows as notes, so this line keeps the row in view |
+| `enc_stretch` | the stretch row enc_stretch (at most 1800 e) is missed at all three corners: 1918 to 2497 e (noise in the clean-clone CI run of commit 3dae9f2, schematic); the secondary noise sources are not yet taken up, and the limit of 2500 e is met at ff_hot by 3 e |
 | `model_loop_fits` | the model's servo, hold timers, leakage loop and clamp take design values from the schematics, not fits from block simulations, so its long records of the loops rest on those values |
-| `model_hold_longest` | the model's hold counts its longest time only over continuous time above the level, not from each crossing, and its held integrators never drift, so above about 70 kHz its hold never releases and a train lasting milliseconds moves its baseline less than the transistors' drift of 0.011 fC per ms at tt (func) would |
-| `model_rate_50khz` | on the model (make model-rate, tt fit, design-value loops) 4 fC pulses at 50 kHz move the baseline by -0.067 fC and 20 fC pulses by -0.045 fC, where the hold releases for a few microseconds each period, against the 0.05 fC aim for trains under load; the transistors' shooting bench runs only 10 us trains |
+| `model_hold_longest` | the model's hold counts its longest time only over continuous time above the level, not from each crossing, and its held integrators never drift, so above about 70 kHz its hold never releases and a train lasting milliseconds moves its baseline less than the transistors' held drift (0.0032 fC per ms at ss_cold, func) would |
+| `model_rate_50khz` | on the model with the former holder's constants (make model-rate, tt fit, design-value loops, not re-run with the rebuilt holder's) 4 fC pulses at 50 kHz move the baseline by -0.067 fC and 20 fC pulses by -0.045 fC, where the hold releases for a few microseconds each period, against the 0.05 fC aim for trains under load; the transistors' shooting bench runs only 10 us trains |
 | `model_trim_noise` | with the noise on, one of four seeds of make model-trim ends on code 13 with the loops active and 14 with them frozen (results/model_trim.txt): the loops integrate each pulse's leading edge before the hold trips, which moves a single pulse's threshold at code 14 by 0.0024 fC, and that step's occupancy lies near one half |
 | `model_powerup` | the model has no power-up (bias start-up and the loops from their reset state), so the time until the baseline is ready against WAIT_CYCLES comes from the transistors alone (make powerup, 12.5 to 34.9 ms against 100 ms) |
+| `ci_time` | the clean-clone .ci/run of commit 3dae9f2 took 54 min 19 s on 8 cores and ended in SIGNOFF FAIL for channel on one thr run (tt, -40 C, sample 2) that passed its 20 minutes: its search took 9.5 minutes on the loaded machine and its shunted operating point then needed the transient start (failure note "Operating point at ff and -40 C"); all other rows were met and tcore signed off; thr's time-out is now 40 minutes, and .ci/run has not run again on it; earlier runs took 32 min 54 s (44524d3) and 35 min 27 s (979de8f), over the 30 minutes aimed at |
+| `front_end_follower` | the CSA's open-loop gain is 57.8 dB at tt with the pole-zero network on its output against the plan's 75 dB, the shaper integrates on its amplifier with peaking from 0.835 to 1.41 us against 1 us plus or minus 15%; a cascoded CSA with a native follower (76 to 77.5 dB) and a shaper with both poles passive were built but not put in the channel, because the follower's DC level (0.40 to 1.23 V over corners) lies outside the servo's and the leakage loop's ranges (failure note "Front end with an output follower and a passive shaper") |
+| `servo_offset_drift` | the servo's offset changes by a mean of -0.92 mV from 27 to -40 C and +0.80 mV from 27 to 125 C with sd 0.43 and 0.30 mV over 40 samples (scratch DC bench of the transconductor with its former 2 nA tail, schematic; not re-run with the 50 nA tail), against the plan's 0.5 mV at 3 sigma; transconductors that meet it do not yet fit the channel, the discriminator's pair in the drawn core is not resized for its offset's change, and in make drift-mc at ff_hot the servo's share of the temperature term spreads by 0.036 fC (sd) at 125 C |
+| `short_window_charge` | the hold's transmission gate and the shaper amplifier's input put a charge on the servo integrator each period, which the servo removes only in the tracking window (failure note "Baseline moved in short tracking windows"); with the 50 nA servo on 100 pF the 10 us trains move the baseline by -0.199 to +0.017 fC at the three corners (signoff sim signoff/channel.toml func, schematic channel, extracted core), but a train whose hold covers more than about 0.95 of its period takes that charge into a window too short to average it, and no bench runs such a spacing; the hold engages 139 to 160 ns after sh_out crosses 1 fC (engage_delay_ns) against the plan's 20 ns |
+| `burst_return` | after a burst of 200 fC pulses every 10 us the baseline is still 0.21 fC (ff_hot) and 0.23 fC (tt) from its quiet level 1 ms after the burst ends, at most 0.28 fC, against the plan's 0.1 fC (burst_end_fc and burst_return_fc of func, schematic channel, extracted core); the train tracks there with the leakage loop moved from rest, and its return at a crossover near 100 Hz is the likely cause, not yet run apart |
+| `drift_mc_failed` | 9 of the 40 samples of make drift-mc at ff_hot gave no figure (10001, 10010, 10012, 10025, 10027, 10032, 10033, 10034, 10039): 10010's operating point at -40 C failed, and the others passed signoff's 20 minutes at -40 C, most of them on the plain operating point before the shunted start of the failure note "Operating point at ff and -40 C", some while the run was paused for CI; they are not run again |
