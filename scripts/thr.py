@@ -9,6 +9,7 @@ import os
 import re
 import subprocess
 import sys
+from time import monotonic
 from pathlib import Path
 
 from measure import BracketError, MeasureError, bisect_threshold, pin_state, read_wrdata, rising_edges
@@ -37,7 +38,8 @@ class Spice:
         self.start(self.deck, "w")
 
     def start(self, deck, mode):
-        self.log = open(self.log_path, mode)
+        # line-buffered, so that a run cut by its time-out leaves its log up to the last line
+        self.log = open(self.log_path, mode, buffering=1)
         self.process = subprocess.Popen(["ngspice", "-p", str(deck)], cwd=self.folder, stdin=subprocess.PIPE,
                                         stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
         self.send("set num_threads=1")
@@ -88,10 +90,11 @@ class Spice:
             self.log.close()
 
 
-def node_voltages(text):
+def node_voltages(text, allow_none=False):
     """Node voltages from ngspice's `print all` after `op`, by name; branch currents are left out.
 
-    Every line of the form `name = value` must read as a number, and at least one node must be found."""
+    Every line of the form `name = value` must read as a number, and at least one node must be found
+    unless allow_none, which then gives an empty dict."""
     volts = {}
     for line in text.splitlines():
         match = re.fullmatch(r"\s*(\S+)\s+=\s+(\S+)\s*", line)
@@ -104,7 +107,7 @@ def node_voltages(text):
             raise MeasureError(f"the operating point line {line.strip()!r} does not end in a number") from None
         if "#" not in name:
             volts[name] = number
-    if not volts:
+    if not volts and not allow_none:
         raise MeasureError("print all gave no node voltage")
     return volts
 
@@ -127,6 +130,11 @@ class Channel:
     SAME_POINT_V = 1e-3
     # shunt on every node for the start of the operating point only
     GUESS_SHUNT_OHM = 1e12
+    # ngspice's last resort for an operating point is a 10 us transient from zero, which took over 20
+    # minutes on a sample at -40 C whose plain point converges in 13 s; a step of 0 turns it off, and
+    # the default, restored last, turns it on
+    NO_TRANSIENT_START = "optran 1 1 1 0 0 0"
+    TRANSIENT_START = "optran 1 1 1 100n 10u 0"
 
     def __init__(self, spice, folder):
         self.spice = spice
@@ -169,21 +177,24 @@ class Channel:
         key = (temp, vdd, leakage)
         if self.prepared == key:
             return
-        self.forced(0.0, code, temp, vdd, leakage)
         self.prepared = key
         # at ff and -40 C the two nested integrator loops sit on nodes whose only other conductance is the
-        # leakage of long off devices, and the plain operating point needs gmin stepping, source stepping
-        # and a transient start, over 14 minutes on some samples; with a 1 TOhm shunt on every node it
-        # takes seconds, and the point is then solved again without the shunt from that start
-        self.spice.send(f"option rshunt={self.GUESS_SHUNT_OHM:g}")
+        # leakage of long off devices; a 1 TOhm shunt on every node lets most samples converge in seconds,
+        # and the point is then solved again without the shunt from that start
+        self.forced(0.0, code, temp, vdd, leakage)
+        self.spice.send(self.NO_TRANSIENT_START, f"option rshunt={self.GUESS_SHUNT_OHM:g}")
         shunted = self.operating_point()
         self.spice.restart(nodesets(shunted) if shunted is not None else [])
         self.forced(0.0, code, temp, vdd, leakage)
+        self.spice.send(self.NO_TRANSIENT_START)
         printed = self.operating_point()
         if printed is None:
-            # some samples reach their operating point only through the transient's own start; their runs
-            # then go on without a guess, as slowly as before
-            self.log_note("the operating point needs the transient's start; the runs go on without a guess")
+            # the transient start is the last resort, and is bounded only by the bench's time-out
+            self.spice.log.write("thr: the operating point needs the transient's start\n")
+            self.spice.send(self.TRANSIENT_START)
+            printed = self.operating_point()
+        if printed is None:
+            self.log_note("no operating point; the runs go on without a guess")
             self.spice.restart([])
             return
         first = printed
@@ -200,18 +211,15 @@ class Channel:
 
     def operating_point(self):
         """Node voltages of an operating point, or None when it did not converge or printed no node."""
+        started = monotonic()
         try:
             printed = self.spice.send("op", "print all")
         except MeasureError:
+            printed = None
+        self.spice.log.write(f"thr: operating point in {monotonic() - started:.0f} s\n")
+        if printed is None or re.search(r"simulation\(s\) aborted", printed):
             return None
-        if re.search(r"simulation\(s\) aborted", printed):
-            return None
-        try:
-            return node_voltages(printed)
-        except MeasureError as error:
-            if "no node voltage" in str(error):
-                return None
-            raise
+        return node_voltages(printed, allow_none=True) or None
 
     def log_note(self, text):
         self.spice.log.write(f"thr: {text}\n")

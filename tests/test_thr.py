@@ -150,8 +150,12 @@ class ShuntedGuess(unittest.TestCase):
 
     def test_shunted_start_then_plain_point(self):
         spice, channel = self.prepared(["a = 0.52\nb = 1.0\n", "a = 0.5\nb = 1.0\n", "a = 0.5002\nb = 1.0\n"])
-        # the shunt is set before the first operating point only, in the process that the restart ends
-        self.assertEqual(spice.sent.index(("option rshunt=1e+12",)) + 1, spice.sent.index(("op", "print all")))
+        # the shunt is set before the first operating point only, in the process that the restart ends, and
+        # neither that point nor the plain one may fall back on the transient start
+        self.assertEqual(spice.sent.index(("optran 1 1 1 0 0 0", "option rshunt=1e+12")) + 1,
+                         spice.sent.index(("op", "print all")))
+        self.assertEqual(spice.sent.count(("optran 1 1 1 0 0 0",)), 1)
+        self.assertNotIn(("optran 1 1 1 100n 10u 0",), spice.sent)
         # the shunted point only starts the plain one, whose own values start the runs
         self.assertIn(".nodeset v(a)=0.52", spice.restarts[0])
         self.assertIn(".nodeset v(a)=0.5", spice.restarts[1])
@@ -164,10 +168,18 @@ class ShuntedGuess(unittest.TestCase):
         self.assertIn(".nodeset v(a)=0.5", spice.restarts[1])
         self.assertEqual(channel.notes, [])
 
+    def test_transient_start_only_after_both_points_fail(self):
+        spice, channel = self.prepared([self.ABORTED, self.ABORTED, "a = 0.5\nb = 1.0\n", "a = 0.5\nb = 1.0\n"])
+        ops = [number for number, commands in enumerate(spice.sent) if commands == ("op", "print all")]
+        self.assertEqual(spice.sent.index(("optran 1 1 1 100n 10u 0",)) + 1, ops[2])
+        self.assertIn(".nodeset v(a)=0.5", spice.restarts[1])
+        self.assertEqual(channel.notes, [])
+        self.assertIn("needs the transient's start", spice.log.getvalue())
+
     def test_point_with_no_node_counts_as_failed(self):
-        spice, channel = self.prepared(["a#branch = 1e-9\n", self.ABORTED])
+        spice, channel = self.prepared(["a#branch = 1e-9\n", self.ABORTED, "a#branch = 1e-9\n"])
         self.assertEqual(spice.restarts, [[], []])
-        self.assertIn("without a guess", channel.notes[0])
+        self.assertIn("without a guess", channel.notes[-1])
 
     def test_garbled_point_refused(self):
         with self.assertRaises(MeasureError):
