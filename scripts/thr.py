@@ -200,7 +200,12 @@ class Channel:
         first = printed
         self.spice.restart(nodesets(first))
         self.forced(0.0, code, temp, vdd, leakage)
-        second = node_voltages(self.spice.send("op", "print all"))
+        self.spice.send(self.NO_TRANSIENT_START)
+        second = self.operating_point()
+        if second is None:
+            # the transient start's state was no DC point, and every run would look for one as slowly
+            raise MeasureError(f"no operating point at {temp:g} C converges from the transient start's state")
+        self.spice.send(self.TRANSIENT_START)
         difference, node = largest_difference(first, second)
         if difference > self.SAME_POINT_V:
             # the guess led to another state of the hold logic or a loop (the DC solver finds more than one

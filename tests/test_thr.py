@@ -154,8 +154,9 @@ class ShuntedGuess(unittest.TestCase):
         # neither that point nor the plain one may fall back on the transient start
         self.assertEqual(spice.sent.index(("optran 1 1 1 0 0 0", "option rshunt=1e+12")) + 1,
                          spice.sent.index(("op", "print all")))
-        self.assertEqual(spice.sent.count(("optran 1 1 1 0 0 0",)), 1)
-        self.assertNotIn(("optran 1 1 1 100n 10u 0",), spice.sent)
+        self.assertEqual(spice.sent.count(("optran 1 1 1 0 0 0",)), 2)
+        # the runs themselves keep ngspice's own fallback
+        self.assertEqual(spice.sent[-1], ("optran 1 1 1 100n 10u 0",))
         # the shunted point only starts the plain one, whose own values start the runs
         self.assertIn(".nodeset v(a)=0.52", spice.restarts[0])
         self.assertIn(".nodeset v(a)=0.5", spice.restarts[1])
@@ -175,6 +176,10 @@ class ShuntedGuess(unittest.TestCase):
         self.assertIn(".nodeset v(a)=0.5", spice.restarts[1])
         self.assertEqual(channel.notes, [])
         self.assertIn("needs the transient's start", spice.log.getvalue())
+
+    def test_transient_state_that_is_no_point_fails(self):
+        with self.assertRaises(MeasureError):
+            self.prepared([self.ABORTED, self.ABORTED, "a = 0.5\nb = 1.0\n", self.ABORTED])
 
     def test_point_with_no_node_counts_as_failed(self):
         spice, channel = self.prepared(["a#branch = 1e-9\n", self.ABORTED, "a#branch = 1e-9\n"])
