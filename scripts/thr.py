@@ -5,6 +5,7 @@ Both run in one ngspice process, so the mismatch sample stays the same throughou
 import argparse
 import fcntl
 import json
+import math
 import os
 import re
 import subprocess
@@ -135,6 +136,8 @@ class Channel:
     # the default, restored last, turns it on
     NO_TRANSIENT_START = "optran 1 1 1 0 0 0"
     TRANSIENT_START = "optran 1 1 1 100n 10u 0"
+    # samples whose point at -40 C fails converge from 27 C in steps of this size, a second each
+    TEMP_STEP_C = 25.0
 
     def __init__(self, spice, folder):
         self.spice = spice
@@ -189,6 +192,9 @@ class Channel:
         self.spice.send(self.NO_TRANSIENT_START)
         printed = self.operating_point()
         if printed is None:
+            printed = self.stepped_from_trim(code, temp, vdd, leakage)
+        transient = printed is None
+        if transient:
             # the transient start is the last resort, and is bounded only by the bench's time-out
             self.spice.log.write("thr: the operating point needs the transient's start\n")
             self.spice.send(self.TRANSIENT_START)
@@ -197,14 +203,14 @@ class Channel:
             self.log_note("no operating point; the runs go on without a guess")
             self.spice.restart([])
             return
-        first = printed
-        self.spice.restart(nodesets(first))
-        self.forced(0.0, code, temp, vdd, leakage)
-        self.spice.send(self.NO_TRANSIENT_START)
-        second = self.operating_point()
+        first, second = printed, self.solved_from(printed, code, temp, vdd, leakage)
+        if second is not None and transient and largest_difference(first, second)[0] > self.SAME_POINT_V:
+            # the transient start ends 10 us into a power-up, which can leave the hold latched with the shaper
+            # on its rail; the point solved from that state is a DC point, and is checked in its turn
+            self.spice.log.write("thr: the transient start's state is no DC point; checking the one solved from it\n")
+            first, second = second, self.solved_from(second, code, temp, vdd, leakage)
         if second is None:
-            # the transient start's state was no DC point, and every run would look for one as slowly
-            raise MeasureError(f"no operating point at {temp:g} C converges from the transient start's state")
+            raise MeasureError(f"no operating point at {temp:g} C converges again from its own guess")
         self.spice.send(self.TRANSIENT_START)
         difference, node = largest_difference(first, second)
         if difference > self.SAME_POINT_V:
@@ -213,6 +219,29 @@ class Channel:
             self.log_note(f"the guessed operating point moved {node} by {difference * 1e3:.3g} mV; "
                           "the runs go on without a guess")
             self.spice.restart([])
+
+    def stepped_from_trim(self, code, temp, vdd, leakage):
+        """The operating point reached from the one at 27 C in steps of at most TEMP_STEP_C, or None."""
+        steps = math.ceil(abs(temp - TRIM_TEMP) / self.TEMP_STEP_C)
+        if steps == 0:
+            return None
+        self.spice.log.write(f"thr: stepping the temperature from {TRIM_TEMP:g} C in {steps} steps\n")
+        point = None
+        for step in range(steps + 1):
+            self.spice.restart(nodesets(point) if point is not None else [])
+            self.forced(0.0, code, TRIM_TEMP + (temp - TRIM_TEMP) * step / steps, vdd, leakage)
+            self.spice.send(self.NO_TRANSIENT_START)
+            point = self.operating_point()
+            if point is None:
+                return None
+        return point
+
+    def solved_from(self, guess, code, temp, vdd, leakage):
+        """The operating point without the transient start in a process started from guess, or None."""
+        self.spice.restart(nodesets(guess))
+        self.forced(0.0, code, temp, vdd, leakage)
+        self.spice.send(self.NO_TRANSIENT_START)
+        return self.operating_point()
 
     def operating_point(self):
         """Node voltages of an operating point, or None when it did not converge or printed no node."""

@@ -169,21 +169,55 @@ class ShuntedGuess(unittest.TestCase):
         self.assertIn(".nodeset v(a)=0.5", spice.restarts[1])
         self.assertEqual(channel.notes, [])
 
-    def test_transient_start_only_after_both_points_fail(self):
-        spice, channel = self.prepared([self.ABORTED, self.ABORTED, "a = 0.5\nb = 1.0\n", "a = 0.5\nb = 1.0\n"])
+    def test_transient_start_only_after_every_other_start_fails(self):
+        spice, channel = self.prepared([self.ABORTED, self.ABORTED, self.ABORTED, "a = 0.5\nb = 1.0\n",
+                                        "a = 0.5\nb = 1.0\n"])
         ops = [number for number, commands in enumerate(spice.sent) if commands == ("op", "print all")]
-        self.assertEqual(spice.sent.index(("optran 1 1 1 100n 10u 0",)) + 1, ops[2])
-        self.assertIn(".nodeset v(a)=0.5", spice.restarts[1])
+        self.assertEqual(spice.sent.index(("optran 1 1 1 100n 10u 0",)) + 1, ops[3])
+        self.assertIn(".nodeset v(a)=0.5", spice.restarts[2])
         self.assertEqual(channel.notes, [])
         self.assertIn("needs the transient's start", spice.log.getvalue())
 
+    def test_temperature_stepped_from_the_trim(self):
+        spice, channel = self.prepared([self.ABORTED, self.ABORTED, "a = 0.6\nb = 1.0\n", "a = 0.55\nb = 1.0\n",
+                                        "a = 0.52\nb = 1.0\n", "a = 0.5\nb = 1.0\n", "a = 0.5001\nb = 1.0\n"])
+        temps = [float(command.split("=")[1]) for commands in spice.sent for command in commands
+                 if command.startswith("option temp=")]
+        # shunted, plain, three steps from 27 C after it, and the check
+        self.assertEqual([round(temp, 2) for temp in temps], [-40.0, -40.0, 27.0, 4.67, -17.67, -40.0, -40.0])
+        self.assertIn(".nodeset v(a)=0.6", spice.restarts[2])
+        self.assertIn(".nodeset v(a)=0.5", spice.restarts[-1])
+        self.assertNotIn(("optran 1 1 1 100n 10u 0",), spice.sent[:-1])
+        self.assertEqual(channel.notes, [])
+
+    def test_no_steps_at_the_trim_temperature(self):
+        from thr import Channel
+        spice = self.Spice([self.ABORTED, self.ABORTED, "a = 0.5\nb = 1.0\n", "a = 0.5\nb = 1.0\n"])
+        Channel(spice, Path(".")).prepare(15, 27.0, 1.8, 1e-8)
+        self.assertIn("transient's start", spice.log.getvalue())
+        self.assertNotIn("stepping", spice.log.getvalue())
+
+    def test_point_solved_from_the_transient_state_is_checked(self):
+        spice, channel = self.prepared([self.ABORTED, self.ABORTED, self.ABORTED, "a = 0.1\nb = 1.0\n",
+                                        "a = 0.5\nb = 1.0\n", "a = 0.5001\nb = 1.0\n"])
+        self.assertIn(".nodeset v(a)=0.1", spice.restarts[2])
+        self.assertIn(".nodeset v(a)=0.5", spice.restarts[3])
+        self.assertEqual(len(spice.restarts), 4)
+        self.assertEqual(channel.notes, [])
+
+    def test_moved_plain_point_is_not_followed(self):
+        # two converged points are two DC states, and neither is taken as the guess
+        spice, channel = self.prepared(["a = 0.5\nb = 1.0\n", "a = 0.5\nb = 1.0\n", "a = 0.9\nb = 1.0\n"])
+        self.assertEqual(spice.restarts[-1], [])
+        self.assertIn("moved a by 400 mV", channel.notes[-1])
+
     def test_transient_state_that_is_no_point_fails(self):
         with self.assertRaises(MeasureError):
-            self.prepared([self.ABORTED, self.ABORTED, "a = 0.5\nb = 1.0\n", self.ABORTED])
+            self.prepared([self.ABORTED, self.ABORTED, self.ABORTED, "a = 0.5\nb = 1.0\n", self.ABORTED])
 
     def test_point_with_no_node_counts_as_failed(self):
-        spice, channel = self.prepared(["a#branch = 1e-9\n", self.ABORTED, "a#branch = 1e-9\n"])
-        self.assertEqual(spice.restarts, [[], []])
+        spice, channel = self.prepared(["a#branch = 1e-9\n", self.ABORTED, self.ABORTED, "a#branch = 1e-9\n"])
+        self.assertEqual(spice.restarts, [[], [], []])
         self.assertIn("without a guess", channel.notes[-1])
 
     def test_garbled_point_refused(self):
