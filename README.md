@@ -85,10 +85,11 @@ shaper's and the CSA's gains at the threshold's own pulse carried most of it. On
 the change reaches 0.055 to 0.258 fC, and 0.375 fC on a sample whose hold comparator sits on its level
 at rest, the fault of the failure note "Hold comparator on its level at rest" that the rebuilt comparator
 mends. On the present circuit `make drift-mc SEEDS=40` at ff_hot (`results/drift-mc-ff_hot.txt`,
-schematic channel, extracted core) finished 31 of 40 samples: the trimmed threshold moves from 27 C by
-a mean of +0.073 fC (sd 0.034 fC) at -40 C and -0.006 fC (sd 0.060 fC) at 125 C, the largest change
-0.141 fC; 9 samples gave no figure, 8 of them past signoff's 20 minutes at -40 C. Both the temperature
-term's spread and the samples without a figure are listed in `signoff/pending`.
+schematic channel, extracted core) gave all 40 samples, 9 of them run again on their own decks after the
+operating point's start was mended (failure note "Operating point at ff and -40 C"): the trimmed
+threshold moves from 27 C by a mean of +0.075 fC (sd 0.035 fC) at -40 C and -0.007 fC (sd 0.056 fC) at
+125 C, the largest change 0.141 fC. The spread at 125 C, where the servo's share spreads by 0.032 fC,
+misses the aim of 0.05 fC and is listed in `signoff/pending`.
 
 On the channel before the rebuilt holder, `make trim TARGET_FC=4` at tt and 27 C gave codes 16 and 15 and thresholds of 3.746 and 3.957 fC on two
 mismatch samples (`results/trim.txt`, schematic channel, extracted core, 2026-12-23). A detector pulse
