@@ -60,7 +60,7 @@ the follower's offset across it and its gate is driven beyond the rails of both 
 the frozen ``base``, so its mirrors never slew while held (design note "Servo pulled after a hold by its
 own slewed mirrors").
 
-The servo's mirrors are one to one on a 50 nA tail, which gives it a crossover near 1 kHz on a 100 pF
+The servo's mirrors are one to one on a 10 nA tail, which gives it a crossover near 1 kHz on a 100 pF
 integrator (``loops``, 908 Hz and 91 degrees at tt, schematic). A held servo no longer has to ignore the
 signal by being slow, and the faster loop cuts the time from power-up to a ready baseline from seconds to
 tens of milliseconds. The tail and the integrator are five times those of the first rebuilt holder

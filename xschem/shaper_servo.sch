@@ -9,7 +9,7 @@ C {lab_pin.sym} 220 70 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} 180 100 0 0 {name=l2 lab=sbias}
 C {lab_pin.sym} 220 130 0 1 {name=l3 lab=tail}
 C {lab_pin.sym} 220 100 0 1 {name=l4 lab=vdd}
-T {tail near 50 na: five times the gm of a 2 na tail, so what the hold's switches and the amplifier couple onto the integrator moves the baseline a fifth as far in a short tracking window} 240 140 0 0 0.2 0.2 {}
+T {tail near 10 na: five times the gm of the former 1.8 na tail, so what the hold's switches and the amplifier couple onto the integrator moves the baseline a fifth as far in a short tracking window} 240 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 620 100 0 0 {name=M2 L=4 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 640 70 0 1 {name=l5 lab=tail}
 C {lab_pin.sym} 600 100 0 0 {name=l6 lab=sense}

@@ -76,7 +76,10 @@ Attempts
   the baseline by up to +0.43 fC even with the faster servo, so the extension stays at 3.4 us.
 
 Fix
-  The servo's tail is 50 nA and its integrator 100 pF: the transconductance rises about five times, the
+  The tail currents above are the values the tail device was sized for. An operating point of the
+  channel (tt, 27 C, typical sample, schematic) reads 10.1 nA in the tail sized for 50 nA, and 1.8 nA in
+  the former one, so the ratio of five holds. The servo's tail is now that 10 nA and its integrator
+  100 pF: the transconductance rises about five times, the
   crossover stays near 1 kHz (``loops`` at tt: 908 Hz, 91 degrees, schematic), the charge of each
   release moves the baseline about a fifth as far in a short window, and the transconductor's noise on
   the larger integrator stays under its former level (ENC at ff_hot 2497 e; the gain at the peak fell

@@ -28,12 +28,10 @@ trim.
 ## Results
 
 Figures from `signoff run signoff/channel.toml` as `.ci/run` ran it on a clean clone with an empty
-HOME on 2026-12-24 (commit 3dae9f2, the same circuit, model and logic as now; the whole of CI took
-54 min 19 s on 8 cores), at the three corners of the specification, with the drawn core `tcore` as its
+HOME on 2026-12-24 (commit d3fe102, the same circuit, model and logic as now; the whole of CI took
+55 min 12 s on 8 cores), at the three corners of the specification, with the drawn core `tcore` as its
 extracted netlist and every other block as its schematic, with estimated wire loads. The verdict was
-SIGNOFF FAIL: one of the 48 `thr` runs (tt, -40 C, sample 2) passed its 20-minute time-out, which is now
-40 minutes, and `.ci/run` has not run again since (failure note "Operating point at ff and -40 C",
-`signoff/pending`). `tcore` signed off. The model row compares the model with those transistors, the
+SIGNOFF PASS for `channel` and for `tcore`. The model row compares the model with those transistors, the
 logic rows come from RTL simulation and the flow rows from the routed trim logic. The worst value over
 corners, temperatures and mismatch samples is given.
 
@@ -41,8 +39,8 @@ corners, temperatures and mismatch samples is given.
 |---|---|---|---|---|
 | function at typical (`typ.errors`) | 0 | 0 | tt | met |
 | function at every corner (`func.errors`), with the 3.5, 20 and 200 fC load trains and the ff_hot spacings | 0 | 0 | all three | met |
-| threshold after trim (`thr.err_fc`), 48 runs, extracted core | at most 0.5 fC | 0.277 fC on 47 runs | ss_cold, -40 C, sample 4 | not measured: 1 run timed out |
-| threshold after trim, stretch | at most 0.3 fC | 0.277 fC on 47 runs | none above | not measured (stretch) |
+| threshold after trim (`thr.err_fc`), 48 runs, extracted core | at most 0.5 fC | 0.277 fC | ss_cold, -40 C, sample 4 | met |
+| threshold after trim, stretch | at most 0.3 fC | 0.277 fC | ss_cold, -40 C, sample 4 | met (stretch) |
 | ENC (`noise.enc_e`) | at most 2500 e | 2497 e | ff_hot | met |
 | ENC, stretch | at most 1800 e | 2497 e | all three above | missed (stretch) |
 | leakage shift at 125 C (`leak.shift_fc`) | at most 0.5 fC | 0.0059 fC, one bisection step | tt | met |

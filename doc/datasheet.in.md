@@ -123,7 +123,7 @@ ff_hot record misses the limit on 3 of 34 samples at 125 C.
 ## Baseline under load
 
 Each train from the loops' periodic steady state, then probes 0.5 fC either side of the threshold, once
-right after a train pulse and once after an empty slot (`func`, clean-clone CI run of commit 3dae9f2,
+right after a train pulse and once after an empty slot (`func`, clean-clone CI run of commit d3fe102,
 schematic channel, extracted core). Shift of the baseline in fC, with the share of each period that the
 hold covers:
 
