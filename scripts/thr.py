@@ -136,7 +136,7 @@ class Channel:
     # the default, restored last, turns it on
     NO_TRANSIENT_START = "optran 1 1 1 0 0 0"
     TRANSIENT_START = "optran 1 1 1 100n 10u 0"
-    # samples whose point at -40 C fails converge from 27 C in steps of this size, a second each
+    # samples whose point at -40 C fails converge from 27 C in steps of this size, about a second a step
     TEMP_STEP_C = 25.0
 
     def __init__(self, spice, folder):
@@ -187,10 +187,7 @@ class Channel:
         self.forced(0.0, code, temp, vdd, leakage)
         self.spice.send(self.NO_TRANSIENT_START, f"option rshunt={self.GUESS_SHUNT_OHM:g}")
         shunted = self.operating_point()
-        self.spice.restart(nodesets(shunted) if shunted is not None else [])
-        self.forced(0.0, code, temp, vdd, leakage)
-        self.spice.send(self.NO_TRANSIENT_START)
-        printed = self.operating_point()
+        printed = self.solved_from(shunted, code, temp, vdd, leakage)
         if printed is None:
             printed = self.stepped_from_trim(code, temp, vdd, leakage)
         transient = printed is None
@@ -228,17 +225,16 @@ class Channel:
         self.spice.log.write(f"thr: stepping the temperature from {TRIM_TEMP:g} C in {steps} steps\n")
         point = None
         for step in range(steps + 1):
-            self.spice.restart(nodesets(point) if point is not None else [])
-            self.forced(0.0, code, TRIM_TEMP + (temp - TRIM_TEMP) * step / steps, vdd, leakage)
-            self.spice.send(self.NO_TRANSIENT_START)
-            point = self.operating_point()
+            point = self.solved_from(point, code, TRIM_TEMP + (temp - TRIM_TEMP) * step / steps, vdd, leakage)
             if point is None:
                 return None
         return point
 
     def solved_from(self, guess, code, temp, vdd, leakage):
-        """The operating point without the transient start in a process started from guess, or None."""
-        self.spice.restart(nodesets(guess))
+        """The operating point without the transient start in a new process started from guess, or None.
+
+        With no guess the new process starts from the deck alone."""
+        self.spice.restart(nodesets(guess) if guess is not None else [])
         self.forced(0.0, code, temp, vdd, leakage)
         self.spice.send(self.NO_TRANSIENT_START)
         return self.operating_point()
