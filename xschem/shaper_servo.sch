@@ -9,7 +9,7 @@ C {lab_pin.sym} 220 70 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} 180 100 0 0 {name=l2 lab=sbias}
 C {lab_pin.sym} 220 130 0 1 {name=l3 lab=tail}
 C {lab_pin.sym} 220 100 0 1 {name=l4 lab=vdd}
-T {tail from sbias, as before: the pair's gm and so the crossover stay where they were} 240 140 0 0 0.2 0.2 {}
+T {tail from sbias, near 12 na at tt; it sets the pair's gm and with c1 the crossover} 240 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 620 100 0 0 {name=M2 L=4 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 640 70 0 1 {name=l5 lab=tail}
 C {lab_pin.sym} 600 100 0 0 {name=l6 lab=sense}
@@ -32,7 +32,7 @@ C {lab_pin.sym} 1900 70 0 1 {name=l17 lab=left_cascode}
 C {lab_pin.sym} 1860 100 0 0 {name=l18 lab=left}
 C {lab_pin.sym} 1900 130 0 1 {name=l19 lab=left_segment}
 C {lab_pin.sym} 1900 100 0 1 {name=l20 lab=vss}
-T {two 20 um segments, since one 40 um device is outside the model's range} 1920 140 0 0 0.2 0.2 {}
+T {two segments of l=20, since the kit's model bins end at l=20} 1920 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2300 100 0 0 {name=M6 L=20 W=12 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2320 70 0 1 {name=l21 lab=left_segment}
 C {lab_pin.sym} 2280 100 0 0 {name=l22 lab=left}
