@@ -2,7 +2,7 @@ CELLS := csa lcc shaper disc tdac tcore bias
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists cosim model trains typ trim test unit powerup powerup-seeds spacing crossings corners mc mc-record layout drift drift-mc flow hold-level datasheet model-check model-scurve model-trim model-rate model-burst
+.PHONY: all netlists cosim model trains typ trim test unit powerup powerup-seeds spacing crossings corners mc mc-record layout drift drift-mc flow hold-level servo-offset datasheet model-check model-scurve model-trim model-rate model-burst
 all: netlists cosim model trains build/layout/tcore.gds
 
 netlists: $(NETLISTS)
@@ -163,6 +163,17 @@ hold-level: all
 	             z["level_125_mv"], n["level_125_mv"]}' || exit 1; \
 	  done; } > results/hold_level.txt
 	cat results/hold_level.txt
+
+# the servo transconductor's offset and its change from 27 C over SEEDS mismatch samples at every corner
+servo-offset: all
+	@mkdir -p results
+	rm -rf build/servo_offset
+	-signoff sim signoff/channel.toml servo_offset --corner tt,ss_cold,ff_hot --samples $(SEEDS) --seed 1 \
+	  -j $(JOBS) --out build/servo_offset > build/servo_offset.log
+	python3 scripts/servo_offset.py --record results/servo_offset.txt --runs build/servo_offset/spec/servo_offset \
+	  --corners tt,ss_cold,ff_hot \
+	  --command "signoff sim signoff/channel.toml servo_offset --corner tt,ss_cold,ff_hot --samples $(SEEDS) --seed 1"
+	cat results/servo_offset.txt
 
 # drawn core: DRC, LVS and its function row, its picture, then the threshold on the extracted core at tt
 layout: all

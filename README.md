@@ -147,6 +147,7 @@ writes the datasheet from that run's table.
 | `make drift` | the trimmed threshold's change from 27 C to -40 and 125 C on the typical sample at every corner, split into the shares of the CSA, shaper, DAC, servo and discriminator from a pulse just under each threshold, in `results/drift.txt` |
 | `make drift-mc SEEDS=40` | the drift bench over SEEDS mismatch samples at `DRIFT_CORNER` (ff_hot), with each share's mean and spread at -40 and 125 C, in `results/drift-mc-ff_hot.txt` |
 | `make hold-level` | the hold comparator's trip level above the held baseline at -40, 27 and 125 C over SEEDS mismatch samples at every corner, with the samples at or below the baseline, in `results/hold_level.txt` |
+| `make servo-offset` | the servo transconductor's input offset at 27 C and its change to -40 and 125 C over SEEDS mismatch samples at every corner, its output held at 0.92 V, with each figure's mean, spread and 3-sigma end, in `results/servo_offset.txt` |
 | `make corners` | the threshold before and after trim at every corner and at -40, 27 and 125 C on the typical sample, in `results/corners.txt` |
 | `make mc SEEDS=40` | the same over SEEDS mismatch samples at every corner, in `results/mc.txt`, with the histogram `doc/mc-histogram.png` |
 | `make mc-record` | the record of a `make mc` run that was stopped, from the samples that finished, the others marked NOT RUN |
