@@ -43,7 +43,7 @@ FAST = {"codes": 0, "window": "12u", "settle": "1.5u", "rise": "5u", "low": "-30
 DESIGN = {
     "shaper_clip_mv": 1000.0,       # shaper: clamps near 100 fC at 10 mV/fC
     "servo_tau_ns": 160e3,          # shaper_servo: crossover near 1 kHz
-    "servo_slew_mv_us": 0.5,        # shaper_servo: tail sized for 50 nA into 100 pF
+    "servo_slew_mv_us": 0.1,        # shaper_servo: its tail reads 10 nA at tt in the channel, into 100 pF
     "hold_base_ns": 8000.0,         # shaper_hold: the comparator's held baseline, 1 MOhm into 8 pF
     "hold_extension_ns": 3.4e3,     # shaper_hold: 1.6 MOhm into 4 pF, read by an inverter
     "hold_longest_ns": 25e3,        # shaper_hold: near 70 nA into 2 pF
