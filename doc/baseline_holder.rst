@@ -61,7 +61,10 @@ the frozen ``base``, so its mirrors never slew while held (design note "Servo pu
 own slewed mirrors").
 
 The servo's mirrors are one to one on a 10 nA tail, which gives it a crossover near 1 kHz on a 100 pF
-integrator (``loops``, 908 Hz and 91 degrees at tt, schematic). A held servo no longer has to ignore the
+integrator (``loops``, 850 Hz and 76.2 degrees at tt, schematic). Each mirror and the turn-around is a
+self-cascode, a W=24 L=1 device over two W=12 L=20 segments, so the copy ratios do not follow the output
+level or the temperature, and the offset's change from 27 C stays within 0.45 mV at 3 sigma (failure
+note "Servo offset over temperature"). A held servo no longer has to ignore the
 signal by being slow, and the faster loop cuts the time from power-up to a ready baseline from seconds to
 tens of milliseconds. The tail and the integrator are five times those of the first rebuilt holder
 (2 nA on 20 pF, the same crossover): a train that releases the loops for only a microsecond a period

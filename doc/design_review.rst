@@ -270,10 +270,12 @@ for each is in the failure notes named, and each case still open is listed in ``
      - The trimmed threshold's change with temperature differs between samples, and 3 of 34 samples at
        ff_hot miss 0.5 fC at 125 C, because the servo's offset changes with temperature.
      - Fails the trimmed threshold over mismatch
-     - Servo transconductors that keep the change within 0.32 mV at 3 sigma were built, but do not yet
-       fit the channel's levels (failure note "Front end with an output follower and a passive shaper").
-     - ``make drift-mc`` over 40 samples at ff_hot (the change from 27 to 125 C spreads by 0.056 fC, the
-       servo's share by 0.032 fC), and ``make mc``, not run again.
+     - The servo's mirrors and turn-around are self-cascodes of two L=20 segments, which keep its
+       offset's change within 0.45 mV at 3 sigma at every corner, against 1.90 mV before (failure note
+       "Servo offset over temperature").
+     - ``make servo-offset`` (``results/servo_offset.txt``, 40 samples a corner) and ``make drift-mc``
+       over 40 samples at ff_hot: the change from 27 to 125 C spreads by 0.038 fC (0.056 fC before),
+       the servo's share by 0.011 fC (0.032 fC before). ``make mc`` is not run again.
    * - 27
      - The CSA's open-loop gain, loaded by the pole-zero network, is 57.8 dB.
      - Risks the trimmed threshold

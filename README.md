@@ -76,18 +76,22 @@ windows in the failure note "Baseline moved in short tracking windows". `make ho
 (`results/powerup_seeds.txt`) finds the seven samples that once had no operating point tracking after a
 1 us supply ramp at tt and ff_hot.
 
-On the channel before the rebuilt holder, and not run again on the present one, `make drift` (`results/drift.txt`, schematic channel, extracted core) moved the trimmed threshold of the
-typical sample from 27 C by +0.125 and -0.086 fC at tt, +0.156 and -0.117 fC at ss_cold and +0.117 and
--0.063 fC at ff_hot, so the budget's temperature term of 0.15 fC was missed at ss_cold and -40 C. The
-shaper's and the CSA's gains at the threshold's own pulse carried most of it. On 8 mismatch samples at tt
-the change reaches 0.055 to 0.258 fC, and 0.375 fC on a sample whose hold comparator sits on its level
-at rest, the fault of the failure note "Hold comparator on its level at rest" that the rebuilt comparator
-mends. On the present circuit `make drift-mc SEEDS=40` at ff_hot (`results/drift-mc-ff_hot.txt`,
-schematic channel, extracted core) gave all 40 samples, 9 of them run again on their own decks after the
-operating point's start was mended (failure note "Operating point at ff and -40 C"): the trimmed
-threshold moves from 27 C by a mean of +0.075 fC (sd 0.035 fC) at -40 C and -0.007 fC (sd 0.056 fC) at
-125 C, the largest change 0.141 fC. The spread at 125 C, where the servo's share spreads by 0.032 fC,
-misses the aim of 0.05 fC and is listed in `signoff/pending`.
+On the present circuit `make drift` (`results/drift.txt`, schematic channel, extracted core) moves the
+trimmed threshold of the typical sample from 27 C by +0.102 and -0.039 fC at tt, +0.141 and -0.063 fC at
+ss_cold and +0.078 and 0.000 fC at ff_hot, within the budget's temperature term of 0.15 fC at every
+corner (+0.156 fC at ss_cold and -40 C with the former servo). The shaper's gain at the threshold's own
+pulse carries most of it at -40 C (+0.112 fC at ss_cold), and the CSA's at ff_hot and 125 C (+0.053 fC).
+On the channel before the rebuilt holder, 8 mismatch samples at tt reached 0.055 to 0.258 fC, and
+0.375 fC on a sample whose hold comparator sat on its level at rest, the fault of the failure note "Hold
+comparator on its level at rest" that the rebuilt comparator mends.
+
+`make drift-mc SEEDS=40` at ff_hot (`results/drift-mc-ff_hot.txt`, schematic channel, extracted core)
+gave all 40 samples: the trimmed threshold moves from 27 C by a mean of +0.072 fC (sd 0.028 fC) at -40 C
+and +0.008 fC (sd 0.038 fC) at 125 C, the largest change 0.125 fC, so the temperature term spreads by
+less than the aim of 0.05 fC. The servo's share spreads by 0.011 fC at 125 C, where the former servo's
+spread by 0.032 fC, since its self-cascoded mirrors hold its offset's change within 0.45 mV at 3 sigma at
+every corner (`make servo-offset`, `results/servo_offset.txt`, failure note "Servo offset over
+temperature"). The CSA's gain now carries the largest spread at 125 C (0.025 fC).
 
 On the channel before the rebuilt holder, `make trim TARGET_FC=4` at tt and 27 C gave codes 16 and 15 and thresholds of 3.746 and 3.957 fC on two
 mismatch samples (`results/trim.txt`, schematic channel, extracted core, 2026-12-23). A detector pulse
