@@ -154,8 +154,8 @@ Power-up
 which the baseline stays within 0.5 mV (0.05 fC) of its final value: 20.7 ms at tt, 34.9 ms at ss_cold
 and 12.5 ms at ff_hot (``results/powerup.txt``, schematic with the first drawn core, before the leakage
 loop was moved onto the servo; not run again on the rebuilt holder). On the seven mismatch samples that
-once had no operating point, ``make powerup-seeds`` finds the rebuilt channel tracking after 13.6 to
-24.7 ms at tt and ff_hot (``results/powerup_seeds.txt``). The trim therefore waits ``WAIT_CYCLES`` of 1,000,000 clock cycles
+once had no operating point, ``make powerup-seeds`` finds the rebuilt channel tracking after 15.2 to
+26.8 ms at tt and ff_hot (``results/powerup_seeds.txt``). The trim therefore waits ``WAIT_CYCLES`` of 1,000,000 clock cycles
 (100 ms at 10 MHz) after ``trim_start`` before its first test pulse, and ``hit`` is valid after the same
 time from power-up. Each corner's transient shows one flag while the supply and bias come up, before the
 baseline is ready.

@@ -25,7 +25,7 @@ Fix
   the larger devices of the rebuilt holder (``doc/baseline_holder.rst``). ``make powerup-seeds`` runs the
   whole channel for 40 ms from a 1 us supply ramp on samples 10010, 10013, 10018, 10027, 10030, 10039
   and 10040 at tt and ff_hot, with code 15 forced: every sample ends tracking, with the hold low, the
-  baseline still and within 4.6 mV of ``vref_sh``, and ready after 13.6 to 24.7 ms
+  baseline still and within 3.8 mV of ``vref_sh``, and ready after 15.2 to 26.8 ms
   (``results/powerup_seeds.txt``, schematic channel, extracted core). The trim waits 100 ms.
   Sample 10040, whose threshold read above 12 fC at ff_hot on the channel before, searched code 17 in
   ``make drift-mc`` at ff_hot and had its threshold found at -40, 27 and 125 C
