@@ -151,11 +151,10 @@ Power-up
 --------
 
 ``make powerup`` runs the whole channel from a 1 us supply ramp for 100 ms and finds the time after
-which the baseline stays within 0.5 mV (0.05 fC) of its final value: 20.7 ms at tt, 34.9 ms at ss_cold
-and 12.5 ms at ff_hot (``results/powerup.txt``, schematic with the first drawn core, before the leakage
-loop was moved onto the servo; not run again on the rebuilt holder). On the seven mismatch samples that
+which the baseline stays within 0.5 mV (0.05 fC) of its final value: 17.1 ms at tt, 18.2 ms at ss_cold
+and 17.2 ms at ff_hot (``results/powerup.txt``, schematic channel, extracted core). On the seven mismatch samples that
 once had no operating point, ``make powerup-seeds`` finds the rebuilt channel tracking after 15.2 to
 26.8 ms at tt and ff_hot (``results/powerup_seeds.txt``). The trim therefore waits ``WAIT_CYCLES`` of 1,000,000 clock cycles
 (100 ms at 10 MHz) after ``trim_start`` before its first test pulse, and ``hit`` is valid after the same
-time from power-up. Each corner's transient shows one flag while the supply and bias come up, before the
-baseline is ready.
+time from power-up. Each corner's transient shows a flag while the supply and bias come up, and at tt and
+ff_hot a second one near 9 to 10 ms while the baseline settles, both before the baseline is ready.

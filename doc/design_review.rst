@@ -183,7 +183,7 @@ Later cases
      - A trim started soon after power-up decides its first bit while the baseline is still settling, and
        ``done`` rises with a wrong code.
      - Risks the trimmed threshold
-     - With the loops held during pulses the servo runs near 1 kHz, and the baseline is ready 12.5 to 34.9 ms
+     - With the loops held during pulses the servo runs near 1 kHz, and the baseline is ready 17.1 to 18.2 ms
        after a 1 us supply ramp (``make powerup``, schematic). ``trim`` waits ``WAIT_CYCLES`` of 1,000,000
        cycles (100 ms at 10 MHz) after ``trim_start``, and ``hit`` is valid after the same time from
        power-up.

@@ -272,6 +272,7 @@ Benches are in `benches/`, their measurement scripts in `scripts/`, the sign-off
 | `c0` to `c4`, `rnd`, `done` | out | code and rounding bit at the DAC, end of search |
 
 The search waits `WAIT_CYCLES` clock cycles (1,000,000, 100 ms at 10 MHz) after `trim_start` before its
-first test pulse, and `hit` is valid after the same time from power-up. The baseline is ready 12.5 to 34.9
-ms after a 1 us supply ramp over the three corners (`make powerup`, `results/powerup.txt`, schematic).
+first test pulse, and `hit` is valid after the same time from power-up. The baseline is ready 17.1 to 18.2
+ms after a 1 us supply ramp over the three corners (`make powerup`, `results/powerup.txt`, schematic
+channel, extracted core).
 Test pulses are at least `GAP_CYCLES` cycles apart (0.5 ms in silicon).
