@@ -17,11 +17,11 @@ set rth_l 23.5
 set pair_w 160
 set pair_l 1
 set pair_fingers 16
-set load_w 8
+set load_w 16
 set load_l 4
-set load_fingers 2
+set load_fingers 4
 set second_w 8
-set second_l 4
+set second_l 2
 set hysteresis_w 0.6
 set hysteresis_l 4
 set buffer_pair_w 16
@@ -33,10 +33,11 @@ set buffer_out_l 5
 set miller_side 32
 
 # layout choices (lvs merges fingers): the buffer's pair fingers a side, its output fingers, and the
-# parts of the discriminator pair, each with a well tap beside it to keep p-diffusion near a tap
+# parts of the discriminator pair and load, each with a tap beside it to keep diffusion near a tap
 set buffer_pair_fingers 2
 set buffer_out_fingers 10
 set pair_parts 2
+set load_parts 2
 
 # pitches
 set column 2.6
@@ -520,7 +521,7 @@ bundle disc_low 48.3 $track {d1 out1 out2 vss}
 set pair_cell [device pfet_01v8_lvt w [expr {double($pair_w) / $pair_fingers}] l $pair_l \
     nf [expr {2 * $pair_fingers / $pair_parts}] guard 0 topc 0 botc 1]
 set load_cell [device nfet_01v8_lvt w [expr {double($load_w) / $load_fingers}] l $load_l \
-    nf [expr {2 * $load_fingers}] guard 0 topc 1 botc 0 polycov 50 viagate 50]
+    nf [expr {2 * $load_fingers / $load_parts}] guard 0 topc 1 botc 0 polycov 50 viagate 50]
 set m8_cell [device pfet_01v8_lvt w $hysteresis_w l $hysteresis_l nf 1 guard 0 topc 0 botc 1 polycov 50 viagate 50]
 set m6_cell [device pfet_01v8_lvt w 4 l 2 nf 1 guard 0 topc 0 botc 1 polycov 50 viagate 50]
 set mirror_cell [device pfet_01v8_lvt w 4 l 2 nf 2 guard 0 topc 0 botc 1 polycov 50 viagate 50]
@@ -570,18 +571,23 @@ foreach x $well_taps {
 }
 rect nwell -0.6 [expr {$dp_y - 5.6}] [expr {$disc_right + 0.6}] [expr {$dp_y + 5.4}]
 
-# nmos row: load interdigitated as ABBA under the centre of the pair, m7
-set nf [expr {2 * $load_fingers}]
+# nmos row: load as ABBA parts on either side of the centre of the pair, a tap between them, m7
+set nf [expr {2 * $load_fingers / $load_parts}]
 set load_half [expr {($nf * ($load_l + 0.29) + 0.29) / 2.0}]
 set sd {}
 for {set k 0} {$k <= $nf} {incr k} {
     lappend sd [expr {$k % 2 ? "vss" : ($k / 2 % 2 ? "out1" : "d1")}]
 }
-row_device $load_cell $pair_x $dn_y disc_low $sd disc_low [lrepeat $nf d1] \
-    [expr {double($load_w) / $load_fingers}] $load_l $nf n
+set load_taps [list [expr {$pair_x - $load_parts * ($load_half + 1.0)}]]
+for {set i 0} {$i < $load_parts} {incr i} {
+    set x [expr {[lindex $load_taps end] + 1.0 + $load_half}]
+    row_device $load_cell $x $dn_y disc_low $sd disc_low [lrepeat $nf d1] \
+        [expr {double($load_w) / $load_fingers}] $load_l $nf n
+    lappend load_taps [expr {$x + $load_half + 1.0}]
+}
 set m7_x [expr {17.7 + $second_l + 0.29}]
 row_device $m7_cell $m7_x $dn_y disc_low {out2 vss out2} disc_low {out1 out1} [expr {$second_w / 2.0}] $second_l 2 n
-foreach x [list 16.0 [expr {$pair_x - $load_half - 1.0}] [expr {$pair_x + $load_half + 1.0}]] {
+foreach x [concat 16.0 $load_taps] {
     tap p [expr {$dn_y - 2.5}] [expr {$dn_y + 2.5}] $x 1 1
     stub disc_low vss $x [expr {$dn_y + 2.2}]
 }

@@ -16,13 +16,13 @@ C {lab_pin.sym} 600 100 0 0 {name=l6 lab=inn}
 C {lab_pin.sym} 640 130 0 1 {name=l7 lab=out1}
 C {lab_pin.sym} 640 100 0 1 {name=l8 lab=vdd}
 T {matches m1} 660 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1040 100 0 0 {name=M3 L=4 W=8 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1040 100 0 0 {name=M3 L=4 W=16 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1060 70 0 1 {name=l9 lab=d1}
 C {lab_pin.sym} 1020 100 0 0 {name=l10 lab=d1}
 C {lab_pin.sym} 1060 130 0 1 {name=l11 lab=vss}
 C {lab_pin.sym} 1060 100 0 1 {name=l12 lab=vss}
-T {lvt, long for matching and a low gm against the pair's, d1 sits 0.35 v under the tail} 1080 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1460 100 0 0 {name=M4 L=4 W=8 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {lvt, 64 um2 and near weak inversion: the load's share of the offset is its vt mismatch times gm3 / gm1, and that ratio moves 10% from 27 c to either end, so the area keeps the change under 0.1 mv rms; d1 sits 0.5 v under the tail} 1080 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1460 100 0 0 {name=M4 L=4 W=16 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1480 70 0 1 {name=l13 lab=out1}
 C {lab_pin.sym} 1440 100 0 0 {name=l14 lab=d1}
 C {lab_pin.sym} 1480 130 0 1 {name=l15 lab=vss}
@@ -46,12 +46,12 @@ C {lab_pin.sym} 600 320 0 0 {name=l26 lab=ib}
 C {lab_pin.sym} 640 350 0 1 {name=l27 lab=out2}
 C {lab_pin.sym} 640 320 0 1 {name=l28 lab=vdd}
 T {second stage load, ib / 2} 660 360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1040 320 0 0 {name=M7 L=4 W=8 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1040 320 0 0 {name=M7 L=2 W=8 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1060 290 0 1 {name=l29 lab=out2}
 C {lab_pin.sym} 1020 320 0 0 {name=l30 lab=out1}
 C {lab_pin.sym} 1060 350 0 1 {name=l31 lab=vss}
 C {lab_pin.sym} 1060 320 0 1 {name=l32 lab=vss}
-T {same size as m4 at ib / 2, no systematic offset} 1080 360 0 0 0.2 0.2 {}
+T {same w/l as m4 at ib / 2; l = 2 keeps out1 light, for 0.4 mv of systematic offset that the trim takes out} 1080 360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1460 320 0 0 {name=M8 L=4 W=0.6 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1480 290 0 1 {name=l33 lab=vdd}
 C {lab_pin.sym} 1440 320 0 0 {name=l34 lab=ib}
