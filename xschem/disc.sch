@@ -21,7 +21,7 @@ C {lab_pin.sym} 1060 70 0 1 {name=l9 lab=d1}
 C {lab_pin.sym} 1020 100 0 0 {name=l10 lab=d1}
 C {lab_pin.sym} 1060 130 0 1 {name=l11 lab=vss}
 C {lab_pin.sym} 1060 100 0 1 {name=l12 lab=vss}
-T {lvt, 64 um2 and near weak inversion: the load's share of the offset is its vt mismatch times gm3 / gm1, and that ratio moves 10% from 27 c to either end, so the area keeps the change under 0.1 mv rms; d1 sits 0.5 v under the tail} 1080 140 0 0 0.2 0.2 {}
+T {lvt, 64 um2 in moderate inversion: its vt mismatch reaches the input times gm3 / gm1, a ratio that moves 10% from 27 c to either end, so the area holds that change near 0.1 mv rms; d1 sits 0.5 v under the tail} 1080 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1460 100 0 0 {name=M4 L=4 W=16 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1480 70 0 1 {name=l13 lab=out1}
 C {lab_pin.sym} 1440 100 0 0 {name=l14 lab=d1}
