@@ -272,7 +272,8 @@ for each is in the failure notes named, and each case still open is listed in ``
      - Fails the trimmed threshold over mismatch
      - The servo's mirrors and turn-around are self-cascodes of two L=20 segments, which keep its
        offset's change within 0.45 mV at 3 sigma at every corner, against 1.90 mV before (failure note
-       "Servo offset over temperature").
+       "Servo offset over temperature"). The discriminator's loads are 16/4 um, which keep its change
+       within 0.35 mV (failure note "Discriminator offset over temperature").
      - ``make servo-offset`` (``results/servo_offset.txt``, 40 samples a corner) and ``make drift-mc``
        over 40 samples at ff_hot: the change from 27 to 125 C spreads by 0.038 fC (0.056 fC before),
        the servo's share by 0.011 fC (0.032 fC before). ``make mc`` is not run again.

@@ -80,8 +80,9 @@ lower one.
 
 The discriminator is above the array. Its input pair (32 fingers of 10 um) is drawn as two devices of
 16 fingers, each in ABBA order, with an n-well tap between them and at both ends, so that no p-diffusion
-lies more than 15 um from a tap. The load is one four-finger device in ABBA order above the centre of
-the pair, between two p-taps. The buffer is below the array: its input pair is one four-finger device
+lies more than 15 um from a tap. The load (eight fingers of 4 um a side) is drawn as two devices of
+four fingers in ABBA order on either side of the centre of the pair, with a p-tap between them and at
+both ends, so that no n-diffusion lies more than 15 um from a tap. The buffer is below the array: its input pair is one four-finger device
 in ABBA order (``vb``, ``vref``, ``vref``, ``vb``) in a well of its own on ``t``, tapped at both ends and
 along its lower edge, and under it are the mirror and the output device (ten fingers of 17.8 um, L = 5
 um) between two p-tap strips. The 32 um by 32 um Miller capacitor is at the right of the buffer.
@@ -99,7 +100,7 @@ The counts and sizes at the top of ``layout/tcore.tcl`` must equal those of ``xs
 pedestal units, the reference diodes, the dummy columns, the input pair and its load, the second stage,
 the hysteresis device ``m8``, the buffer's pair, mirror and output device, the Miller capacitor and R_TH.
 The column assignment is derived from the counts, so a change of count needs no other edit. Finger
-counts that LVS merges (the buffer's pair and output device, and the parts of the discriminator pair)
+counts that LVS merges (the buffer's pair and output device, and the parts of the discriminator pair and load)
 are set below the sizes as layout choices.
 
 Two behaviours of the PDK's generators are handled in the script. A MOSFET drawn with its gate contacts

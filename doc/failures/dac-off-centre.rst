@@ -40,7 +40,8 @@ Cause
 
 Fix
   The buffer pair is 16/16 um and its mirror 4/8 um, and the discriminator pair 160/1 um with loads
-  8/4 um (``m7`` follows ``m4``). Four always-on ``tdac_unit`` cells add a pedestal of four LSB. Code 15
+  8/4 um (``m7`` follows ``m4``; the loads are now 16/4 um and ``m7`` 8/2 um, failure note
+  "Discriminator offset over temperature"). Four always-on ``tdac_unit`` cells add a pedestal of four LSB. Code 15
   with ``rnd`` now sits at 3.94 fC on the typical sample at tt, and the LSB is 0.216 fC there and
   0.249 fC at ss_cold and -40 C (the charge bisection of ``thr`` on the typical sample, schematic).
 
