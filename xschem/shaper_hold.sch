@@ -88,18 +88,18 @@ C {lab_pin.sym} 600 540 0 0 {name=l54 lab=nfoot}
 C {lab_pin.sym} 640 570 0 1 {name=l55 lab=vss}
 C {lab_pin.sym} 640 540 0 1 {name=l56 lab=vss}
 T {footer, 2 ua: the slow comparator output draws no larger crowbar current, and the starved pull-down lets level rise early on the edge that starts the hold} 660 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1040 540 0 0 {name=M10 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 540 0 0 {name=H10 L=2 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1060 510 0 1 {name=l57 lab=vdd}
-C {lab_pin.sym} 1020 540 0 0 {name=l58 lab=level}
+C {lab_pin.sym} 1020 540 0 0 {name=l58 lab=ib}
 C {lab_pin.sym} 1060 570 0 1 {name=l59 lab=level_n}
 C {lab_pin.sym} 1060 540 0 1 {name=l60 lab=vdd}
-T {minimum inverter, fast input} 1080 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1460 540 0 0 {name=M11 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {header, 0.25 ua, well under the extension's ramp current at its trip point} 1080 580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1460 540 0 0 {name=M11 L=0.5 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1480 510 0 1 {name=l61 lab=level_n}
 C {lab_pin.sym} 1440 540 0 0 {name=l62 lab=level}
 C {lab_pin.sym} 1480 570 0 1 {name=l63 lab=vss}
 C {lab_pin.sym} 1480 540 0 1 {name=l64 lab=vss}
-T {minimum} 1500 580 0 0 0.2 0.2 {}
+T {copy of m16 against the header, so level_n clears the timer only where m16 is too weak to hold the extension: a comparator left near its balance runs one timer or the other, never neither} 1500 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1880 540 0 0 {name=M12 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1900 510 0 1 {name=l65 lab=sense}
 C {lab_pin.sym} 1860 540 0 0 {name=l66 lab=hold_n}
