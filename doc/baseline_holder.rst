@@ -39,13 +39,16 @@ against the level itself at -40 C.
    * - longest time
      - near 25 us
      - 70 nA into 2 pF, counted from each rising crossing of the level and cleared when ``sh_out``
-       falls back under it, so a standing error above the level releases the loops after this time and
+       falls back under it. The clear is a copy of the extension's reset device against a 0.25 uA
+       header, so it acts only where that device is too weak to hold the extension, and a comparator
+       left near its balance runs one timer or the other. So a standing error above the level releases the loops after this time and
        they are held again only at a new crossing.
 
 The hold rises directly from the comparator, two gate delays after the crossing, without waiting for a
 timer. The logic has no latch or keeper: an expired extension is tied to ``vdd`` by its resistor, and at
 DC the longest-time timer ends any hold while the level is crossed, so the channel's operating point
-has one state of the hold logic and needs no initial guess for it. The comparator's first inverter has
+has one state of the hold logic and needs no initial guess for it (failure note "Hold held at the
+comparator's balance"). The comparator's first inverter has
 a 2 uA footer and the inverters after the slow ramps take their pull-up current through 0.25 uA
 headers, so that no slow edge draws a large crowbar current (design note "Hold logic pulling the front
 end's supply"). The extension's inverter is limited by its own 8 um length.
