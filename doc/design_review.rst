@@ -298,8 +298,11 @@ for each is in the failure notes named, and each case still open is listed in ``
      - Five of 40 seeds fail their operating point at tt and at ff_hot, four of them the same seeds.
      - Fails the trimmed threshold over mismatch
      - Cause found (failure note "Mismatch samples held at power-up"); with the rebuilt hold cell every
-       one of the seven samples ends its power-up tracking, ready after 15.2 to 26.8 ms.
-     - ``make powerup-seeds`` (``results/powerup_seeds.txt``) at tt and ff_hot.
+       one of the seven samples ends its power-up tracking, ready after 15.2 to 26.8 ms. A hold left at
+       the comparator's balance no longer stops both timers (failure note "Hold held at the comparator's
+       balance").
+     - ``make powerup-seeds`` (``results/powerup_seeds.txt``) at tt and ff_hot, and scratch transients
+       from a railed start at every corner.
    * - 31
      - CI takes 33 to 35 minutes against 30.
      - Slows every change
