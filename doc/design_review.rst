@@ -276,7 +276,7 @@ for each is in the failure notes named, and each case still open is listed in ``
        within 0.35 mV (failure note "Discriminator offset over temperature").
      - ``make servo-offset`` (``results/servo_offset.txt``, 40 samples a corner) and ``make drift-mc``
        over 40 samples at ff_hot: the change from 27 to 125 C spreads by 0.038 fC (0.056 fC before),
-       the servo's share by 0.011 fC (0.032 fC before). ``make mc`` is not run again.
+       the servo's share by 0.011 fC (0.032 fC before) and the discriminator's by 0.010 fC. ``make mc`` is not run again.
    * - 27
      - The CSA's open-loop gain, loaded by the pole-zero network, is 57.8 dB.
      - Risks the trimmed threshold

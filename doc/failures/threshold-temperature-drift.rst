@@ -231,8 +231,9 @@ term reads 0.055 to 0.258 fC on seven samples, the csa share the largest on six 
 Result with the self-cascoded servo
 -----------------------------------
 
-With the rebuilt hold cell and the servo of the failure note "Servo offset over temperature", ``make
-drift`` (``results/drift.txt``, schematic channel, extracted core) reads on the typical sample, in fC:
+With the rebuilt hold cell, the servo of the failure note "Servo offset over temperature" and the
+discriminator's loads of the failure note "Discriminator offset over temperature", ``make drift``
+(``results/drift.txt``, schematic channel, extracted core) reads on the typical sample, in fC:
 
 .. list-table::
    :header-rows: 1
@@ -243,21 +244,21 @@ drift`` (``results/drift.txt``, schematic channel, extracted core) reads on the 
      - change to 125 C
      - csa, shaper at 125 C
    * - tt
-     - +0.102
+     - +0.094
      - -0.008, +0.087
-     - -0.039
-     - +0.013, -0.024
+     - -0.031
+     - +0.014, -0.024
    * - ss_cold
-     - +0.141
-     - +0.011, +0.112
+     - +0.133
+     - +0.011, +0.113
      - -0.063
-     - -0.018, -0.021
+     - -0.019, -0.021
    * - ff_hot
-     - +0.078
+     - +0.070
      - -0.026, +0.082
-     - 0.000
+     - +0.016
      - +0.053, -0.023
 
 The term is within 0.15 fC at every corner, and the shaper's gain at -40 C is its largest share. Over
-40 mismatch samples at ff_hot (``make drift-mc``) the term spreads by 0.028 fC at -40 C and 0.038 fC at
-125 C, and the servo's share by 0.004 and 0.011 fC.
+40 mismatch samples at ff_hot (``make drift-mc``) the term spreads by 0.029 fC at -40 C and 0.038 fC at
+125 C, the servo's share by 0.004 and 0.011 fC and the discriminator's by 0.010 fC at both ends.

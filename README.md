@@ -77,8 +77,8 @@ windows in the failure note "Baseline moved in short tracking windows". `make ho
 1 us supply ramp at tt and ff_hot.
 
 On the present circuit `make drift` (`results/drift.txt`, schematic channel, extracted core) moves the
-trimmed threshold of the typical sample from 27 C by +0.102 and -0.039 fC at tt, +0.141 and -0.063 fC at
-ss_cold and +0.078 and 0.000 fC at ff_hot, within the budget's temperature term of 0.15 fC at every
+trimmed threshold of the typical sample from 27 C by +0.094 and -0.031 fC at tt, +0.133 and -0.063 fC at
+ss_cold and +0.070 and +0.016 fC at ff_hot, within the budget's temperature term of 0.15 fC at every
 corner (+0.156 fC at ss_cold and -40 C with the former servo). The shaper's gain at the threshold's own
 pulse carries most of it at -40 C (+0.112 fC at ss_cold), and the CSA's at ff_hot and 125 C (+0.053 fC).
 On the channel before the rebuilt holder, 8 mismatch samples at tt reached 0.055 to 0.258 fC, and
@@ -86,12 +86,14 @@ On the channel before the rebuilt holder, 8 mismatch samples at tt reached 0.055
 comparator on its level at rest" that the rebuilt comparator mends.
 
 `make drift-mc SEEDS=40` at ff_hot (`results/drift-mc-ff_hot.txt`, schematic channel, extracted core)
-gave all 40 samples: the trimmed threshold moves from 27 C by a mean of +0.072 fC (sd 0.028 fC) at -40 C
-and +0.008 fC (sd 0.038 fC) at 125 C, the largest change 0.125 fC, so the temperature term spreads by
+gave all 40 samples: the trimmed threshold moves from 27 C by a mean of +0.069 fC (sd 0.029 fC) at -40 C
+and +0.017 fC (sd 0.038 fC) at 125 C, the largest change 0.141 fC, so the temperature term spreads by
 less than the aim of 0.05 fC. The servo's share spreads by 0.011 fC at 125 C, where the former servo's
 spread by 0.032 fC, since its self-cascoded mirrors hold its offset's change within 0.45 mV at 3 sigma at
 every corner (`make servo-offset`, `results/servo_offset.txt`, failure note "Servo offset over
-temperature"). The CSA's gain now carries the largest spread at 125 C (0.025 fC).
+temperature"), and the discriminator's share by 0.010 fC, with its loads sized for the same aim (failure
+note "Discriminator offset over temperature"). The CSA's gain now carries the largest spread at 125 C
+(0.024 fC).
 
 On the channel before the rebuilt holder, `make trim TARGET_FC=4` at tt and 27 C gave codes 16 and 15 and thresholds of 3.746 and 3.957 fC on two
 mismatch samples (`results/trim.txt`, schematic channel, extracted core, 2026-12-23). A detector pulse
