@@ -120,6 +120,13 @@ ff_hot record misses the limit on 3 of 34 samples at 125 C.
 
 ![threshold histogram, ff_hot](mc-ff_hot-histogram.png)
 
+On the present circuit the trimmed threshold of the typical sample moves from 27 C by at most +0.133 fC
+(ss_cold, -40 C; `make drift`, `results/drift.txt`). Over 40 mismatch samples at ff_hot it moves by a
+mean of +0.069 fC (sd 0.029 fC) to -40 C and +0.017 fC (sd 0.038 fC) to 125 C, the largest change
+0.141 fC (`make drift-mc`, `results/drift-mc-ff_hot.txt`). Both are schematic channel, extracted core.
+The servo's and the discriminator's offsets change by at most 0.45 and 0.34 mV at 3 sigma from 27 C to
+either end (`results/servo_offset.txt`, and a DC bench of the discriminator alone).
+
 ## Baseline under load
 
 Each train from the loops' periodic steady state, then probes 0.5 fC either side of the threshold, once
