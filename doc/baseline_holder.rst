@@ -108,8 +108,8 @@ Under load
 
 ``func`` runs each train from the loops' periodic steady state, found by the shooting code in
 ``scripts/load.py``, and then fires probes 0.5 fC either side of the threshold, once right after a train
-pulse and once after an empty slot. From ``signoff sim signoff/channel.toml func --corner
-tt,ss_cold,ff_hot`` (schematic channel, extracted core), with the shift of the baseline in fC and the
+pulse and once after an empty slot. From ``func`` in the clean-clone CI run of commit e537b10
+(schematic channel, extracted core), with the shift of the baseline in fC and the
 share of each period that the hold covers:
 
 .. list-table::
@@ -121,32 +121,32 @@ share of each period that the hold covers:
      - ss_cold
      - ff_hot
    * - 3.5 fC every 10 us
-     - -0.051 (duty 0.60)
-     - -0.032 (0.75)
-     - -0.021 (0.54)
+     - -0.035 (duty 0.60)
+     - -0.005 (0.75)
+     - -0.001 (0.54)
    * - 20 fC every 10 us
-     - -0.089 (0.74)
-     - +0.017 (0.90)
-     - -0.051 (0.67)
+     - -0.078 (0.74)
+     - +0.030 (0.90)
+     - -0.021 (0.67)
    * - 200 fC every 10 us
-     - -0.172 (0.87)
+     - -0.121 (0.87)
      - held for good, 0.0032 fC per ms
-     - -0.199 (0.79)
+     - -0.054 (0.79)
    * - 3.5 fC every 11 to 30 us
      - not run
      - not run
-     - -0.020 to -0.004
+     - -0.021 to -0.010
    * - 20 fC every 11 to 30 us
      - not run
      - not run
-     - -0.062 to -0.006
+     - -0.080 to -0.052
 
 No probe fired wrongly or was missed at any corner, neither after an empty slot nor right after a train
 pulse. The hold engages 139 to 160 ns after ``sh_out`` crosses 1 fC, a 4 fC pulse holds the loops for
-5.6 to 7.7 us, and the release edge moves the baseline by at most 0.0047 fC. The 200 fC trains that
-track leave the baseline about 0.2 fC low: the tail that the pole-zero network leaves at the release
+5.6 to 7.7 us, and the release edge moves the baseline by at most 0.0048 fC. The 200 fC trains that
+track leave the baseline 0.05 to 0.12 fC low: the tail that the pole-zero network leaves at the release
 lies in the tracking window and the servo takes it for baseline. After a 200 fC burst stops, the
-baseline is still 0.21 to 0.23 fC from its quiet level 1 ms later at tt and ff_hot, which is listed in
+baseline is still 0.32 to 0.34 fC from its quiet level 1 ms later at tt and ff_hot, which is listed in
 ``signoff/pending``. A 10 uA load step on ``vdd`` at a pulse's arrival moves the threshold by
 -0.0007 fC at tt (``signoff sim signoff/channel.toml supply_step --corner tt``).
 

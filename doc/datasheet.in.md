@@ -10,8 +10,8 @@ The threshold is a DAC voltage developed across a res_high_po resistor by a curr
 voltage over a second res_high_po resistor, so the resistors' temperature coefficient cancels and the
 threshold in charge follows one bandgap voltage and one MIM capacitance. A baseline holder keeps the
 shaper's baseline where it is between pulses and does not follow the mean of the signal, so 3.5 fC
-pulses 10 to 30 us apart move the threshold by at most 0.052 fC, and 200 fC pulses 10 us apart by about
-0.2 fC (see "Baseline under load").
+pulses 10 to 30 us apart move the threshold by at most 0.035 fC, and 200 fC pulses 10 us apart by at most
+0.12 fC (see "Baseline under load").
 
 ## Block diagram
 
@@ -130,22 +130,22 @@ either end (`results/servo_offset.txt`, and a DC bench of the discriminator alon
 ## Baseline under load
 
 Each train from the loops' periodic steady state, then probes 0.5 fC either side of the threshold, once
-right after a train pulse and once after an empty slot (`func`, clean-clone CI run of commit d3fe102,
+right after a train pulse and once after an empty slot (`func`, clean-clone CI run of commit e537b10,
 schematic channel, extracted core). Shift of the baseline in fC, with the share of each period that the
 hold covers:
 
 | train | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| 3.5 fC every 10 us | -0.051 (0.60) | -0.032 (0.75) | -0.021 (0.54) |
-| 20 fC every 10 us | -0.089 (0.74) | +0.017 (0.90) | -0.051 (0.67) |
-| 200 fC every 10 us | -0.172 (0.87) | held for good, 0.0032 fC per ms | -0.199 (0.79) |
-| 3.5 fC every 11 to 30 us | not run | not run | -0.020 to -0.004 |
-| 20 fC every 11 to 30 us | not run | not run | -0.062 to -0.006 |
+| 3.5 fC every 10 us | -0.035 (0.60) | -0.005 (0.75) | -0.001 (0.54) |
+| 20 fC every 10 us | -0.078 (0.74) | +0.030 (0.90) | -0.021 (0.67) |
+| 200 fC every 10 us | -0.121 (0.87) | held for good, 0.0032 fC per ms | -0.054 (0.79) |
+| 3.5 fC every 11 to 30 us | not run | not run | -0.021 to -0.010 |
+| 20 fC every 11 to 30 us | not run | not run | -0.080 to -0.052 |
 
 No probe fired wrongly or was missed. A train that holds the loops for good, such as 200 fC every
 10 us at ss_cold, lets the held integrators drift the threshold by 0.0032 fC per ms, so that it moves by
-0.05 fC after about 16 ms of such a train. After a burst of 200 fC pulses the baseline is still 0.21 to
-0.23 fC from its quiet level 1 ms later at tt and ff_hot.
+0.05 fC after about 16 ms of such a train. After a burst of 200 fC pulses the baseline is still 0.32 to
+0.34 fC from its quiet level 1 ms later at tt and ff_hot.
 
 ## Pulse response
 
