@@ -120,7 +120,7 @@ risen at the lowest codes (failure note "Hit held at low codes"). ``m8`` is ther
 
 The hysteresis depends on the ramp rate at which it is read. On the ``core`` bench's 24 mV/us ramps the
 comparator's delay adds about 5 mV at each trip point on the extracted core, so those windows read
-18 to 21 mV. The static figure comes from a separate ramp at 0.5 mV/us.
+16.5 to 17.9 mV. The static figure comes from a separate ramp at 0.5 mV/us.
 
 Checks
 ------
@@ -169,9 +169,9 @@ half-LSB cell's steering pair, which LVS must refuse.
 Results
 -------
 
-From ``signoff run signoff/tcore.toml -j 2`` (SIGNOFF PASS, the planted fault caught) on the extracted
-layout, four mismatch samples at each corner, 2026-12-22. The area is 15277 um2. Ranges run over the
-four samples.
+From ``signoff run signoff/tcore.toml`` in the clean-clone CI run of commit e537b10 (SIGNOFF PASS, the
+planted fault caught) on the extracted layout with the discriminator's 16/4 loads, four mismatch samples
+at each corner. The area is 15277 um2. Ranges run over the four samples.
 
 .. list-table::
    :header-rows: 1
@@ -186,29 +186,29 @@ four samples.
      - DRC, LVS
    * - tt
      - 0
-     - 2.09 to 2.18
-     - 6.1 to 7.4
-     - 5.1 to 5.6
-     - 1.0 to 6.6
+     - 2.09 to 2.19
+     - 4.1 to 7.6
+     - 5.0 to 5.1
+     - 2.2 to 4.8
      - clean, match
    * - ss_cold
      - 0
-     - 2.06 to 2.16
-     - 7.1 to 8.5
-     - 4.4 to 5.0
-     - 1.7 to 7.6
+     - 2.06 to 2.17
+     - 4.7 to 8.3
+     - 4.3 to 4.5
+     - 2.8 to 5.5
      - clean, match
    * - ff_hot
      - 0
-     - 2.12 to 2.20
-     - 5.2 to 6.5
-     - 6.0 to 6.4
-     - 0.3 to 5.4
+     - 2.12 to 2.21
+     - 3.7 to 7.1
+     - 5.9 to 6.0
+     - 1.6 to 4.3
      - clean, match
 
-At 10.2 mV/fC (the shaper's gain at tt) the static hysteresis at tt is 0.50 to 0.55 fC. On the
-24 mV/us ramps the hysteresis reads 18.8 to 19.3 mV (tt), 19.6 to 20.6 mV (ss_cold) and 18.0 to 18.2 mV
-(ff_hot). The schematic of the same core at tt (``signoff sim signoff/tcore.toml core --schematic``,
-whose mismatch draws differ from those of the extracted netlist) reads 13.4 to 14.4 mV on the ramps,
-4.2 to 4.7 mV of static hysteresis and a trip point 3.4 to 5.6 mV above the DAC level on the ramps. The
-drawn core's wiring slows the comparator, which raises both ramp figures.
+At 10.2 mV/fC (the shaper's gain at tt) the static hysteresis at tt is 0.49 to 0.50 fC. On the
+24 mV/us ramps the hysteresis reads 16.8 to 17.0 mV (tt), 17.4 to 17.9 mV (ss_cold) and 16.5 mV
+(ff_hot). The schematic figures that follow were read with the former 8/4 loads: the schematic of the
+same core at tt (``signoff sim signoff/tcore.toml core --schematic``, whose mismatch draws differ from
+those of the extracted netlist) read 13.4 to 14.4 mV on the ramps, 4.2 to 4.7 mV of static hysteresis
+and a trip point 3.4 to 5.6 mV above the DAC level on the ramps. The drawn core's wiring slows the comparator, which raises both ramp figures.

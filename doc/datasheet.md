@@ -11,8 +11,8 @@ The threshold is a DAC voltage developed across a res_high_po resistor by a curr
 voltage over a second res_high_po resistor, so the resistors' temperature coefficient cancels and the
 threshold in charge follows one bandgap voltage and one MIM capacitance. A baseline holder keeps the
 shaper's baseline where it is between pulses and does not follow the mean of the signal, so 3.5 fC
-pulses 10 to 30 us apart move the threshold by at most 0.052 fC, and 200 fC pulses 10 us apart by about
-0.2 fC (see "Baseline under load").
+pulses 10 to 30 us apart move the threshold by at most 0.035 fC, and 200 fC pulses 10 us apart by at most
+0.12 fC (see "Baseline under load").
 
 ## Block diagram
 
@@ -88,7 +88,7 @@ the quantisation error, and `done` is asserted.
 | whole search | | 260 ms |
 
 WAIT_CYCLES covers the time from power-up until the baseline is ready, which `make powerup` gives as
-20.7 ms at tt, 34.9 ms at ss_cold, 12.4 ms at ff_hot (schematic channel, extracted core). `force_en` with `force_code` overrides the code at
+17.1 ms at tt, 18.2 ms at ss_cold, 17.2 ms at ff_hot (schematic channel, extracted core). `force_en` with `force_code` overrides the code at
 any time, during and after a search, and the forced code is rounded like a searched one. The code
 register keeps its value until the next reset or search. Store the searched code off chip and force
 it after each power-up when the search is not to be repeated.
@@ -99,20 +99,20 @@ it after each power-up when the search is not to be repeated.
 |---|---|---|---|---|---|---|---|
 | whole channel with trim logic at typical (make typ): wrong, missed or extra hit flags | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | whole channel with trim logic at every corner: wrong, missed or extra hit flags | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| threshold after trim, distance from 4 fC; code from the search at 27 C and 1.8 V, threshold by charge bisection | at most 0.5 | 0.2773 | fC | ss_cold temp=-40 sample 4 | 0.0039 | 0.2773 | met on the schematic |
-| threshold after trim, stretch | at most 0.3 | 0.2773 | fC | ss_cold temp=-40 sample 4 | 0.0039 | 0.2773 | met on the schematic (stretch) |
-| ENC at the shaper output with 100 pF and 10 nA, a .noise estimate | at most 2500 | 2497 | e | ff_hot | 1918 | 2497 | met on the schematic |
-| ENC, stretch | at most 1800 | 2497 | e | ff_hot | 1918 | 2497 | missed on the schematic (stretch) |
-| threshold shift as leakage sweeps 0 to 10 nA at 125 C | at most 0.5 | 0.0059 | fC | tt temp=125 | 0 | 0.0059 | met on the schematic |
+| threshold after trim, distance from 4 fC; code from the search at 27 C and 1.8 V, threshold by charge bisection | at most 0.5 | 0.293 | fC | ss_cold temp=-40 sample 3 | 0.0039 | 0.293 | met on the schematic |
+| threshold after trim, stretch | at most 0.3 | 0.293 | fC | ss_cold temp=-40 sample 3 | 0.0039 | 0.293 | met on the schematic (stretch) |
+| ENC at the shaper output with 100 pF and 10 nA, a .noise estimate | at most 2500 | 2493 | e | ff_hot | 1914 | 2493 | met on the schematic |
+| ENC, stretch | at most 1800 | 2493 | e | ff_hot | 1914 | 2493 | missed on the schematic (stretch) |
+| threshold shift as leakage sweeps 0 to 10 nA at 125 C | at most 0.5 | 0.0059 | fC | ff_hot temp=125 | 0 | 0.0059 | met on the schematic |
 | flags after the first one that a 200 fC pulse raises (50 and 100 fC as well) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| shaper baseline 10 us after a 200 fC pulse, in fC equivalent (50 and 100 fC as well) | at most 1 | 0.3097 | fC | ss_cold | 0.1568 | 0.3097 | met on the schematic |
+| shaper baseline 10 us after a 200 fC pulse, in fC equivalent (50 and 100 fC as well) | at most 1 | 0.3111 | fC | ss_cold | 0.1605 | 0.3111 | met on the schematic |
 | drain current of the CSA's PMOS input device (current of vdd_fe) | at least 80 | 100.4 | uA | ss_cold | 100.4 | 174.4 | met on the schematic |
 | CSA phase margin with 0 pF at the input | at least 55 | 83.85 | deg | ff_hot | 83.85 | 84.5 | met on the schematic |
 | CSA phase margin with 100 pF at the input | at least 55 | 92.96 | deg | tt | 92.96 | 94.96 | met on the schematic |
 | bias start-up: time from the supply reaching 90% until every bias output is within 2% of its started-state value, for 1 us and 1 ms ramps; a bias that never starts reads the full transient length | at most 50 | 27.31 | us | ss_cold | 14.21 | 27.31 | met on the schematic |
 | supply power at typical, idle, from a transient | at most 600 | 410.48 | uW | tt | 410.48 | 410.48 | met on the schematic |
-| smallest phase margin of the leakage loop, the shaper and its servo, the bandgap loop and any buffer | at least 45 | 73.55 | deg | ff_hot | 73.55 | 80.24 | met on the schematic |
-| model threshold against the transistors' at the same corner and code | at most 0.3 | 0.0497 | fC | ff_hot | 0.0131 | 0.0497 | met on the schematic |
+| smallest phase margin of the leakage loop, the shaper and its servo, the bandgap loop and any buffer | at least 45 | 70.73 | deg | ff_hot | 70.73 | 77.89 | met on the schematic |
+| model threshold against the transistors' at the same corner and code | at most 0.3 | 0.046 | fC | ff_hot | 0.0126 | 0.046 | met on the schematic |
 | self-checking bench of the trim logic around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
 | unknown outputs after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | routing violations of the trim logic in the kit's stock OpenROAD flow | at most 0 | 0 |  | tt | 0 | 0 | met |
@@ -120,7 +120,7 @@ it after each power-up when the search is not to be repeated.
 | worst setup or hold slack at the fast corner with a 5% derate | at least 0 | 0.1546 | ns | tt | 0.1546 | 0.1546 | met |
 | on-chip variation derate applied in the flow's timing | at least 5 | 5 | % | tt | 5 | 5 | met |
 
-From the table that `signoff run signoff/channel.toml` left in build/signoff/channel (this file was generated at commit d3fe102-dirty). Every transistor row runs on the schematic blocks with the drawn core `tcore` as its extracted netlist, which signoff's Status column calls the schematic. The model row compares the model with those transistors, the logic rows come from RTL simulation and the flow rows from the routed trim logic.
+From the table that `signoff run signoff/channel.toml` left in build/signoff/channel (this file was generated at commit ce23e07). Every transistor row runs on the schematic blocks with the drawn core `tcore` as its extracted netlist, which signoff's Status column calls the schematic. The model row compares the model with those transistors, the logic rows come from RTL simulation and the flow rows from the routed trim logic.
 
 ## Threshold against temperature, supply and mismatch
 
@@ -154,25 +154,32 @@ ff_hot record misses the limit on 3 of 34 samples at 125 C.
 
 ![threshold histogram, ff_hot](mc-ff_hot-histogram.png)
 
+On the present circuit the trimmed threshold of the typical sample moves from 27 C by at most +0.133 fC
+(ss_cold, -40 C; `make drift`, `results/drift.txt`). Over 40 mismatch samples at ff_hot it moves by a
+mean of +0.069 fC (sd 0.029 fC) to -40 C and +0.017 fC (sd 0.038 fC) to 125 C, the largest change
+0.141 fC (`make drift-mc`, `results/drift-mc-ff_hot.txt`). Both are schematic channel, extracted core.
+The servo's and the discriminator's offsets change by at most 0.45 and 0.34 mV at 3 sigma from 27 C to
+either end (`results/servo_offset.txt`, and a DC bench of the discriminator alone).
+
 ## Baseline under load
 
 Each train from the loops' periodic steady state, then probes 0.5 fC either side of the threshold, once
-right after a train pulse and once after an empty slot (`func`, clean-clone CI run of commit d3fe102,
+right after a train pulse and once after an empty slot (`func`, clean-clone CI run of commit e537b10,
 schematic channel, extracted core). Shift of the baseline in fC, with the share of each period that the
 hold covers:
 
 | train | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| 3.5 fC every 10 us | -0.051 (0.60) | -0.032 (0.75) | -0.021 (0.54) |
-| 20 fC every 10 us | -0.089 (0.74) | +0.017 (0.90) | -0.051 (0.67) |
-| 200 fC every 10 us | -0.172 (0.87) | held for good, 0.0032 fC per ms | -0.199 (0.79) |
-| 3.5 fC every 11 to 30 us | not run | not run | -0.020 to -0.004 |
-| 20 fC every 11 to 30 us | not run | not run | -0.062 to -0.006 |
+| 3.5 fC every 10 us | -0.035 (0.60) | -0.005 (0.75) | -0.001 (0.54) |
+| 20 fC every 10 us | -0.078 (0.74) | +0.030 (0.90) | -0.021 (0.67) |
+| 200 fC every 10 us | -0.121 (0.87) | held for good, 0.0032 fC per ms | -0.054 (0.79) |
+| 3.5 fC every 11 to 30 us | not run | not run | -0.021 to -0.010 |
+| 20 fC every 11 to 30 us | not run | not run | -0.080 to -0.052 |
 
 No probe fired wrongly or was missed. A train that holds the loops for good, such as 200 fC every
 10 us at ss_cold, lets the held integrators drift the threshold by 0.0032 fC per ms, so that it moves by
-0.05 fC after about 16 ms of such a train. After a burst of 200 fC pulses the baseline is still 0.21 to
-0.23 fC from its quiet level 1 ms later at tt and ff_hot.
+0.05 fC after about 16 ms of such a train. After a burst of 200 fC pulses the baseline is still 0.32 to
+0.34 fC from its quiet level 1 ms later at tt and ff_hot.
 
 ## Pulse response
 
@@ -181,8 +188,8 @@ From the `pulse` bench with code 16 forced, at each corner (schematic channel, e
 | corner | CSA gain (mV/fC) | shaper gain (mV/fC) | peaking (us) | waveform |
 |---|---|---|---|---|
 | tt | 0.79 | 10.5 | 1.1 | 4 fC |
-| ss_cold | 0.71 | 9 | 1.42 | 4 fC |
-| ff_hot | 0.866 | 11.8 | 0.881 | 4 fC |
+| ss_cold | 0.71 | 9 | 1.41 | 4 fC |
+| ff_hot | 0.866 | 11.8 | 0.883 | 4 fC |
 
 ![pulse response](pulse-response.png)
 
@@ -198,9 +205,9 @@ schematic channel, extracted core):
 
 | corner | ENC (e) | share 1 | share 2 | share 3 |
 |---|---|---|---|---|
-| tt | 2183 | xcsa_xm1 1213 e | xcsa_xm2 713 e | xcsa_xr6 710 e |
-| ss_cold | 1918 | xcsa_xm1 971 e | xcsa_xr6 616 e | xshaper_x2_xr2 615 e |
-| ff_hot | 2497 | xcsa_xm1 1545 e | xshaper_x2_xr2 800 e | xcsa_xm2 788 e |
+| tt | 2179 | xcsa_xm1 1210 e | xcsa_xm2 710 e | xcsa_xr6 708 e |
+| ss_cold | 1914 | xcsa_xm1 968 e | xcsa_xr6 614 e | xshaper_x2_xr2 614 e |
+| ff_hot | 2493 | xcsa_xm1 1541 e | xshaper_x2_xr2 799 e | xcsa_xm2 785 e |
 
 ![ENC shares](enc-shares.png)
 
@@ -212,9 +219,9 @@ the same corner and code (`make model-check`):
 
 | corner | q_model_fc | q_transistors_fc | err_fc | csa_gain_mv_fc | shaper_gain_mv_fc | shaper_tau_ns | baseline_mv | hold_kick_fc | dac_pedestal_mv | dac_step_mv | dac_half_mv | disc_trip_mv | disc_tau_ns | enc_e | status |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 4.54 | 4.497 | 0.0433 | 0.7918 | 10.4 | 930.4 | -0.05362 | -0.002916 | 8.7 | 2.17 | 1.051 | 0.4418 | 267.3 | 2183 | met |
-| ss_cold | 5.219 | 5.206 | 0.0131 | 0.7125 | 8.931 | 1228 | -0.1557 | -0.00357 | 8.635 | 2.157 | 1.044 | 0.5814 | 300.1 | 1918 | met |
-| ff_hot | 4.055 | 4.005 | 0.0497 | 0.8667 | 11.67 | 746.5 | 0.1762 | -0.001867 | 8.806 | 2.172 | 1.044 | 0.3169 | 230.2 | 2497 | met |
+| tt | 4.522 | 4.497 | 0.025 | 0.7918 | 10.4 | 930.4 | -0.01209 | -0.002805 | 8.7 | 2.17 | 1.051 | 0.8291 | 230.6 | 2179 | met |
+| ss_cold | 5.208 | 5.194 | 0.0138 | 0.7125 | 8.93 | 1228 | -0.007323 | -0.003353 | 8.635 | 2.157 | 1.044 | 1.015 | 261.7 | 1914 | met |
+| ff_hot | 4.08 | 4.034 | 0.046 | 0.8667 | 11.67 | 746.5 | -0.006889 | -0.001802 | 8.806 | 2.172 | 1.044 | 0.7839 | 210.7 | 2493 | met |
 
 The records below ran on the model with the tt fit of the channel before its rebuilt baseline holder
 (13 us extension, 2 nA servo), and are not run again with the present `model/typical.params`. Its
@@ -358,21 +365,18 @@ These figures are not met or not yet made. Each stands in the project's pending 
 |---|---|
 | `trim_held_probe` | make trim's probe of the register-held code fires 0.01 fC below the forced threshold after the search's own test pulses (held_matches_forced 0 on both samples); make trim is not re-run on the rebuilt holder |
 | `held_loop_drift` | no train of func holds the loops for good at ff_hot, so the aim of at most 0.002 fC per ms there has no figure; at ss_cold the 200 fC train every 10 us holds them for good and the held integrators drift the baseline by 0.0032 fC per ms (signoff sim signoff/channel.toml func, schematic channel, extracted core), so a continuous train moves the threshold by 0.05 fC after about 16 ms |
-| `temperature_term` | make drift-mc over 40 mismatch samples at ff_hot (results/drift-mc-ff_hot.txt, schematic channel, extracted core, 9 samples run again on their own decks): the trimmed threshold moves from 27 C by a mean of +0.075 fC (sd 0.035, largest 0.141) at -40 C and -0.007 fC (sd 0.056, largest 0.125) at 125 C, so the spread of the temperature term misses the aim of 0.05 fC at 125 C, where the servo's share spreads most (sd 0.032 fC); on the channel before the rebuilt holder make drift (results/drift.txt, not re-run) moved the typical sample by up to +0.156 fC at ss_cold and -40 C against the budget's 0.15 fC; the best figure of the attempts in the failure note "Temperature drift of the trimmed threshold" was 0.070 fC at ss_cold, before the baseline holder |
-| `servo_railed_state` | the DC solver finds a second state of the shaper with its output near 1.6 V and the servo starved, from which a transient recovers only 0.03 V of servo in 1 ms; the benches guide their operating points away from it, and whether a pulse or a supply step reaches it is not run; found on the channel before the rebuilt holder and not run again on it |
+| `servo_railed_state` | a transient from a railed start (sh_out 1.57 V, servo 1.12 V, hold asserted) returns to tracking within 2.4 ms at tt, ss_cold and ff_hot on the typical sample with the hold timer's clear of the failure note "Hold held at the comparator's balance" (scratch decks of the loops bench, schematic); the railed start is not run on mismatch samples or at other temperatures, and whether a pulse or a supply step reaches a railed state is not run |
 | `hold_level` | the hold trips 13.9 to 23.7 mV above the held baseline under a 3 fC pulse (noise in the clean-clone CI run of commit d3fe102, schematic), 1.5 to 2.0 fC at each corner's gain, against the plan's level near 1 fC; the comparator's own level is 9.8 to 14.2 mV at 27 C at tt (results/hold_level.txt), and the rest is its delay near the pulse's slow top |
 | `make_mc` | on the channel before the rebuilt holder: make mc SEEDS=40 is recorded at ss_cold (results/mc-ss_cold.txt, 39 of 40 samples, all within 0.5 fC, worst 0.441 fC at -40 C; sample 10018 did not finish its search and bisections within signoff's 30 minutes) and at ff_hot on all 40 samples (results/mc-ff_hot.txt); at tt results/mc.txt holds the 35 samples that an earlier run on the same circuit finished before it was stopped, the other 5 (10010, 10013, 10018, 10030, 10039) failed on their operating point; every searched code is at least 2 from an end (6 to 20); make mc is not re-run on the present circuit |
 | `threshold_mc_ff_hot` | on the channel before the rebuilt holder: make mc at ff_hot (results/mc-ff_hot.txt, schematic channel, extracted core) misses the trimmed-threshold limit of 0.5 fC at 125 C on 3 of 34 samples (worst 0.6055 fC, sample 10038; 0.5977 fC on 10007, 0.5742 fC on 10024), and 6 samples give no value: five operating points that do not converge (10010, 10013, 10018, 10027, 10030, four of them the seeds that failed at tt before) and one whose threshold lies above 12 fC (10040); the mean threshold falls by 0.17 fC from 27 to 125 C there, the temperature term of temperature_term; make mc is not re-run on the present circuit |
-| `enc_stretch` | the stretch row enc_stretch (at most 1800 e) is missed at all three corners: 1918 to 2497 e (noise in the clean-clone CI run of commit d3fe102, schematic); the secondary noise sources are not yet taken up, and the limit of 2500 e is met at ff_hot by 3 e |
+| `enc_stretch` | the stretch row enc_stretch (at most 1800 e) is missed at all three corners: 1914 to 2493 e (noise in the clean-clone CI run of commit e537b10, schematic); the secondary noise sources are not yet taken up, and the limit of 2500 e is met at ff_hot by 7 e |
 | `model_loop_fits` | the model's servo, hold timers, leakage loop and clamp take design values from the schematics, not fits from block simulations, so its long records of the loops rest on those values |
 | `model_hold_longest` | the model's hold counts its longest time only over continuous time above the level, not from each crossing, and its held integrators never drift, so above about 70 kHz its hold never releases and a train lasting milliseconds moves its baseline less than the transistors' held drift (0.0032 fC per ms at ss_cold, func) would |
 | `model_rate_50khz` | on the model with the former holder's constants (make model-rate, tt fit, design-value loops, not re-run with the rebuilt holder's) 4 fC pulses at 50 kHz move the baseline by -0.067 fC and 20 fC pulses by -0.045 fC, where the hold releases for a few microseconds each period, against the 0.05 fC aim for trains under load; the transistors' shooting bench runs only 10 us trains |
 | `model_trim_noise` | with the noise on, one of four seeds of make model-trim ends on code 13 with the loops active and 14 with them frozen (results/model_trim.txt): the loops integrate each pulse's leading edge before the hold trips, which moves a single pulse's threshold at code 14 by 0.0024 fC, and that step's occupancy lies near one half |
-| `model_powerup` | the model has no power-up (bias start-up and the loops from their reset state), so the time until the baseline is ready against WAIT_CYCLES comes from the transistors alone (make powerup, 12.5 to 34.9 ms against 100 ms) |
-| `ci_time` | the clean-clone .ci/run of commit d3fe102 took 55 min 12 s on 8 cores (two more ngspice processes of a servo study ran beside it) and ended in SIGNOFF PASS for channel and tcore; the bench time-outs of thr and typ were raised to 40 minutes before it, as their slowest runs had taken 16.4 and 17.6 minutes in the CI run of 3dae9f2, which loosens the project's own time bounds and no limit; earlier runs took 32 min 54 s (44524d3) and 35 min 27 s (979de8f), all over the 30 minutes aimed at, most of it the trim searches and bisections of thr and the shooting of func |
+| `model_powerup` | the model has no power-up (bias start-up and the loops from their reset state), so the time until the baseline is ready against WAIT_CYCLES comes from the transistors alone (make powerup, 17.1 to 18.2 ms against 100 ms) |
+| `ci_time` | the clean-clone .ci/run of commit e537b10, with the specification's lock beside it, took 54 min 57 s on 8 cores and ended in SIGNOFF PASS for channel and tcore (d3fe102 took 55 min 12 s); the bench time-outs of thr and typ are 40 minutes, raised after their slowest runs had taken 16.4 and 17.6 minutes in the CI run of 3dae9f2, which loosens the project's own time bounds and no limit; earlier runs took 32 min 54 s (44524d3) and 35 min 27 s (979de8f), all over the 30 minutes aimed at, most of it the trim searches and bisections of thr and the shooting of func |
 | `front_end_follower` | the CSA's open-loop gain is 57.8 dB at tt with the pole-zero network on its output against the plan's 75 dB, the shaper integrates on its amplifier with peaking from 0.835 to 1.41 us against 1 us plus or minus 15%; a cascoded CSA with a native follower (76 to 77.5 dB) and a shaper with both poles passive were built but not put in the channel, because the follower's DC level (0.40 to 1.23 V over corners) lies outside the servo's and the leakage loop's ranges (failure note "Front end with an output follower and a passive shaper") |
-| `servo_offset_drift` | the servo's offset changes from 27 C by a mean of -0.82 mV (sd 0.12) to -40 C and +0.87 mV (sd 0.31) to 125 C at tt over 40 samples, at most 1.81 mV at 3 sigma, against the plan's 0.5 mV (scratch DC bench of the transconductor with the channel's bias, output held at 0.92 V, schematic); most of it is systematic, from the mirrors' copy ratios following their drain voltages; a servo with self-cascoded mirrors of two 20 um segments keeps the change within 0.39 mV at 3 sigma at tt and ff_hot on the same bench, with func at the three corners without errors, ENC 2493 e at ff_hot and servo phase margins of 70.7 to 77.9 degrees (signoff sim, schematic channel, extracted core), but it is not in the channel yet, because thr and make drift-mc have not run on it; the discriminator's pair in the drawn core is not resized for its offset's change, and in make drift-mc at ff_hot the present servo's share of the temperature term spreads by 0.032 fC (sd) at 125 C |
-| `short_window_charge` | the hold's transmission gate and the shaper amplifier's input put a charge on the servo integrator each period, which the servo removes only in the tracking window (failure note "Baseline moved in short tracking windows"); with the 50 nA servo on 100 pF the 10 us trains move the baseline by -0.199 to +0.017 fC at the three corners (signoff sim signoff/channel.toml func, schematic channel, extracted core), but a train whose hold covers more than about 0.95 of its period takes that charge into a window too short to average it, and no bench runs such a spacing; the hold engages 139 to 160 ns after sh_out crosses 1 fC (engage_delay_ns) against the plan's 20 ns |
-| `burst_return` | after a burst of 200 fC pulses every 10 us the baseline is still 0.21 fC (ff_hot) and 0.23 fC (tt) from its quiet level 1 ms after the burst ends, at most 0.28 fC, against the plan's 0.1 fC (burst_end_fc and burst_return_fc of func, schematic channel, extracted core); the train tracks there with the leakage loop moved from rest, and its return at a crossover near 100 Hz is the likely cause, not yet run apart |
-| `model_servo_slew` | the model's servo slews 0.5 mV/us (servo_slew_mv_us), from the 50 nA that its tail was sized for, while an operating point of the channel (tt, 27 C, typical sample, schematic) reads 10.1 nA in that tail, 0.1 mV/us into 100 pF; the model row is met with 0.5 (0.0497 fC, CI run of d3fe102), and make model-check is not re-run with the measured value |
-| `bias_ss_fatal` | a scratch deck of the bias block with the shaper's bias and servo at ss_cold, written for the servo's offset, aborted on a BSIM4 fatal (Pclm < 0 in xbias.xms6); every bench of the CI run of d3fe102 at ss_cold finished, and the deck's difference from those benches is not run apart |
+| `short_window_charge` | the hold's transmission gate and the shaper amplifier's input put a charge on the servo integrator each period, which the servo removes only in the tracking window (failure note "Baseline moved in short tracking windows"); with the 10 nA servo on 100 pF the 10 us trains move the baseline by -0.121 to +0.030 fC at the three corners (func in the clean-clone CI run of commit e537b10, schematic channel, extracted core), but a train whose hold covers more than about 0.95 of its period takes that charge into a window too short to average it, and no bench runs such a spacing; the hold engages 139 to 160 ns after sh_out crosses 1 fC (engage_delay_ns) against the plan's 20 ns |
+| `burst_return` | after a burst of 200 fC pulses every 10 us the baseline is still 0.34 fC (ff_hot) and 0.32 fC (tt) from its quiet level 1 ms after the burst ends (func in the clean-clone CI run of commit e537b10; 0.21 and 0.23 fC with the former servo), against the plan's 0.1 fC (burst_end_fc and burst_return_fc of func, schematic channel, extracted core); the train tracks there with the leakage loop moved from rest, and its return at a crossover near 100 Hz is the likely cause, not yet run apart |
+| `bias_ss_fatal` | two scratch decks of the bias block at ss (one with the shaper's servo, one with the drawn core at 1.8 V) aborted on a BSIM4 fatal error (Pclm below zero in xbias.xms6, the start-up device of L=20 and W=0.42) at -40, 27 and 125 C alike, while every bench of signoff at ss_cold and the servo_offset bench over 40 samples there finish with the same block; what the scratch decks did differently is not found |
