@@ -10,7 +10,7 @@ from pathlib import Path
 from measure import FIGURE, MeasureError, run_deck
 
 ROOT = Path(__file__).resolve().parents[1]
-PRINTED = "v(sense)-v(vref_sh) = "
+PRINTED = "v(sense)-v(vref_sh)"
 NAMES = ("offset_27_mv", "change_m40_mv", "change_125_mv")
 
 
@@ -18,8 +18,12 @@ def offsets_mv(text):
     """The three printed offsets (-40, 27 and 125 C) in mV, in the order the deck prints them."""
     values = []
     for line in text.splitlines():
-        if line.strip().lower().startswith(PRINTED):
-            values.append(float(line.split("=", 1)[1]) * 1e3)
+        if not line.strip().lower().startswith(PRINTED):
+            continue
+        match = FIGURE.match(line)
+        if not match:
+            raise MeasureError(f"unreadable offset line: {line.strip()}")
+        values.append(float(match[2]) * 1e3)
     if len(values) != 3:
         raise MeasureError(f"expected three offsets, ngspice printed {len(values)}")
     return values

@@ -27,6 +27,10 @@ class Offsets(unittest.TestCase):
         self.assertAlmostEqual(room, -5.336)
         self.assertAlmostEqual(hot, -5.2564)
 
+    def test_garbled_value_refused(self):
+        with self.assertRaises(MeasureError):
+            offsets_mv(LOG.replace("-5.33600e-03", "-5.33#00e-03"))
+
     def test_missing_point_refused(self):
         with self.assertRaises(MeasureError):
             offsets_mv(LOG.rsplit("v(sense)", 1)[0])
