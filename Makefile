@@ -2,7 +2,7 @@ CELLS := csa lcc shaper disc tdac tcore bias
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists cosim model trains typ trim test unit powerup powerup-seeds spacing crossings corners mc mc-record layout drift drift-mc flow hold-level servo-offset datasheet model-check model-scurve model-trim model-rate model-burst
+.PHONY: all netlists cosim model trains typ trim test unit powerup powerup-seeds spacing sustained crossings corners mc mc-record layout drift drift-mc flow hold-level servo-offset datasheet model-check model-scurve model-trim model-rate model-burst
 all: netlists cosim model trains build/layout/tcore.gds
 
 netlists: $(NETLISTS)
@@ -124,6 +124,21 @@ mc: all
 mc-record:
 	python3 scripts/thr_record.py --made-by mc --from-lines --corners $(RECORD_CORNERS) --samples $(SEEDS) -j $(JOBS) \
 	  --target-fc $(TARGET_FC) --out build/$(MC_NAME) --record results/$(MC_NAME).txt --plot doc/$(MC_NAME)-histogram.png
+
+# a sustained 200 fC train every 10 us from the quiet state at every corner, judged by the recovery and
+# function rows through the recov and func benches of benches/sustained.toml, which CI never runs
+# signoff runs one bench after the other, so the two run side by side
+sustained: all
+	@mkdir -p results
+	signoff sim benches/sustained.toml recov --corner tt,ss_cold,ff_hot -j 3 --out build/sustained/recov \
+	  > build/sustained-recov.log 2>&1 & recov=$$!; \
+	signoff sim benches/sustained.toml func --corner tt,ss_cold,ff_hot -j 3 --out build/sustained/func \
+	  > build/sustained-func.log 2>&1; func=$$?; wait $$recov; recov=$$?; \
+	cat build/sustained-recov.log build/sustained-func.log; \
+	{ echo "# written by make sustained from signoff sim benches/sustained.toml recov and func"; \
+	  echo "# (schematic channel, extracted core), 300 pulses of 200 fC every 10 us, then 4.6 fC 100 us on"; \
+	  grep -hE '^(recov|func) |^row ' build/sustained-recov.log build/sustained-func.log; } > results/sustained.txt; \
+	cat results/sustained.txt; test $$recov -eq 0 && test $$func -eq 0
 
 # time from power-up until the baseline is ready, at every corner; WAIT_CYCLES of the trim rests on it
 powerup: all
