@@ -317,3 +317,9 @@ for each is in the failure notes named, and each case still open is listed in ``
        holder; ``vth`` stays on ``vref_sh``; the eight-segment resistors are in the channel, the 1.5 MOhm
        feedback with its capacitor is not (``front_end_follower``).
      - ``func``, ``loops``, ``pulse`` and ``make drift``.
+   * - 37
+     - Sustained 200 fC trains every 10 us walk the baseline past 1 fC.
+     - Fails the recovery row
+     - Servo held on its own sample, leakage integrator five times larger (failure note "Baseline
+       walked under a sustained train of large pulses").
+     - ``make sustained``.

@@ -22,19 +22,19 @@ C {lab_pin.sym} 1020 100 0 0 {name=l10 lab=nbias}
 C {lab_pin.sym} 1060 130 0 1 {name=l11 lab=vss}
 C {lab_pin.sym} 1060 100 0 1 {name=l12 lab=vss}
 T {wide diode, so the long tails copy a few na} 1080 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1460 100 0 0 {name=M4 L=20 W=7 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1460 100 0 0 {name=M4 L=20 W=35 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1480 70 0 1 {name=l13 lab=tail1}
 C {lab_pin.sym} 1440 100 0 0 {name=l14 lab=nbias}
 C {lab_pin.sym} 1480 130 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} 1480 100 0 1 {name=l16 lab=vss}
-T {tail, three in series for 1.4 na: crossover near a tenth of the servo's} 1500 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1880 100 0 0 {name=M17 L=20 W=7 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {tail, three in series for 7 na: with c1 the crossover sits near a tenth of the servo's} 1500 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1880 100 0 0 {name=M17 L=20 W=35 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1900 70 0 1 {name=l17 lab=tail2}
 C {lab_pin.sym} 1860 100 0 0 {name=l18 lab=nbias}
 C {lab_pin.sym} 1900 130 0 1 {name=l19 lab=tail1}
 C {lab_pin.sym} 1900 100 0 1 {name=l20 lab=vss}
 T {as m4} 1920 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2300 100 0 0 {name=M18 L=20 W=7 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2300 100 0 0 {name=M18 L=20 W=35 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2320 70 0 1 {name=l21 lab=tail}
 C {lab_pin.sym} 2280 100 0 0 {name=l22 lab=nbias}
 C {lab_pin.sym} 2320 130 0 1 {name=l23 lab=tail2}
@@ -57,7 +57,7 @@ C {lab_pin.sym} 1060 290 0 1 {name=l33 lab=vdd}
 C {lab_pin.sym} 1020 320 0 0 {name=l34 lab=left}
 C {lab_pin.sym} 1060 350 0 1 {name=l35 lab=left}
 C {lab_pin.sym} 1060 320 0 1 {name=l36 lab=vdd}
-T {long mirror for matching at 0.7 na} 1080 360 0 0 0.2 0.2 {}
+T {long mirror for matching at 3.5 na} 1080 360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1460 320 0 0 {name=M8 L=4 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1480 290 0 1 {name=l37 lab=vdd}
 C {lab_pin.sym} 1440 320 0 0 {name=l38 lab=right}
@@ -142,10 +142,10 @@ C {lab_pin.sym} 1860 760 0 0 {name=l90 lab=copy}
 C {lab_pin.sym} 1900 790 0 1 {name=l91 lab=vss}
 C {lab_pin.sym} 1900 760 0 1 {name=l92 lab=vss}
 T {matched to m29} 1920 800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2300 760 0 0 {name=C1 W=99.85 L=99.85 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2300 760 0 0 {name=C1 W=99.85 L=99.85 MF=5 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 2300 730 0 1 {name=l93 lab=gate}
 C {lab_pin.sym} 2300 790 0 1 {name=l94 lab=vss}
-T {integrator, 20 pf} 2340 800 0 0 0.2 0.2 {}
+T {integrator, 100 pf: the switches' channel charge at each hold moves it a fifth as far as on 20 pf, and the loop takes it out five times as fast} 2340 800 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 980 0 0 {name=M13 L=2 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 950 0 1 {name=l95 lab=in}
 C {lab_pin.sym} 180 980 0 0 {name=l96 lab=gate}

@@ -107,11 +107,11 @@ C {lab_pin.sym} 1900 570 0 1 {name=l67 lab=feed}
 C {lab_pin.sym} 1900 540 0 1 {name=l68 lab=vss}
 T {minimum switch, feeds the servo's low-pass from sh_out while tracking} 1920 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2300 540 0 0 {name=M14 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2320 510 0 1 {name=l69 lab=held}
+C {lab_pin.sym} 2320 510 0 1 {name=l69 lab=sample}
 C {lab_pin.sym} 2280 540 0 0 {name=l70 lab=hold}
 C {lab_pin.sym} 2320 570 0 1 {name=l71 lab=feed}
 C {lab_pin.sym} 2320 540 0 1 {name=l72 lab=vss}
-T {and from the held baseline while held, so the part of the leading edge that the low-pass stored is discharged before the servo tracks again} 2340 580 0 0 0.2 0.2 {}
+T {and from the servo's sample while held, so the part of the leading edge that the low-pass stored is discharged before the servo tracks again} 2340 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 200 760 0 0 {name=RL1 W=0.35 L=125.5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 200 730 0 1 {name=l73 lab=feed}
 C {lab_pin.sym} 200 790 0 1 {name=l74 lab=lowpass1}
@@ -381,6 +381,30 @@ C {lab_pin.sym} 180 2520 0 0 {name=l241 lab=hold}
 C {lab_pin.sym} 220 2550 0 1 {name=l242 lab=vss}
 C {lab_pin.sym} 220 2520 0 1 {name=l243 lab=vss}
 T {minimum} 240 2560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 200 2740 0 0 {name=RS1 W=0.35 L=1004 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 200 2710 0 1 {name=l244 lab=sense}
+C {lab_pin.sym} 200 2770 0 1 {name=l245 lab=ladder}
+C {lab_pin.sym} 180 2740 0 0 {name=l246 lab=vss}
+T {1 megohm into cx, the first of two poles before the sample, so a leading edge reaches it only after the hold has engaged} 240 2780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 620 2740 0 0 {name=CX W=22.36 L=22.36 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 620 2710 0 1 {name=l247 lab=ladder}
+C {lab_pin.sym} 620 2770 0 1 {name=l248 lab=vss}
+T {1 pf} 660 2780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1040 2740 0 0 {name=RS W=0.35 L=201 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1040 2710 0 1 {name=l249 lab=ladder}
+C {lab_pin.sym} 1040 2770 0 1 {name=l250 lab=sampling}
+C {lab_pin.sym} 1020 2740 0 0 {name=l251 lab=vss}
+T {200 kilohm, with c5 the sample follows in 8 us like the held baseline} 1080 2780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1460 2740 0 0 {name=MS L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1480 2710 0 1 {name=l252 lab=sampling}
+C {lab_pin.sym} 1440 2740 0 0 {name=l253 lab=hold_n}
+C {lab_pin.sym} 1480 2770 0 1 {name=l254 lab=sample}
+C {lab_pin.sym} 1480 2740 0 1 {name=l255 lab=vss}
+T {minimum switch, opens while held} 1500 2780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1880 2740 0 0 {name=C5 W=141.4 L=141.4 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 1880 2710 0 1 {name=l256 lab=sample}
+C {lab_pin.sym} 1880 2770 0 1 {name=l257 lab=vss}
+T {40 pf, the servo's input while held: the comparator never touches it, and base discharged into it moves it by a two hundredth of base's step} 1920 2780 0 0 0.2 0.2 {}
 C {ipin.sym} -200 100 0 0 {name=p1 lab=sense}
 C {ipin.sym} -200 140 0 0 {name=p2 lab=ib}
 C {opin.sym} -200 180 0 0 {name=p3 lab=hold}
