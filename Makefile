@@ -135,10 +135,11 @@ sustained: all
 	signoff sim benches/sustained.toml func --corner tt,ss_cold,ff_hot -j 3 --out build/sustained/func \
 	  > build/sustained-func.log 2>&1; func=$$?; wait $$recov; recov=$$?; \
 	cat build/sustained-recov.log build/sustained-func.log; \
-	{ echo "# written by make sustained from signoff sim benches/sustained.toml recov and func"; \
+	{ echo "# written by make sustained from signoff sim benches/sustained.toml recov and func at commit $$(git rev-parse --short HEAD)"; \
 	  echo "# (schematic channel, extracted core), 300 pulses of 200 fC every 10 us, then 4.6 fC 100 us on"; \
 	  grep -hE '^(recov|func) |^row ' build/sustained-recov.log build/sustained-func.log; } > results/sustained.txt; \
-	cat results/sustained.txt; test $$recov -eq 0 && test $$func -eq 0
+	cat results/sustained.txt; test $$recov -eq 0 && test $$func -eq 0 \
+	  && ! grep -qE '^row .*(missed|not measured)' results/sustained.txt
 
 # time from power-up until the baseline is ready, at every corner; WAIT_CYCLES of the trim rests on it
 powerup: all

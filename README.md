@@ -146,6 +146,7 @@ writes the datasheet from that run's table.
 | `make powerup` | the whole channel from a 1 us supply ramp for 100 ms at every corner, the time until the baseline is ready, in `results/powerup.txt` |
 | `make powerup-seeds` | the whole channel for 40 ms from a 1 us supply ramp on the seven mismatch samples that once had no operating point, at tt and ff_hot, whether each ends tracking and when its baseline is ready, in `results/powerup_seeds.txt` |
 | `make spacing` | the loops' periodic steady state under 4 fC test pulses 0.5 ms apart at tt, the baseline shift in `results/spacing.txt` |
+| `make sustained` | 300 pulses of 200 fC every 10 us from the quiet state and a 4.6 fC pulse 100 us after the last, at every corner, through the `recov` and `func` benches of `benches/sustained.toml`, so that the recovery rows read the baseline before every next slot and the function row every flag; `func` searches the code first; in `results/sustained.txt` |
 | `make unit` | the tests of the measurement code |
 | `make test` | `make`, `make unit`, the pending list, the `dac` and `hold_level` benches at each corner (no locked row reads them, so `signoff run` leaves them out), `signoff run signoff/tcore.toml` and `signoff run signoff/channel.toml` |
 | `make model-check` | the model bench at every corner, one at a time: the model's threshold at code 16 with `rnd` 1 against the transistors' and the fitted parameters, in `results/model_check.txt`, and the tt fit as `model/typical.params` |
@@ -167,13 +168,15 @@ writes the datasheet from that run's table.
 
 ## Recorded runs
 
-`make corners`, `make mc` and `make crossings` are too long for CI. Each writes its record with the
+`make corners`, `make mc`, `make crossings` and `make sustained` are too long for CI. Each writes its record with the
 command and the commit that made it, keeps every failing run in the record with its reason, and exits
 non-zero after writing when a run failed or missed. `JOBS` sets the number of ngspice runs at once (every
 core by default), and `RECORD_CORNERS` and `CROSSINGS` pick some corners for a short run.
 `MC_NAME` names a mismatch run's record, folder and histogram, so that a run of one corner keeps the
-others. `results/hold_level.txt`, `results/powerup_seeds.txt`, `results/model_check.txt` and
-`results/drift-mc-ff_hot.txt` are made on the present circuit. `results/corners.txt`,
+others. `results/sustained.txt` is made on the present circuit. `results/hold_level.txt`,
+`results/powerup_seeds.txt`, `results/model_check.txt` and `results/drift-mc-ff_hot.txt` are made on the
+circuit before the servo's own sample and the larger leakage integrator (failure note "Baseline walked
+under a sustained train of large pulses") and are not run again on it. `results/corners.txt`,
 `results/crossings.txt`, `results/mc-ff_hot.txt`, `results/mc-ss_cold.txt`, `results/drift.txt`,
 `results/trim.txt`, `results/powerup.txt`, `results/spacing.txt` and the model's records other than
 `results/model_check.txt` come from the channel before the rebuilt baseline holder and are not run again
