@@ -123,9 +123,11 @@ Under load
 
 ``func`` runs each train from the loops' periodic steady state, found by the shooting code in
 ``scripts/load.py``, and then fires probes 0.5 fC either side of the threshold, once right after a train
-pulse and once after an empty slot. From ``func`` in the clean-clone CI run of commit e537b10
-(schematic channel, extracted core), with the shift of the baseline in fC and the
-share of each period that the hold covers:
+pulse and once after an empty slot. From ``func`` in the clean-clone CI run of commit e537b10, on the
+circuit before the servo's own sample and the larger leakage integrator (schematic channel, extracted
+core), with the two integrators' share of the baseline at the shooting bench's fixed point in fC and
+the share of each period that the hold covers. Every other node starts each shot from its quiet value,
+so these are not the shifts under a sustained train, which follow the table:
 
 .. list-table::
    :header-rows: 1
@@ -159,11 +161,48 @@ share of each period that the hold covers:
 No probe fired wrongly or was missed at any corner, neither after an empty slot nor right after a train
 pulse. The hold engages 139 to 160 ns after ``sh_out`` crosses 1 fC, a 4 fC pulse holds the loops for
 5.6 to 7.7 us, and the release edge moves the baseline by at most 0.0048 fC. The 200 fC trains that
-track leave the baseline 0.05 to 0.12 fC low: the tail that the pole-zero network leaves at the release
-lies in the tracking window and the servo takes it for baseline. After a 200 fC burst stops, the
+track leave the integrators' share 0.05 to 0.12 fC low at that fixed point. After a 200 fC burst stops, the
 baseline is still 0.32 to 0.34 fC from its quiet level 1 ms later at tt and ff_hot, which is listed in
 ``signoff/pending``. A 10 uA load step on ``vdd`` at a pulse's arrival moves the threshold by
 -0.0007 fC at tt (``signoff sim signoff/channel.toml supply_step --corner tt``).
+
+``make sustained`` fires 300 pulses of 200 fC every 10 us from the quiet state, then 4.6 fC 100 us after
+the last (``results/sustained.txt``, schematic channel, extracted core, present circuit). In fC from the
+quiet level, 10 us after the pulse given:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - pulse
+     - tt
+     - ss_cold
+     - ff_hot
+   * - 1
+     - -0.162
+     - -0.341
+     - +0.177
+   * - 100
+     - -0.325
+     - -0.355
+     - -0.407
+   * - 300
+     - -0.449
+     - -0.348
+     - -0.493
+   * - worst of 300
+     - 0.449
+     - 0.396
+     - 0.501
+   * - 4.6 fC pulse after the train
+     - -0.186, flagged
+     - +0.008, flagged
+     - -0.416, flagged
+
+Every train pulse raised exactly one flag. The loops track for 1.3 us a period at tt and 2.2 us at
+ff_hot and are held for good at ss_cold. At tt the baseline still moves by 0.04 fC over the last 100
+pulses, and the leakage loop's gate is still rising at tt and ff_hot, so after 3 ms the loops have not
+reached their steady state under the train.
 
 Power-up
 --------

@@ -3,12 +3,13 @@ Baseline walked under a sustained train of large pulses
 
 A train of 200 fC pulses every 10 us, started from the quiet channel, moved the baseline 10 us after
 each pulse further with every pulse at tt and ff_hot: -1.34 fC after 300 pulses at tt and still growing,
--1.40 fC from about pulse 150 on at ff_hot, and a 4.6 fC pulse 100 us after the train raised no flag at
-either corner. At ss_cold the train held the loops for good and the baseline stayed at -0.29 fC.
+-1.51 fC from about pulse 150 on at ff_hot, and a 4.6 fC pulse 100 us after the train raised no flag at
+either corner. At ss_cold the train held the loops for good and the baseline stayed near -0.34 fC.
 ``recov`` fires single pulses from the quiet state and ``func`` shoots only the two integrators with
 every other node restarted from its quiet value each shot, so neither showed it. Scratch decks of the
 sustained train (schematic channel, extracted core, codes 14 at tt and 16 at ff_hot, clock stopped,
-maximum step 20 ns) gave every figure here, in fC at the gain of a 4.6 fC pulse on the quiet channel.
+maximum step 20 ns) gave every figure here, in fC at the gain of a 4.6 fC pulse on the quiet channel
+(10.49 mV/fC at tt, and 11.74 at ff_hot and 8.97 at ss_cold from ``make sustained``).
 
 Cause
   Two effects add, and both act only because a 200 fC pulse leaves the loops tracking for 1.3 us a
@@ -44,29 +45,29 @@ Attempts
        - ff_hot
      * - as built
        - -0.86, -1.34 at 300
-       - -1.20, -1.40 at 300
+       - -1.30, -1.51 at 300
      * - ``base`` fed from ``sh_out`` whenever it is under the level
        - -0.62
-       - -0.91
+       - -0.99
      * - leakage loop never held
        - -0.85
-       - -1.13
+       - -1.23
      * - leakage loop with a five times larger tail and integrator
        - -0.74
-       - -1.02
+       - -1.11
      * - servo held on its own sample, 1 MOhm into 8 pF, leakage loop never held
        - -0.56
-       - -0.57
+       - -0.62
      * - the same sample, leakage loop five times larger
        - -0.51
-       - -0.53
+       - -0.58
      * - sample behind two poles, 1 MOhm into 1 pF and 200 kOhm into 40 pF, leakage loop five times
          larger
        - -0.33, -0.45 at 300
-       - -0.38, -0.46 at 300
+       - -0.41, -0.50 at 300
      * - the same with ``base`` switched straight onto the sample while held
        - -0.31
-       - -0.35
+       - -0.38
 
   The fix below is the sample behind two poles with the larger leakage loop. The direct switch on
   ``base`` gained 0.02 to 0.03 fC and was left out.

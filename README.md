@@ -28,8 +28,9 @@ trim.
 ## Results
 
 Figures from `signoff run signoff/channel.toml` as `.ci/run` ran it on a clean clone with an empty
-HOME and the specification's lock beside it on 2026-12-24 (commit e537b10, the same circuit, model and
-logic as now; the whole of CI took 54 min 57 s on 8 cores), at the three corners of the specification, with the drawn core `tcore` as its
+HOME and the specification's lock beside it on 2026-12-24 (commit e537b10, the same model and logic as now
+and the circuit before the servo's own sample and the larger leakage integrator; the whole of CI took
+54 min 57 s on 8 cores), at the three corners of the specification, with the drawn core `tcore` as its
 extracted netlist and every other block as its schematic, with estimated wire loads. The verdict was
 SIGNOFF PASS for `channel` and for `tcore`. The model row compares the model with those transistors, the
 logic rows come from RTL simulation and the flow rows from the routed trim logic. The worst value over
@@ -76,7 +77,16 @@ windows in the failure note "Baseline moved in short tracking windows". `make ho
 (`results/powerup_seeds.txt`) finds the seven samples that once had no operating point tracking after a
 1 us supply ramp at tt and ff_hot.
 
-On the present circuit `make drift` (`results/drift.txt`, schematic channel, extracted core) moves the
+`make sustained` (`results/sustained.txt`, schematic channel, extracted core) fires 300 pulses of 200 fC
+every 10 us from the quiet state and a 4.6 fC pulse 100 us after the last, on the present circuit. The
+baseline 10 us after each pulse stays within 0.45 fC at tt, 0.40 fC at ss_cold and 0.50 fC at ff_hot,
+against the recovery row's 1 fC, every pulse raises exactly one flag, and the 4.6 fC pulse after the train
+is flagged at every corner at the searched code, with the baseline 0.19, 0.01 and 0.42 fC below its
+quiet level. The shifts of `func` above are the two integrators' shares at the shooting bench's fixed
+point, in which every other node starts each shot from its quiet value, and not the shift under such a
+train.
+
+On the circuit before the servo's own sample `make drift` (`results/drift.txt`, schematic channel, extracted core) moves the
 trimmed threshold of the typical sample from 27 C by +0.094 and -0.031 fC at tt, +0.133 and -0.063 fC at
 ss_cold and +0.070 and +0.016 fC at ff_hot, within the budget's temperature term of 0.15 fC at every
 corner (+0.156 fC at ss_cold and -40 C with the former servo). The shaper's gain at the threshold's own
