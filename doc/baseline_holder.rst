@@ -123,11 +123,11 @@ Under load
 
 ``func`` runs each train from the loops' periodic steady state, found by the shooting code in
 ``scripts/load.py``, and then fires probes 0.5 fC either side of the threshold, once right after a train
-pulse and once after an empty slot. From ``func`` in the clean-clone CI run of commit e537b10, on the
-circuit before the servo's own sample and the larger leakage integrator (schematic channel, extracted
-core), with the two integrators' share of the baseline at the shooting bench's fixed point in fC and
-the share of each period that the hold covers. Every other node starts each shot from its quiet value,
-so these are not the shifts under a sustained train, which follow the table:
+pulse and once after an empty slot. From ``func`` in the clean-clone CI run of commit 05e6551
+(schematic channel, extracted core), with the two integrators' share of the baseline at the shooting
+bench's fixed point in fC and the share of each period that the hold covers. Every other node starts
+each shot from its quiet value, so these are not the shifts under a sustained train, which follow the
+table:
 
 .. list-table::
    :header-rows: 1
@@ -138,32 +138,31 @@ so these are not the shifts under a sustained train, which follow the table:
      - ss_cold
      - ff_hot
    * - 3.5 fC every 10 us
-     - -0.035 (duty 0.60)
-     - -0.005 (0.75)
-     - -0.001 (0.54)
+     - -0.017 (duty 0.60)
+     - -0.0002 (0.75)
+     - -0.0006 (0.54)
    * - 20 fC every 10 us
-     - -0.078 (0.74)
-     - +0.030 (0.90)
-     - -0.021 (0.67)
+     - -0.021 (0.74)
+     - +0.018 (0.90)
+     - -0.010 (0.67)
    * - 200 fC every 10 us
-     - -0.121 (0.87)
-     - held for good, 0.0032 fC per ms
-     - -0.054 (0.79)
+     - -0.043 (0.87)
+     - held for good, 0.0010 fC per ms
+     - -0.026 (0.79)
    * - 3.5 fC every 11 to 30 us
      - not run
      - not run
-     - -0.021 to -0.010
+     - -0.007 to -0.005
    * - 20 fC every 11 to 30 us
      - not run
      - not run
-     - -0.080 to -0.052
+     - -0.013 to -0.008
 
 No probe fired wrongly or was missed at any corner, neither after an empty slot nor right after a train
-pulse. The hold engages 139 to 160 ns after ``sh_out`` crosses 1 fC, a 4 fC pulse holds the loops for
-5.6 to 7.7 us, and the release edge moves the baseline by at most 0.0048 fC. The 200 fC trains that
-track leave the integrators' share 0.05 to 0.12 fC low at that fixed point. After a 200 fC burst stops, the
-baseline is still 0.32 to 0.34 fC from its quiet level 1 ms later at tt and ff_hot, which is listed in
-``signoff/pending``. A 10 uA load step on ``vdd`` at a pulse's arrival moves the threshold by
+pulse. The hold engages 140 to 161 ns after ``sh_out`` crosses 1 fC, a 4 fC pulse holds the loops for
+5.6 to 7.7 us, and the release edge moves the baseline by at most 0.0013 fC. From the steady state of
+the 200 fC train the baseline returns within 0.068 fC of its quiet level from 50 us after the burst on,
+and within 0.051 fC 1 ms later. A 10 uA load step on ``vdd`` at a pulse's arrival moves the threshold by
 -0.0007 fC at tt (``signoff sim signoff/channel.toml supply_step --corner tt``).
 
 ``make sustained`` fires 300 pulses of 200 fC every 10 us from the quiet state, then 4.6 fC 100 us after

@@ -258,7 +258,7 @@ for each is in the failure notes named, and each case still open is listed in ``
        holds the loops for good and drifts 0.0032 fC per ms.
      - ``func`` with 3.5, 20 and 200 fC every 10 us and the ff_hot spacings from 11 to 30 us
        (``signoff sim signoff/channel.toml func``, schematic channel, extracted core); what is left is
-       in ``signoff/pending`` (``short_window_charge``, ``burst_return``, ``held_loop_drift``).
+       in ``signoff/pending`` (``short_window_charge``, ``held_loop_drift``).
    * - 25
      - The hold's edges put 0.21 to 2.18 fC on the CSA input.
      - Risks the trimmed threshold

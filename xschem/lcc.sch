@@ -145,7 +145,7 @@ T {matched to m29} 1920 800 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2300 760 0 0 {name=C1 W=99.85 L=99.85 MF=5 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 2300 730 0 1 {name=l93 lab=gate}
 C {lab_pin.sym} 2300 790 0 1 {name=l94 lab=vss}
-T {integrator, 100 pf: the switches' channel charge at each hold moves it a fifth as far as on 20 pf, and the loop takes it out five times as fast} 2340 800 0 0 0.2 0.2 {}
+T {integrator, 100 pf: the switches' channel charge at each hold moves it a fifth as far as on 20 pf, and with the 7 na tail a fifth of the servo's departure takes it out} 2340 800 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 980 0 0 {name=M13 L=2 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 950 0 1 {name=l95 lab=in}
 C {lab_pin.sym} 180 980 0 0 {name=l96 lab=gate}

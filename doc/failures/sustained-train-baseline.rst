@@ -7,7 +7,7 @@ each pulse further with every pulse at tt and ff_hot: -1.34 fC after 300 pulses 
 either corner. At ss_cold the train held the loops for good and the baseline stayed near -0.34 fC.
 ``recov`` fires single pulses from the quiet state and ``func`` shoots only the two integrators with
 every other node restarted from its quiet value each shot, so neither showed it. Scratch decks of the
-sustained train (schematic channel, extracted core, codes 14 at tt and 16 at ff_hot, clock stopped,
+sustained train (schematic channel, extracted core, codes 14 at tt, 12 at ss_cold and 16 at ff_hot, clock stopped,
 maximum step 20 ns) gave every figure here, in fC at the gain of a 4.6 fC pulse on the quiet channel
 (10.49 mV/fC at tt, and 11.74 at ff_hot and 8.97 at ss_cold from ``make sustained``).
 
@@ -15,23 +15,24 @@ Cause
   Two effects add, and both act only because a 200 fC pulse leaves the loops tracking for 1.3 us a
   period at tt and 2.2 us at ff_hot.
 
-  The servo's self-cascoded mirrors carry near 5 pF of gate at 5 nA and settle in tens of
-  microseconds. An 18 mV step on ``base`` during a hold moved the mirror nodes by 0.5 mV in 8 us. So
+  The servo's self-cascoded mirrors carry about 1000 um2 of gate on each node at 5 nA and settle in
+  tens of microseconds. An 18 mV step on ``base`` during a hold moved the mirror nodes by 0.5 mV in 8 us. So
   what the servo puts on its integrator in a tracking window is what its input saw over the whole
   period, the hold included, and while held its input was the comparator's reference ``held``. The
   comparator's input pair lifts ``held`` by about 10 mV while a clipped pulse is present, and each pulse
   puts near 1 mV of its leading edge on it before the hold engages (139 to 160 ns after the crossing,
   ``engage_delay_ns`` of ``func`` in the CI run of commit e537b10), which the short windows take out at
-  only 15% a period. In the train ``held`` sat 7 to 8 mV above the
-  shaper output at the end of each window, and the servo pulled the baseline down to match.
+  only 15% a period. In the train ``held`` sat 7 to 8 mV above the shaper output at the end of each
+  window, and the servo pulled the baseline down to match.
 
   The leakage loop's transmission gate draws its channel charge from the 20 pF integrator when it
   closes at the release and gives back only part of it when it opens: the gate node stepped by -4.4 uV
   at each engage and +16 uV at each release at tt. With the servo replaced by a fixed source the gate
   still rose by 0.18 mV in 20 pulses. The loop removes that charge only through the servo's departure
-  from rest inside the windows, about 8 mV at tt, which the two loops approach over many milliseconds
-  while the baseline is pulled away. A behavioural servo of the same transconductance, without mirrors,
-  followed the train with the gate still rising.
+  from rest inside the windows, by an estimate about 8 mV at tt, which the two loops approach over many
+  milliseconds while the baseline is pulled away. A behavioural servo of the same transconductance
+  without mirrors left the baseline at -0.21 fC after 20 pulses, against -0.33 fC with the transistor
+  servo, and the gate still rose.
 
 Attempts
   Baseline 10 us after pulse 100 of the train and after pulse 300 where run, in fC:

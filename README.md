@@ -28,9 +28,8 @@ trim.
 ## Results
 
 Figures from `signoff run signoff/channel.toml` as `.ci/run` ran it on a clean clone with an empty
-HOME and the specification's lock beside it on 2026-12-24 (commit e537b10, the same model and logic as now
-and the circuit before the servo's own sample and the larger leakage integrator; the whole of CI took
-54 min 57 s on 8 cores), at the three corners of the specification, with the drawn core `tcore` as its
+HOME and the specification's lock beside it on 2026-12-25 (commit 05e6551, the same circuit, model and
+logic as now; the whole of CI took 35 min 55 s on 8 cores), at the three corners of the specification, with the drawn core `tcore` as its
 extracted netlist and every other block as its schematic, with estimated wire loads. The verdict was
 SIGNOFF PASS for `channel` and for `tcore`. The model row compares the model with those transistors, the
 logic rows come from RTL simulation and the flow rows from the routed trim logic. The worst value over
@@ -40,20 +39,20 @@ corners, temperatures and mismatch samples is given.
 |---|---|---|---|---|
 | function at typical (`typ.errors`) | 0 | 0 | tt | met |
 | function at every corner (`func.errors`), with the 3.5, 20 and 200 fC load trains and the ff_hot spacings | 0 | 0 | all three | met |
-| threshold after trim (`thr.err_fc`), 48 runs, extracted core | at most 0.5 fC | 0.293 fC | ss_cold, -40 C, sample 3 | met |
-| threshold after trim, stretch | at most 0.3 fC | 0.293 fC | ss_cold, -40 C, sample 3 | met (stretch) |
-| ENC (`noise.enc_e`) | at most 2500 e | 2493 e | ff_hot | met |
-| ENC, stretch | at most 1800 e | 2493 e | all three above | missed (stretch) |
-| leakage shift at 125 C (`leak.shift_fc`) | at most 0.5 fC | 0.0059 fC, one bisection step | tt | met |
+| threshold after trim (`thr.err_fc`), 48 runs, extracted core | at most 0.5 fC | 0.285 fC | ss_cold, -40 C, sample 7 | met |
+| threshold after trim, stretch | at most 0.3 fC | 0.285 fC | ss_cold, -40 C, sample 7 | met (stretch) |
+| ENC (`noise.enc_e`) | at most 2500 e | 2476 e | ff_hot | met |
+| ENC, stretch | at most 1800 e | 2476 e | all three above | missed (stretch) |
+| leakage shift at 125 C (`leak.shift_fc`) | at most 0.5 fC | 0 fC | all three | met |
 | flags after a large pulse (`recov.extra_flags`) | 0 | 0 | all three | met |
-| baseline 10 us after 200 fC (`recov.baseline_fc`) | at most 1 fC | 0.311 fC | ss_cold | met |
+| baseline 10 us after 200 fC (`recov.baseline_fc`) | at most 1 fC | 0.333 fC | ss_cold | met |
 | CSA input current (`noise.input_ua`) | at least 80 uA | 100.4 uA | ss_cold | met |
-| CSA phase margin, 0 pF | at least 55 deg | 83.9 deg | ff_hot | met |
+| CSA phase margin, 0 pF | at least 55 deg | 83.85 deg | ff_hot | met |
 | CSA phase margin, 100 pF | at least 55 deg | 93.0 deg | tt | met |
 | bias start-up (`startup.settle_us`) | at most 50 us | 27.3 us | ss_cold, 1 ms ramp | met |
 | power at typical (`power.uw`) | at most 600 uW | 410 uW | tt | met |
 | other loops (`loops.min_pm_deg`) | at least 45 deg | 70.7 deg | ff_hot | met |
-| model against the transistors (`model.err_fc`), code 16, `rnd` 1 | at most 0.3 fC | 0.046 fC | ff_hot | met |
+| model against the transistors (`model.err_fc`), code 16, `rnd` 1 | at most 0.3 fC | 0.064 fC | ff_hot | met |
 | logic bench failures (`logic.failures`), model | 0 | 0 | no corner | met |
 | unknown outputs after reset in Icarus (`logic.reset_unknowns`) | 0 | 0 | no corner | met |
 | routing violations of the trim logic (`flow.violations`) | 0 | 0 | no corner | met |
@@ -62,14 +61,14 @@ corners, temperatures and mismatch samples is given.
 | derate in the flow's timing (`flow.derate_pct`) | at least 5% | 5% | both | met |
 
 Under load (`func`, same run), each train runs from the loops' periodic steady state and then fires
-probes 0.5 fC either side of the threshold. The 3.5 fC trains move the baseline by -0.035 to -0.001 fC
-(every 10 us at each corner and every 11 to 30 us at ff_hot), with hold duties of 0.18 to 0.75; the
-20 fC trains by -0.080 to +0.030 fC; the 200 fC trains every 10 us by -0.121 fC at tt and -0.054 fC at
-ff_hot, where the servo takes the tail left at the release for baseline, while at ss_cold they hold
-the loops for good (duty 1.000) and the held integrators drift 0.0032 fC per ms. No probe fired wrongly
-or was missed. After a 200 fC burst the baseline is still 0.32 to 0.34 fC away 1 ms later at tt and
-ff_hot, against the plan's 0.1 fC, listed in `signoff/pending`. The hold engages 139 to 160 ns after
-`sh_out` crosses 1 fC, and its release edge moves the baseline by at most 0.0048 fC. The baseline
+probes 0.5 fC either side of the threshold. At that fixed point the two integrators' share of the
+baseline is -0.017 to -0.0002 fC for the 3.5 fC trains (every 10 us at each corner and every 11 to 30 us
+at ff_hot), with hold duties of 0.18 to 0.75, -0.021 to +0.018 fC for the 20 fC trains and -0.043 fC at tt
+and -0.026 fC at ff_hot for the 200 fC trains every 10 us, while at ss_cold these hold the loops for good
+(duty 1.000) and the held integrators drift 0.0010 fC per ms. No probe fired wrongly or was missed. After
+a 200 fC burst the baseline is back within 0.068 fC of its quiet level from 50 us after the burst on, and
+within 0.051 fC 1 ms later. The hold engages 140 to 161 ns after `sh_out` crosses 1 fC, and its release
+edge moves the baseline by at most 0.0013 fC. The baseline
 holder is described in `doc/baseline_holder.rst`, and how its servo was sized for short tracking
 windows in the failure note "Baseline moved in short tracking windows". `make hold-level`
 (`results/hold_level.txt`, schematic of the hold cell) finds the comparator's level spread by 1.12 to
