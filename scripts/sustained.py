@@ -11,6 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
+from load import slot_flags
 from measure import MeasureError, find_pulses, read_wrdata, rising_edges
 from thr import write_deck
 
@@ -58,17 +59,6 @@ def slot_baselines(time, shaper, starts, reference, gain_mv_per_fc):
     return (np.interp(at, time, shaper) - reference) * 1e3 / gain_mv_per_fc
 
 
-def owned_flags(starts, edges, begin):
-    """Flags of each pulse, from its start to the next one's, and the flags between begin and the first pulse."""
-    starts = sorted(starts)
-    if not starts:
-        raise MeasureError("no pulse to own the flags")
-    bounds = starts[1:] + [np.inf]
-    counts = [sum(1 for edge in edges if start <= edge < end) for start, end in zip(starts, bounds)]
-    early = sum(1 for edge in edges if begin <= edge < starts[0])
-    return counts, early
-
-
 def measure(time, hit, charge, shaper, hold, servo, gate, held, vdd):
     time = np.asarray(time, float)
     first, train, last = split_pulses(find_pulses(time, charge, 1e-9))
@@ -82,7 +72,8 @@ def measure(time, hit, charge, shaper, hold, servo, gate, held, vdd):
     over = np.nonzero(np.abs(baselines) > 1.0)[0]
 
     edges = rising_edges(time, hit, 0.5 * vdd)
-    counts, early = owned_flags([first[0], *[start for start, _ in train], last[0]], edges, RELEASED_US * 1e-6)
+    counts = slot_flags([first[0], *[start for start, _ in train], last[0]], edges)
+    early = sum(1 for edge in edges if RELEASED_US * 1e-6 <= edge < first[0])
     missed = sum(1 for flags in counts if flags == 0)
     extra = early + sum(max(flags - 1, 0) for flags in counts)
 
