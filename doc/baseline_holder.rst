@@ -166,8 +166,9 @@ and within 0.051 fC 1 ms later. A 10 uA load step on ``vdd`` at a pulse's arriva
 -0.0007 fC at tt (``signoff sim signoff/channel.toml supply_step --corner tt``).
 
 ``make sustained`` fires 300 pulses of 200 fC every 10 us from the quiet state, then 4.6 fC 100 us after
-the last (``results/sustained.txt``, schematic channel, extracted core, present circuit). In fC from the
-quiet level, 10 us after the pulse given:
+the last (``results/sustained.txt``, schematic channel, extracted core, present circuit). The baseline
+before each next pulse moves that pulse's threshold by the same charge, a lower baseline raising it. In
+fC from the quiet level, 10 us after the pulse given:
 
 .. list-table::
    :header-rows: 1
@@ -201,7 +202,8 @@ quiet level, 10 us after the pulse given:
 Every train pulse raised exactly one flag. The loops track for 1.3 us a period at tt and 2.2 us at
 ff_hot and are held for good at ss_cold. At tt the baseline still moves by 0.04 fC over the last 100
 pulses, and the leakage loop's gate is still rising at tt and ff_hot, so after 3 ms the loops have not
-reached their steady state under the train.
+reached their steady state under the train. Sustained trains of smaller pulses were not run on the present
+circuit.
 
 Power-up
 --------

@@ -323,3 +323,9 @@ for each is in the failure notes named, and each case still open is listed in ``
      - Servo held on its own sample, leakage integrator five times larger (failure note "Baseline
        walked under a sustained train of large pulses").
      - ``make sustained``.
+   * - 38
+     - The datasheet gave fixed-point shares as the threshold's shift under trains, and ``vdd_fe`` tied to
+       the board's ``vdd``.
+     - Misleads the user
+     - Sustained-train figures given; ``vdd_fe`` on its own quiet pad.
+     - ``results/sustained.txt``.

@@ -78,12 +78,14 @@ windows in the failure note "Baseline moved in short tracking windows". `make ho
 
 `make sustained` (`results/sustained.txt`, schematic channel, extracted core) fires 300 pulses of 200 fC
 every 10 us from the quiet state and a 4.6 fC pulse 100 us after the last, on the present circuit. The
-baseline 10 us after each pulse stays within 0.45 fC at tt, 0.40 fC at ss_cold and 0.50 fC at ff_hot,
-against the recovery row's 1 fC, every pulse raises exactly one flag, and the 4.6 fC pulse after the train
-is flagged at every corner at the searched code, with the baseline 0.19, 0.01 and 0.42 fC below its
-quiet level. The shifts of `func` above are the two integrators' shares at the shooting bench's fixed
-point, in which every other node starts each shot from its quiet value, and not the shift under such a
-train.
+baseline before each next pulse stays within 0.45 fC of its quiet level at tt, 0.40 fC at ss_cold and
+0.50 fC at ff_hot, against the recovery row's 1 fC, so the threshold of each pulse in the train moves by
+at most as much, a lower baseline raising it. Every pulse raises exactly one flag, and the 4.6 fC pulse
+after the train is flagged at every corner at the searched code, with the baseline 0.19 fC below its
+quiet level at tt, 0.01 fC above it at ss_cold and 0.42 fC below it at ff_hot. Sustained trains of
+smaller pulses were not run on the present circuit. The shifts of `func` above are the two integrators'
+shares at the shooting bench's fixed point, in which every other node starts each shot from its quiet
+value, and not the threshold's shift under a sustained train from the quiet state.
 
 On the circuit before the servo's own sample `make drift` (`results/drift.txt`, schematic channel, extracted core) moves the
 trimmed threshold of the typical sample from 27 C by +0.094 and -0.031 fC at tt, +0.133 and -0.063 fC at
@@ -276,7 +278,7 @@ Benches are in `benches/`, their measurement scripts in `scripts/`, the sign-off
 |---|---|---|
 | `in` | in | detector node, DC coupled |
 | `vdd`, `vss` | supply | 1.62 to 1.98 V |
-| `vdd_fe` | supply | source of the CSA input device, tied to `vdd` in the benches behind the same 0.5 Ohm; a change of the channel's supply current of 1 uA there reads as 0.05 fC at the input, so `vdd_fe` is best bonded to its own pad |
+| `vdd_fe` | supply | source of the CSA input device and the reference of the input charge; it needs its own pad and a quiet supply decoupled to the detector's return, as in the benches (its own source and 0.5 Ohm bond, 100 pF to the return): a change of 40 uV on it against that return puts 4 fC on the input (0.1 fC per uV on 100 pF) |
 | `clk` | in | 10 MHz trim clock, may stop after the trim |
 | `rst_n` | in | asynchronous reset of the trim logic: code 15, `rnd` 1, `done` 0 |
 | `trim_start` | in | starts the search on its rising edge |

@@ -9,9 +9,9 @@ raises `hit` while the pulse exceeds a threshold of 4 fC. The threshold is trimm
 The threshold is a DAC voltage developed across a res_high_po resistor by a current set by the bandgap
 voltage over a second res_high_po resistor, so the resistors' temperature coefficient cancels and the
 threshold in charge follows one bandgap voltage and one MIM capacitance. A baseline holder keeps the
-shaper's baseline where it is between pulses and does not follow the mean of the signal, so 3.5 fC
-pulses 10 to 30 us apart move the threshold by at most 0.035 fC, and 200 fC pulses 10 us apart by at most
-0.12 fC (see "Baseline under load").
+shaper's baseline where it is between pulses and does not follow the mean of the signal. Under 300
+pulses of 200 fC every 10 us from the quiet state the threshold of each next pulse moves by at most
+0.45 fC at tt, 0.40 fC at ss_cold and 0.50 fC at ff_hot (see "Baseline under load").
 
 ## Block diagram
 
@@ -47,7 +47,7 @@ pulses 10 to 30 us apart move the threshold by at most 0.035 fC, and 200 fC puls
 |---|---|---|
 | `in` | in | detector node, DC coupled; positive charge flows in |
 | `vdd`, `vss` | supply | 1.62 to 1.98 V |
-| `vdd_fe` | supply | source of the CSA input device, tied to `vdd` on the board |
+| `vdd_fe` | supply | source of the CSA input device and the reference of the input charge; needs its own pad and a quiet supply decoupled to the detector's return: a change of 40 uV on it against that return puts 4 fC on the input (0.1 fC per uV on 100 pF) |
 | `clk` | in | 10 MHz trim clock; may stop after the trim |
 | `rst_n` | in | asynchronous reset of the trim logic, active low |
 | `trim_start` | in | starts the search (test mode) |
@@ -129,23 +129,41 @@ either end (`results/servo_offset.txt`, and a DC bench of the discriminator alon
 
 ## Baseline under load
 
-Each train from the loops' periodic steady state, then probes 0.5 fC either side of the threshold, once
-right after a train pulse and once after an empty slot (`func`, clean-clone CI run of commit e537b10,
-schematic channel, extracted core). Shift of the baseline in fC, with the share of each period that the
-hold covers:
+`make sustained` fires 300 pulses of 200 fC every 10 us from the quiet state, then a 4.6 fC pulse 100 us
+after the last (`results/sustained.txt`, commit beb2078, schematic channel, extracted core). The
+baseline 20 ns before each next pulse, against its quiet level, moves that pulse's threshold by the same
+charge, a lower baseline raising it. Its value after the pulses given, and its largest excursion over the
+train, in fC:
+
+| pulse | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| 1 | -0.162 | -0.341 | +0.177 |
+| 100 | -0.325 | -0.355 | -0.407 |
+| 300 | -0.449 | -0.348 | -0.493 |
+| largest of 300 | 0.449 | 0.396 | 0.501 |
+| 4.6 fC pulse after the train | -0.186, flagged | +0.008, flagged | -0.416, flagged |
+
+Every train pulse raised exactly one flag. After 3 ms the loops have not reached their steady state
+under the train at tt and ff_hot. Sustained trains of smaller pulses were not run on the present
+circuit.
+
+The `func` bench runs each train from the loops' periodic steady state, then probes 0.5 fC either side
+of the threshold, once right after a train pulse and once after an empty slot (clean-clone CI run of
+commit 05e6551, schematic channel, extracted core). Its figures are the two integrators' share of the
+baseline at the shooting bench's fixed point, in which every other node starts each shot from its quiet
+value, and not the threshold's shift under a sustained train from the quiet state. In fC, with the share
+of each period that the hold covers:
 
 | train | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| 3.5 fC every 10 us | -0.035 (0.60) | -0.005 (0.75) | -0.001 (0.54) |
-| 20 fC every 10 us | -0.078 (0.74) | +0.030 (0.90) | -0.021 (0.67) |
-| 200 fC every 10 us | -0.121 (0.87) | held for good, 0.0032 fC per ms | -0.054 (0.79) |
-| 3.5 fC every 11 to 30 us | not run | not run | -0.021 to -0.010 |
-| 20 fC every 11 to 30 us | not run | not run | -0.080 to -0.052 |
+| 3.5 fC every 10 us | -0.017 (0.60) | -0.0002 (0.75) | -0.0006 (0.54) |
+| 20 fC every 10 us | -0.021 (0.74) | +0.018 (0.90) | -0.010 (0.67) |
+| 200 fC every 10 us | -0.043 (0.87) | held for good, 0.0010 fC per ms | -0.026 (0.79) |
+| 3.5 fC every 11 to 30 us | not run | not run | -0.007 to -0.005 |
+| 20 fC every 11 to 30 us | not run | not run | -0.013 to -0.008 |
 
-No probe fired wrongly or was missed. A train that holds the loops for good, such as 200 fC every
-10 us at ss_cold, lets the held integrators drift the threshold by 0.0032 fC per ms, so that it moves by
-0.05 fC after about 16 ms of such a train. After a burst of 200 fC pulses the baseline is still 0.32 to
-0.34 fC from its quiet level 1 ms later at tt and ff_hot.
+No probe fired wrongly or was missed. From the steady state of the 200 fC train the baseline returns
+within 0.068 fC of its quiet level from 50 us after the burst on, and within 0.051 fC 1 ms later.
 
 ## Pulse response
 
@@ -204,9 +222,9 @@ the loops frozen, the previous pulses' own tails, and the loops column is the re
 
 Between 30 and 50 kHz the hold releases for a few microseconds in each period and the loops follow
 part of each pulse, so 4 fC pulses at 50 kHz move the baseline by -0.067 fC. Above about 70 kHz the
-model's hold does not release. The transistors' held integrators drift by 0.0032 fC/ms where a train
-holds them for good (`func`, ss_cold), which the model leaves out, so trains at these rates lasting
-milliseconds can move the threshold by more than the model shows.
+model's hold does not release. The transistors' held integrators drift by 0.0010 fC/ms where a train
+holds them for good (`func`, ss_cold, CI run of 05e6551), which the model leaves out, so trains at these
+rates lasting milliseconds can move the threshold by more than the model shows.
 
 ### Trim with the loops active and frozen
 
