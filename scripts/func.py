@@ -1,7 +1,6 @@
 """Whole channel at a corner: trim and pulse train, then pulse trains from the loops' periodic steady state."""
 
 import os
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -10,8 +9,8 @@ import numpy as np
 
 from flags import train_flags
 from load import Load, fc, operating_state
-from measure import MeasureError
-from thr import Channel, Spice, write_deck
+from measure import MeasureError, run_bench
+from thr import Channel, Spice, channel_include, write_deck
 
 ROOT = Path(__file__).resolve().parents[1]
 BURST_US = 1000.0
@@ -38,17 +37,9 @@ def trains(hot):
 
 
 def train_run(folder, header, netlist, vdd):
-    deck = (ROOT / "benches" / "func.sp").read_text()
-    deck = deck.replace(".include channel_tb.spice", f'.include "{header}"\n.include "{netlist}"\n'
-                        f'.include "{folder / "channel_tb.spice"}"')
-    deck = deck.replace(".include func_train.spice", f'.include "{ROOT / "benches" / "func_train.spice"}"')
-    if str(folder / "channel_tb.spice") not in deck or "func_train.spice\"" not in deck:
-        raise MeasureError("benches/func.sp no longer includes channel_tb.spice and func_train.spice")
-    (folder / "func.sp").write_text(deck)
-    run = subprocess.run(["ngspice", "-b", "func.sp"], cwd=folder, capture_output=True, text=True, timeout=3600)
-    (folder / "func.log").write_text(run.stdout + run.stderr)
-    if run.returncode or "simulation interrupted" in run.stdout.lower():
-        raise MeasureError(f"ngspice failed on the pulse train, see {folder / 'func.log'}")
+    run_bench(folder, ROOT / "benches" / "func.sp",
+              [channel_include(folder, header, netlist),
+               (".include func_train.spice", f'.include "{ROOT / "benches" / "func_train.spice"}"')], timeout=3600)
     return train_flags(folder / "flags.dat", vdd)
 
 

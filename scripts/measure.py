@@ -435,6 +435,23 @@ def core_decisions(time, inp, vref, vth, hit, windows, vdd, tolerance):
 
 # batch ngspice
 
+def run_bench(folder, bench, replacements, timeout):
+    """A copy of the bench in folder with each (old, new) text replaced, run in batch, its output in <stem>.log.
+
+    A text that the bench no longer holds, a non-zero exit or an interrupted run fails."""
+    bench, folder = Path(bench), Path(folder)
+    deck = bench.read_text()
+    for old, new in replacements:
+        if old not in deck:
+            raise MeasureError(f"{bench.name} no longer holds {old!r}")
+        deck = deck.replace(old, new)
+    (folder / bench.name).write_text(deck)
+    run = subprocess.run(["ngspice", "-b", bench.name], cwd=folder, capture_output=True, text=True, timeout=timeout)
+    (folder / f"{bench.stem}.log").write_text(run.stdout + run.stderr)
+    if run.returncode or "simulation interrupted" in run.stdout.lower():
+        raise MeasureError(f"ngspice failed on {bench.name}, see {folder / (bench.stem + '.log')}")
+
+
 def run_deck(folder, title, body, header, netlist, timeout=1800):
     """Write deck.sp in folder (title, the kit's header and the netlist, then body) and run it in batch.
 

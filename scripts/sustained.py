@@ -5,15 +5,14 @@ first of each pulse as extra_flags. `func` first runs the trim search of func.sp
 every wrong, missed and extra flag of both runs in errors."""
 
 import os
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
 from load import slot_flags
-from measure import MeasureError, find_pulses, read_wrdata, rising_edges
-from thr import write_deck
+from measure import MeasureError, find_pulses, read_wrdata, rising_edges, run_bench
+from thr import channel_include, write_deck
 
 ROOT = Path(__file__).resolve().parents[1]
 TRAIN_FC = 200.0
@@ -104,17 +103,8 @@ def run(folder, header, netlist, code, vdd):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     write_deck(folder, header, netlist)
-    deck = (ROOT / "benches" / "sustained.sp").read_text()
-    for old, new in ((".include channel_tb.spice", f'.include "{header}"\n.include "{netlist}"\n'
-                      f'.include "{folder / "channel_tb.spice"}"'), ("forced_code=15", f"forced_code={code}")):
-        if old not in deck:
-            raise MeasureError(f"benches/sustained.sp no longer holds {old!r}")
-        deck = deck.replace(old, new)
-    (folder / "sustained.sp").write_text(deck)
-    done = subprocess.run(["ngspice", "-b", "sustained.sp"], cwd=folder, capture_output=True, text=True, timeout=5400)
-    (folder / "sustained.log").write_text(done.stdout + done.stderr)
-    if done.returncode or "simulation interrupted" in done.stdout.lower():
-        raise MeasureError(f"ngspice failed on the sustained train, see {folder / 'sustained.log'}")
+    run_bench(folder, ROOT / "benches" / "sustained.sp",
+              [channel_include(folder, header, netlist), ("forced_code=15", f"forced_code={code}")], timeout=5400)
     time, columns = read_wrdata(folder / "sustained.dat", 8)
     hit, qdet, qtrain, shaper, hold, servo, gate, held = columns
     return measure(time, hit, qdet + qtrain, shaper, hold, servo, gate, held, vdd)

@@ -339,6 +339,13 @@ def write_deck(folder, header, netlist, extra=(), name="thr.sp"):
     return deck
 
 
+def channel_include(folder, header, netlist):
+    """The replacement of a bench's `.include channel_tb.spice` by the kit's header, the netlist and the
+    channel bench that write_deck left in folder."""
+    return (".include channel_tb.spice",
+            f'.include "{header}"\n.include "{netlist}"\n.include "{Path(folder) / "channel_tb.spice"}"')
+
+
 def open_run():
     """The run's folder and conditions, and the channel in one ngspice process."""
     folder = Path(os.environ["SIGNOFF_DIR"])
